@@ -1,0 +1,51 @@
+# ESPRA: one Makefile for netlists, the controller's co-simulation library, tests and sign-off.
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+
+.PHONY: all netlists schematics cosim test signoff clean
+
+all: netlists cosim
+
+# --- leaves: xschem/src/*.cir (device lists) are drawn into xschem/*.sch, xschem netlists them ---
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o ../build/xschem -N $*.spice $*.sch
+	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# redraw the schematics from their device lists
+schematics:
+	$(PYTHON) tools/spice2sch.py xschem/src/*.cir
+
+# --- controller as a d_cosim library, built with ngspice's vlnggen (Verilator) ---
+# vlnggen names its output after the first argument ending in ".v" (a .sv
+# file gives a bare ".so"), so the top is passed through a .v link; Verilator
+# parses every file as SystemVerilog whatever its extension. vlnggen exits 0
+# even when Verilator fails, hence the check for the library at the end.
+# -j 1: one compile job (the machine is shared). --x-initial-edge: a rst_n
+# low from time 0 counts as a falling edge (X->0), so the reset values
+# (trk_a=trk_b=1) appear at once, not at the first rising clock edge.
+cosim:
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s $(CURDIR)/rtl/espra_ctrl_cosim.sv build/cosim/espra_ctrl_cosim.v
+	cd build/cosim && ngspice vlnggen -- -j 1 -Wall --x-initial-edge --top-module espra_ctrl_cosim \
+	    espra_ctrl_cosim.v $(CURDIR)/rtl/espra_ctrl.sv </dev/null >vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -f build/cosim/espra_ctrl_cosim.so || { cat build/cosim/vlnggen.log; \
+	    echo "cosim: vlnggen did not build build/cosim/espra_ctrl_cosim.so"; exit 1; }
+	@echo "cosim: built build/cosim/espra_ctrl_cosim.so"
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/espra.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+* ESPRA controller co-simulation smoke test: the espra_ctrl_a subcircuit
+* (RTL in d_cosim) with a 10 MHz clock, reset released at 200 ns and the
+* comparator inputs held at constant levels; prints code and eoc after the
+* first two conversions and exits non-zero on a mismatch.
+* Run from a scratch directory that has the library at
+* build/cosim/espra_ctrl_cosim.so (the subcircuit's default path), or pass lib=.
+
+.param dvdd=1.2
+.include ../../netlist/espra_ctrl_cosim.spice
+
+vdd  dvdd  0 {dvdd}
+* 10 MHz, 1 ns edges; rising edges at 50 ns + k*100 ns
+vclk clk   0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
+* reset released at 200 ns: synchroniser edges at 250 and 350 ns, clock 0
+* starts at 450 ns, eoc is high for clock 8 (1250..1350 ns, 2250..2350 ns)
+vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})
+vtm  tm    0 0
+* dp 10 % above and dn 10 % below the dvdd/2 threshold: d=+1 at every step,
+* so C=+255 and code=floor(511/2)=255 (this also checks the threshold)
+vdp  dp    0 {0.55*dvdd}
+vdn  dn    0 {0.45*dvdd}
+
+xctrl clk rst_n tm dp dn c7 c6 c5 c4 c3 c2 c1 c0 eoc raw1 raw0
++     sample fb refp refn trk_a trk_b route_a route_b dvdd 0 espra_ctrl_a
+
+.control
+tran 0.1n 3u
+meas tran eoc1 find v(eoc) at=1.30u
+meas tran eoc0 find v(eoc) at=1.45u
+meas tran eoc2 find v(eoc) at=2.30u
+meas tran ta0  find v(trk_a) at=25n
+meas tran smp  find v(sample) at=0.5u
+meas tran b7 find v(c7) at=1.4u
+meas tran b6 find v(c6) at=1.4u
+meas tran b5 find v(c5) at=1.4u
+meas tran b4 find v(c4) at=1.4u
+meas tran b3 find v(c3) at=1.4u
+meas tran b2 find v(c2) at=1.4u
+meas tran b1 find v(c1) at=1.4u
+meas tran b0 find v(c0) at=1.4u
+let vt = 0.6
+let code = 128*(b7 gt vt) + 64*(b6 gt vt) + 32*(b5 gt vt) + 16*(b4 gt vt) + 8*(b3 gt vt) + 4*(b2 gt vt) + 2*(b1 gt vt) + (b0 gt vt)
+let ok = (code eq 255) and (eoc1 gt vt) and (eoc0 lt vt) and (eoc2 gt vt) and (ta0 gt vt) and (smp gt vt)
+echo "ctrl_smoke: code=$&code eoc@1.30u=$&eoc1 eoc@1.45u=$&eoc0 eoc@2.30u=$&eoc2"
+if ok
+  echo "ctrl_smoke: PASS"
+else
+  echo "ctrl_smoke: FAIL"
+  quit 1
+end
+.endc
+.end
