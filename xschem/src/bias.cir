@@ -15,7 +15,9 @@ MIN IREF VBN AVSS AVSS nmos w=2u l=4u m=20 ; input device: 20 units carry Iref +
 MCG VBN VCG IREF AVSS nmos w=2u l=2u m=4 ; common gate: pin = VCG - Vgs, held at 0.2 V or less so the bench's 1 MOhm loses at most 1 %
 MIBP pIB VBP AVDD AVDD pmos w=2u l=2u m=4 ; I_b = 4 units = 5 uA, one fifth of MIN's current
 MIBC VBN VBPC pIB AVDD pmos w=2u l=1u m=4 ; unit cascode
-MSU IREF AVDD VBN AVSS nmos w=0.15u l=10u ; start-up: a weak path from the pin to VBN; its current only circulates through MCG
+MSU IREF SU VBN AVSS nmos w=1u l=1u ; start-up: while the bias is off, the pin's charge turns VBN on
+MSUP SU AVSS AVDD AVDD pmos w=0.3u l=10u ; weak pull-up: the start-up is on while VBNC is low
+MSUN SU VBNC AVSS AVSS nmos w=1u l=1u ; once VBNC is up the start-up is off, so the input loop alone sets VBN
 MPD1 nPD VBN AVSS AVSS nmos w=2u l=4u m=16 ; 16 NMOS units feed the PMOS diode: 20 uA keeps VBP's impedance near 5 kOhm, so the cells' coupling settles in ns
 MPD1C VBP VBNC nPD AVSS nmos w=2u l=2u m=16 ; unit cascode
 MPD2 pPD VBP AVDD AVDD pmos w=2u l=2u m=16 ; PMOS diode of 16 units: VBP (wide-swing, gate at the cascode's drain)
@@ -25,7 +27,7 @@ MCP2 VBPC VBPC AVDD AVDD pmos w=4u l=6u ; long PMOS diode: VBPC about AVDD - 0.9
 MCN1 VBNC VBPC AVDD AVDD pmos w=4u l=6u ; mirror of the VBPC diode feeds the VBNC diode with 10 uA
 MCN2 VBNC VBNC AVSS AVSS nmos w=2.4u l=6u ; long NMOS diode: VBNC about 0.6 V, so NMOS units keep about 0.27 V across (output conductance 0.7 %/V)
 MCG1 VCG VBPC AVDD AVDD pmos w=0.5u l=6u ; mirror of the VBPC diode feeds the VCG diode
-MCG2 VCG VCG AVSS AVSS nmos w=0.4u l=6u ; long NMOS diode: VCG about 0.55 V sets the IREF pin near 0.2 V
+MCG2 VCG VCG AVSS AVSS nmos w=0.6u l=6u ; long NMOS diode: VCG about 0.53 V sets the IREF pin near 0.2 V
 MCD5 AVSS VCG AVSS AVSS nmos w=4u l=4u ; decoupling of VCG
 MLR dLR VLOOP AVSS AVSS nmos w=4u l=4u ; VLOOP: a quarter of cell A's memory at a quarter of J_A, so VLOOP = S at mid-scale
 MLRC VLOOP VBNC dLR AVSS nmos w=6u l=0.5u ng=1 ; a quarter of A's cascode

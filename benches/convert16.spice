@@ -1,0 +1,57 @@
+ESPRA convert16: the whole converter converts 16 DC levels over the span, and its AVDD power
+* The analog block with the controller (d_cosim, Verilator) converts 16 inputs spaced evenly
+* over the span -vfs..+vfs (level j = -vfs + 2 vfs j/15), in the order 0, 15, 1, 14, 2, 13, ...
+* so that high and low codes alternate and any memory of the last conversion shows.
+* Each code is read at the middle of clock 8 of its conversion (EOC high).
+* Prints code_J (J = level), max_error_lsb (the largest distance of a code from the line through
+* the two end levels' codes, in LSB), avdd_mw (AVDD power over the 16 conversions) and eoc_count.
+.include conditions.spice
+.include ../netlist/espra_analog.spice
+.include ../netlist/espra_ctrl_cosim.spice
+.include timing.spice
+
+* conversion k converts level j(k): even k -> k/2, odd k -> 15 - (k-1)/2
+.func lvlj(k) { k - 2*floor(k/2) < 0.5 ? k/2 : 15 - (k-1)/2 }
+bconv KIDX 0 v = max(0, floor((time - t0 + 2*tclk)/(10*tclk)))
+bvin VINS 0 v = vinn + vfs*(2*lvlj(v(KIDX))/15 - 1)
+rvin VINS VINR 100
+cvin VINR 0 10p
+evin VINP 0 VINR 0 1
+vtm TM 0 0
+* the code as a number, for reading
+bcode CODEV 0 v = (v(C7)>dvdd/2)*128 + (v(C6)>dvdd/2)*64 + (v(C5)>dvdd/2)*32 + (v(C4)>dvdd/2)*16 + (v(C3)>dvdd/2)*8 + (v(C2)>dvdd/2)*4 + (v(C1)>dvdd/2)*2 + (v(C0)>dvdd/2)
+
+.control
+let tc = 0
+tran 0.2n 17.7u
+* at 15 MHz the same 16 conversions end sooner; tclk comes from the deck's own source
+let tc = v(TCLKV)[0]
+let t0 = 18*tc
+let codes = vector(16)
+let k = 0
+while k < 16
+  let tk = t0 + (10*k + 8.5)*tc
+  meas tran ck find v(CODEV) at=$&tk
+  let j = k/2
+  if k % 2 = 1
+    let j = 15 - (k - 1)/2
+  end
+  let codes[j] = ck
+  echo "code_$&j = $&ck"
+  let k = k + 1
+end
+let jj = vector(16)
+let line = codes[0] + (codes[15] - codes[0])*jj/15
+let err = abs(codes - line)
+let emax = vecmax(err)
+echo "max_error_lsb = $&emax"
+let tb = t0 + 160*tc
+meas tran iavdd avg i(vdd) from=$&t0 to=$&tb
+meas tran vav avg v(AVDD) from=$&t0 to=$&tb
+let p = -iavdd*vav*1e3
+echo "avdd_mw = $&p"
+meas tran neoc avg v(EOC) from=$&t0 to=$&tb
+let ne = floor(neoc/v(DVDD)[0]*160 + 0.5)
+echo "eoc_count = $&ne"
+.endc
+.end
