@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all netlists schematics cosim test signoff clean
+.PHONY: all setup netlists schematics cosim test convert16 signoff clean
 
 all: netlists cosim
 
@@ -41,10 +41,20 @@ cosim:
 	    echo "cosim: vlnggen did not build build/cosim/espra_ctrl_cosim.so"; exit 1; }
 	@echo "cosim: built build/cosim/espra_ctrl_cosim.so"
 
-test:
+# Python packages the project imports (numpy, scipy, matplotlib, pytest), then the netlists
+# and the controller's co-simulation library.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(MAKE) all
+
+# the README's two commands: the converter's 16-level run at tt, and the tests
+convert16: setup
+	signoff sim signoff/espra.toml convert16 --corner tt
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup
 	signoff run signoff/espra.toml
 
 clean:

@@ -23,10 +23,10 @@ bcode CODEV 0 v = (v(C7)>dvdd/2)*128 + (v(C6)>dvdd/2)*64 + (v(C5)>dvdd/2)*32 + (
 
 .control
 let tc = 0
-tran 0.2n 17.7u
+tran 0.2n 17.3u
 * at 15 MHz the same 16 conversions end sooner; tclk comes from the deck's own source
 let tc = v(TCLKV)[0]
-let t0 = 18*tc
+let t0 = 12*tc
 let codes = vector(16)
 let k = 0
 while k < 16

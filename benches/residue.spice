@@ -21,9 +21,9 @@ evin VINP 0 VINR 0 1
 vtm TM 0 0
 
 .control
-tran 0.2n 7u
+tran 0.2n 6.5u
 let tc = v(TCLKV)[0]
-let t0 = 18*tc
+let t0 = 12*tc
 let k = 0
 let x0 = vector(6)
 let x1 = vector(6)

@@ -11,6 +11,7 @@
 *   VLOOP        replica of S's potential at mid-scale (high impedance)
 *   DP DN        comparator decisions to the controller
 *   SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A ROUTE_B   enables from the controller
+.include espra_core.spice
 .subckt espra_analog AVDD AVSS VINP VINN IREF CLK ATEST VLOOP DP DN
 + SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A ROUTE_B
 xbias AVDD AVSS IREF VBN VBNC VBP VBPC VLOOP DUMP bias

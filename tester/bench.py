@@ -53,9 +53,9 @@ rvin VINS VINR 100
 cvin VINR 0 10p
 evin VINP 0 VINR 0 1
 .control
-tran 0.2n {1.8e-6 + nframes * 1e-6 + 0.1e-6:.4g}
+tran 0.2n {1.2e-6 + nframes * 1e-6 + 0.1e-6:.4g}
 let tc = v(TCLKV)[0]
-let t0 = 18*tc
+let t0 = 12*tc
 let f = 0
 while f < {nframes}
   let fs = t0 + 10*f*tc
