@@ -13,7 +13,8 @@ ESPRA convert16: the whole converter converts 16 DC levels over the span, and it
 * conversion k converts level j(k): even k -> k/2, odd k -> 15 - (k-1)/2
 .func lvlj(k) { k - 2*floor(k/2) < 0.5 ? k/2 : 15 - (k-1)/2 }
 bconv KIDX 0 v = max(0, floor((time - t0 + 2*tclk)/(10*tclk)))
-bvin VINS 0 v = vinn + vfs*(2*lvlj(v(KIDX))/15 - 1)
+* KIDX is rounded: the solver may hold an integer B-source output a hair below it
+bvin VINS 0 v = vinn + vfs*(2*lvlj(floor(v(KIDX) + 0.5))/15 - 1)
 rvin VINS VINR 100
 cvin VINR 0 10p
 evin VINP 0 VINR 0 1

@@ -14,7 +14,7 @@ ESPRA residue: residue gain of the loop, two levels in each decision region, one
 .func lvl(k) { k < 0.5 ? -0.72 : k < 1.5 ? -0.48 : k < 2.5 ? -0.18 : k < 3.5 ? 0.18 : k < 4.5 ? 0.48 : 0.72 }
 * conversion k samples in clock 0 at t0 + 10 k tclk; its input is set 2 clocks before
 bconv KIDX 0 v = floor((time - t0 + 2*tclk)/(10*tclk))
-bvin VINS 0 v = vinn + vfs*lvl(v(KIDX))
+bvin VINS 0 v = vinn + vfs*lvl(floor(v(KIDX) + 0.5))
 rvin VINS VINR 100
 cvin VINR 0 10p
 evin VINP 0 VINR 0 1

@@ -48,7 +48,7 @@ vtm TM 0 {{dvdd}}
 * frame f (10 clocks from t0 + 10 f tclk) converts level floor(f / {FRAMES}); set 2 clocks before
 bfr FIDX 0 v = max(0, floor((time - t0 + 2*tclk)/(10*tclk)))
 .func lvl(l) {{ {" : ".join(f"l < {i + 0.5} ? {v:g}" for i, v in enumerate(LEVELS[:-1]))} : {LEVELS[-1]:g} }}
-bvin VINS 0 v = vinn + vfs*lvl(floor(v(FIDX)/{FRAMES}))
+bvin VINS 0 v = vinn + vfs*lvl(floor((v(FIDX) + 0.5)/{FRAMES}))
 rvin VINS VINR 100
 cvin VINR 0 10p
 evin VINP 0 VINR 0 1
