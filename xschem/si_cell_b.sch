@@ -22,12 +22,12 @@ C {ipin.sym} -200 440 0 0 {name=p12 lab=FBB}
 C {ipin.sym} -200 480 0 0 {name=p13 lab=VBN}
 C {ipin.sym} -200 520 0 0 {name=p14 lab=VBNC}
 C {ipin.sym} -200 560 0 0 {name=p15 lab=VBPC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MB l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MB l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=dB}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=gB}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
-T {memory: gm/I about 6 at 40 uA; L = 1 um so that MB and two copies (3 x 10 um2) settle in phase 2 at 20 uA} 310 -20 0 0 0.18 0.18 {}
+T {memory: L = 1 um so that MB and two copies (3 x 12 um2) settle in phase 2 at 20 uA; W = 12 um keeps nB (= AVDD - Vsg) high enough for cell A's cascode at 60 uA} 310 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MBC l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l5 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=VBPC}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 1740 200 0 0 {name=l30 sig_type=std_logic lab=BDMP}
 C {lab_pin.sym} 1780 230 0 0 {name=l31 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 1780 200 0 0 {name=l32 sig_type=std_logic lab=AVSS}
 T {hold: B's own output to the dump} 1870 180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MC1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MC1 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l33 sig_type=std_logic lab=dC1}
 C {lab_pin.sym} 180 400 0 0 {name=l34 sig_type=std_logic lab=gB}
 C {lab_pin.sym} 220 370 0 0 {name=l35 sig_type=std_logic lab=AVDD}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 700 400 0 0 {name=l38 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 740 370 0 0 {name=l39 sig_type=std_logic lab=dC1}
 C {lab_pin.sym} 740 400 0 0 {name=l40 sig_type=std_logic lab=AVDD}
 T {cascode as MBC: same drain potential as MB} 830 380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 400 0 0 {name=MC2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 400 0 0 {name=MC2 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 430 0 0 {name=l41 sig_type=std_logic lab=dC2}
 C {lab_pin.sym} 1220 400 0 0 {name=l42 sig_type=std_logic lab=gB}
 C {lab_pin.sym} 1260 370 0 0 {name=l43 sig_type=std_logic lab=AVDD}
