@@ -20,8 +20,8 @@ vtm  tm    0 0
 vdp  dp    0 {0.55*dvdd}
 vdn  dn    0 {0.45*dvdd}
 
-xctrl clk rst_n tm dp dn c7 c6 c5 c4 c3 c2 c1 c0 eoc raw1 raw0
-+     sample fb refp refn trk_a trk_b route_a route_b dvdd 0 espra_ctrl_a
+* one line: ngspice folds a continuation line to lower case, and with it a lib= path
+xctrl clk rst_n tm dp dn c7 c6 c5 c4 c3 c2 c1 c0 eoc raw1 raw0 sample fb refp refn trk_a trk_b route_a route_b dvdd 0 espra_ctrl_a
 
 .control
 tran 0.1n 3u
