@@ -16,4 +16,5 @@ eat ATEST 0 VLOOP 0 1
 * the clock generator's cross-coupled phase pair can settle either way at DC (ss -40 C): start it in a defined state
 .nodeset v(xana.xclk.phi2)={vdd} v(xana.xclk.phi1)=0
 xana AVDD 0 VINP VINN IREF CLK ATEST VLOOP DP DN SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A ROUTE_B espra_analog
-xctl CLK RST_N TM DP DN C7 C6 C5 C4 C3 C2 C1 C0 EOC RAW1 RAW0 SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A ROUTE_B DVDD 0 espra_ctrl_a lib="$ROOT/build/cosim/espra_ctrl_cosim.so"
+* the controller (d_cosim): its instance line is written by `make cosim`
+.include $ROOT/build/cosim/ctrl_instance.spice

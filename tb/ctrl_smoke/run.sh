@@ -8,7 +8,10 @@
 set -u
 repo=$(cd "$(dirname "$0")/../.." && pwd)
 run=${1:-/tmp/ctrl_run}
-lib=$repo/build/cosim/espra_ctrl_cosim.so
+# the library through the lower-case link that `make cosim` names in its instance line
+# (ngspice folds the lib= path to lower case)
+lib=$(sed -n 's/.*lib="\([^"]*\)".*/\1/p' "$repo/build/cosim/ctrl_instance.spice" 2>/dev/null)
+[ -n "$lib" ] || lib=$repo/build/cosim/espra_ctrl_cosim.so
 [ -f "$lib" ] || { echo "ctrl_smoke: $lib missing, run 'make cosim'"; exit 1; }
 
 mkdir -p "$run" && cd "$run" || exit 1
