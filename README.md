@@ -36,7 +36,31 @@ it inside ngspice through d_cosim (Verilator, `make cosim`).
 
 ## Results
 
-RESULTS_TABLE
+Figures from the first sign-off run (`.ci/run` of this issue: `signoff run signoff/espra.toml`,
+schematic netlists, all corners; tests and sign-off took 29 min 52 s on 8 cores). Status: met,
+or pending (every pending item stands in `signoff/pending` with its reason). Verdict of that
+run: not signed off (SIGNOFF OPEN with the pending list).
+
+| row | limit | tt value | other corners | status |
+|---|---|---|---|---|
+| residue_gain | 1.986 .. 2.014 | 1.990, 2.000, 2.011 (d0 = -1, 0, +1) | ss_hot 1.18-1.59, ff_hot 1.91-2.02, ss_cold did not simulate | pending |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.971 .. 2.024 | - | pending |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | 8.41 % | - | met |
+| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -6.01 % | - | met |
+| full_scale | <= 1.0 Iref | 0.845 | ss_cold 0.965, ss_hot 0.765, ff_hot 0.969 | met |
+| levels_16 | <= 1.5 LSB | 1.67 | ss_hot 30.4, ff_hot 16.1, ss_cold did not simulate | pending |
+| avdd_power | <= 1.0 mW (tt) | 0.498 mW | - | met |
+| tester_gain | +-0.3 % | -1.66 %, -1.17 % | ss_hot, ff_hot -13 .. +16 %, ss_cold did not simulate | pending |
+| dnl, inl, sndr, model_match | model | not built | - | pending (model's issue) |
+| controller_bench, _setup, _hold, _drc | controller | not built | - | pending (controller's issue) |
+| levels_16_15mhz (stretch) | <= 1.5 LSB | 5.87 (first conversion before the bias settles) | - | stretch, missed |
+| sndr_stretch (stretch) | >= 48 dB | not built | - | stretch |
+| si_noise_a (own row, plan's budget, estimate) | <= 14 nA rms | 54.0 | 42-50 | pending |
+| si_noise_b (own row, plan's budget, estimate) | <= 14 nA rms | 72.9 | 60-73 | pending |
+
+![16-level conversion](doc/convert16.png)
+
+`doc/convert16.png` is drawn by `doc/plots.py` from that run's logs.
 
 ## Commands
 
