@@ -61,3 +61,20 @@ the core with ideal phase drives (cell A, cell B, references, comparators and bi
 - Seen: si_noise estimates 54 nA (A) and 74 nA (B) against 14 nA; the gm 28 nA against 11 nA.
 - Cause: undegenerated standing sources at gm/I near 10 inside each cell's tracking loop, and
   tau near 3 ns chosen for settling. Pending with its figures.
+
+## The controller's library was not found from a folder with capitals in its path
+- Seen: in a clean clone under /tmp/CI.x, ngspice looked for /tmp/ci.x/.../espra_ctrl_cosim.so.
+- Cause: ngspice folds the d_cosim library path given as lib= to lower case.
+- Fix: `make cosim` makes a lower-case link to build/cosim and writes the controller's instance
+  line with it (build/cosim/ctrl_instance.spice), which the benches include.
+
+## Level index a hair below an integer
+- Seen: the tester bench's input changed one frame late.
+- Cause: a B-source meant to hold an integer frame index read 1.99999, and floor() took 1.
+- Fix: the index is rounded before use in every bench.
+
+## Open: the loop fails at the hot corners and ss_cold does not simulate
+- Seen (first sign-off run): residue gain 1.18-1.59 at ss_hot and 1.91-2.02 at ff_hot, so
+  levels_16 misses by 30 and 16 LSB there; at ss_cold the whole-circuit transients abort after
+  a failed operating point (the core-only benches run there).
+- Cause: not traced yet. Pending with its figures; the corners are the next issue's work.
