@@ -45,7 +45,7 @@ cosim:
 	@link=/tmp/espra-cosim-$$(printf %s "$(CURDIR)" | md5sum | cut -c1-16); \
 	  ln -sfn "$(CURDIR)/build/cosim" "$$link"; \
 	  { echo "* written by make cosim: the controller instance; its library through a lower-case link"; \
-	    echo "xctl CLK RST_N TM DP DN C7 C6 C5 C4 C3 C2 C1 C0 EOC RAW1 RAW0 SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A ROUTE_B DVDD 0 espra_ctrl_a lib=\"$$link/espra_ctrl_cosim.so\""; \
+	    echo "xctl CLK RST_N TM DP DN C7 C6 C5 C4 C3 C2 C1 C0 EOC RAW1 RAW0 SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A DVDD 0 espra_ctrl_a lib=\"$$link/espra_ctrl_cosim.so\""; \
 	  } > build/cosim/ctrl_instance.spice
 
 # Python packages the project imports (numpy, scipy, matplotlib, pytest), then the netlists

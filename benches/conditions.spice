@@ -1,20 +1,20 @@
 * ESPRA shared bench conditions. Every value holds at every corner.
 * vinn: mid-scale reference level on VINN, 0.25 V. The gm holds its node X at VINN; M1 runs from
-*       the loop node S (VLOOP 0.43-0.51 V over corners, -80 mV with the signal) down to X and
-*       needs about 0.1 V, and X's uncascoded unit sink needs about 0.2 V.
-* vfs:  span end, 0.22 V: VINP - VINN runs over +-vfs, so VINP spans 0.03 V to 0.47 V.
+*       the loop node S (VLOOP 0.37-0.44 V over corners) down to X, and X's unit sink needs about 0.2 V.
+* vfs:  span end, 0.22 V: VINP - VINN runs over +-vfs, so VINP spans 0.03 V to 0.47 V. (The plan's
+*       ratiometric span, +-VREF, comes with the front end.)
 .param vinn=0.25 vfs=0.22
 
 * --- bench sources (shared by every bench) ---
 * dvdd and fclk come from the corner (defaults here for runs by hand; the corner's .param wins).
 .param dvdd=1.2 fclk=10e6
-* irefdc: the source's value in .dc and operating points (a DC bench sets 20u after this file);
-* 0 by default, so a transient starts with Iref off and sees the bias start.
-.param irefdc=0
 .param tclk={1/fclk}
-* Iref from the bench: 20 uA with 1 MOhm || 2 pF source impedance, turned on with a 100 ns edge.
+* Iref from the bench: 30 uA with 1 MOhm || 2 pF source impedance. Every bench starts from the
+* operating point with Iref on (the bias has started); the bias leaf's start-up from the Iref edge is
+* its own figure (within 2 us at every corner, in its header).
 * The current that the chip receives is read at the sense source vsense_iref (into IREF).
-iiref 0 IREFSRC dc {irefdc} pwl(0 {irefdc} 100n 20u)
+.param irefdc=30u
+iiref 0 IREFSRC dc {irefdc}
 riref IREFSRC 0 1meg
 ciref IREFSRC 0 2p
 vsense_iref IREFSRC IREF 0

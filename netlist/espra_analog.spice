@@ -7,17 +7,17 @@
 *   VINP VINN    converted quantity VINP-VINN; VINN is a gate (no DC current)
 *   IREF         Iref input, held at <= 0.2 V by the bias block's common-gate input
 *   CLK          the bench clock (DVDD levels)
-*   ATEST        test-mode output: held sample, then residue, as a current (see espra_core)
-*   VLOOP        replica of S's potential at mid-scale (high impedance)
+*   ATEST        test-mode output: cell A's held sample, then its residue, as a current (see espra_core)
+*   VLOOP        the loop's potential (S, cell A's node in track, the dump), read by the tester (high impedance)
 *   DP DN        comparator decisions to the controller
-*   SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A ROUTE_B   enables from the controller
+*   SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A   enables from the controller
 .include espra_core.spice
 .subckt espra_analog AVDD AVSS VINP VINN IREF CLK ATEST VLOOP DP DN
-+ SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A ROUTE_B
++ SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A
 xbias AVDD AVSS IREF VBN VBNC VBP VBPC VLOOP DUMP bias
 xgm AVDD AVSS VINP VINN GMO DUMP SMP SMPB VBN VBNC VBP VBPC gm
-xclk AVDD AVSS CLK SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A ROUTE_B
-+ SMP SMPB FBS FBB RP RPB RN RNB TAG TA SPK TBG TB RA RB ADMP BDMP clkgen
-xcore AVDD AVSS GMO ATEST DUMP VBN VBNC VBP VBPC SPK
-+ TAG TA RA ADMP TBG TB RB BDMP FBS FBB RP RPB RN RNB DP DN espra_core
+xclk AVDD AVSS CLK SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A
++ SMP SMPB FBS FBB RP RPB RN RNB TAG TA SPK TBG TB RA ADMP BDMP clkgen
+xcore AVDD AVSS GMO ATEST DUMP VLOOP VBN VBNC VBP VBPC SPK
++ TAG TA RA ADMP TBG TB BDMP FBS FBB RP RPB RN RNB DP DN espra_core
 .ends espra_analog

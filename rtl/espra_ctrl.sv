@@ -7,7 +7,7 @@
 //   after rst_n rises, two rising edges pass through the synchroniser and the
 //   third rising edge starts clock 0 of the first frame.
 //   In reset and until clock 0: sample=fb=refp=refn=0, trk_a=trk_b=1 (both
-//   cells track zero signal), route_a=route_b=0, eoc=0, code=0, raw=0.
+//   cells track zero signal), route_a=0, eoc=0, code=0, raw=0.
 //
 // Clock numbering
 //   A 0..9 counter. "Clock n" is the clock period that begins with the rising
@@ -16,24 +16,27 @@
 //   tm is sampled only at the edge that starts clock 0 and holds for the frame.
 //
 // Normal mode (tm=0): one conversion per 10 clocks
-//   clock  sample fb  refp/refn  trk_a trk_b route_a/b  notes
-//   0      1      0   0/0        1     1     0/0        input sampled, acc=0
-//   1..7   0      1   d          1     1     0/0        one residue step each
-//   8      0      0   0/0        1     1     0/0        eoc=1, code valid
-//   9      0      0   0/0        1     1     0/0        track zero
+//   clock  sample fb  refp/refn  trk_a trk_b route_a  notes
+//   0      1      0   0/0        1     1     0        input sampled, acc=0
+//   1..7   0      1   d          1     1     0        one residue step each
+//   8      0      0   0/0        1     1     0        eoc=1, code valid
+//   9      0      0   0/0        1     1     0        track zero
 //   The decision register d={dp,dn} takes the comparator at the edges that
 //   start clocks 1..8 (d0..d7); raw=d. At each of those edges
 //   acc <= 2*acc + d_k, d_k in {-1,0,+1}; at the edge starting clock 8,
 //   C = acc in [-255,255] and code <= floor((C+256)/2).
 //
-// Test mode (tm=1): one sample and one residue step, routed to the test pin
-//   clock  sample fb  refp/refn  trk_a trk_b route_a route_b
-//   0      1      0   0/0        1     1     0       0
-//   1      0      0   0/0        0     0     0       1   B's held sample out
-//   2      0      1   d0         1     0     0       0   residue into cell A
-//   3      0      0   0/0        0     0     1       0   A's residue out
-//   4..9   0      0   0/0        1     1     0       0   idle
+// Test mode (tm=1): cell A read twice at the test pin (architecture, "Timing")
+//   clock  sample fb  refp/refn  trk_a trk_b route_a  notes
+//   0      1      0   0/0        1     1     0        A samples x0, B tracks A
+//   1      0      0   0/0        0     0     1        A's held x0 out
+//   2      0      1   d0         1     0     0        residue step into A
+//   3      0      0   0/0        0     0     1        A's held residue out
+//   4..9   0      0   0/0        1     1     0        idle
 //   d0 is taken at the edge starting clock 1; raw holds d0 for the frame.
+//   B holds x0 from clock 1 to clock 3 (its x2 copies feed clock 2's step).
+//   Both readings leave cell A through the same route at the same pin
+//   potential, so their ratio is the loop's x1/x0.
 //   code and eoc are not updated (eoc=0).
 //
 // Decision encoding: dp=1 means d=+1, dn=1 means d=-1, neither means d=0.
@@ -55,8 +58,7 @@ module espra_ctrl (
     output logic       refn,
     output logic       trk_a,
     output logic       trk_b,
-    output logic       route_a,
-    output logic       route_b
+    output logic       route_a
 );
 
     // ---------------------------------------------------------------- reset
@@ -104,7 +106,7 @@ module espra_ctrl (
     assign c_off = acc_nx[8:0] + 9'd256;  // no wrap: C+256 is 1..511
 
     // Enables of the next clock, from the two tables in the header.
-    logic sample_nx, fb_nx, trk_a_nx, trk_b_nx, route_a_nx, route_b_nx;
+    logic sample_nx, fb_nx, trk_a_nx, trk_b_nx, route_a_nx;
 
     always_comb begin
         sample_nx  = (cnt_nx == 4'd0);
@@ -112,14 +114,12 @@ module espra_ctrl (
             fb_nx      = (cnt_nx == 4'd2);
             trk_a_nx   = !(cnt_nx == 4'd1 || cnt_nx == 4'd3);
             trk_b_nx   = !(cnt_nx >= 4'd1 && cnt_nx <= 4'd3);
-            route_a_nx = (cnt_nx == 4'd3);
-            route_b_nx = (cnt_nx == 4'd1);
+            route_a_nx = (cnt_nx == 4'd1 || cnt_nx == 4'd3);
         end else begin
             fb_nx      = (cnt_nx >= 4'd1 && cnt_nx <= 4'd7);
             trk_a_nx   = 1'b1;
             trk_b_nx   = 1'b1;
             route_a_nx = 1'b0;
-            route_b_nx = 1'b0;
         end
     end
 
@@ -140,7 +140,6 @@ module espra_ctrl (
             trk_a   <= 1'b1;
             trk_b   <= 1'b1;
             route_a <= 1'b0;
-            route_b <= 1'b0;
         end else begin
             run     <= 1'b1;
             cnt     <= cnt_nx;
@@ -156,7 +155,6 @@ module espra_ctrl (
             trk_a   <= trk_a_nx;
             trk_b   <= trk_b_nx;
             route_a <= route_a_nx;
-            route_b <= route_b_nx;
             if (!tm_nx && cnt_nx == 4'd8) begin
                 code <= c_off[8:1];          // floor((C+256)/2)
                 eoc  <= 1'b1;

@@ -3,13 +3,13 @@
 // top module in Verilator's order, which is not the declaration order when
 // there are several scalar ports. d_cosim maps the first node of its vector
 // to the MSB: the d_cosim input vector is [dn dp tm rst_n clk] and the output
-// vector is [route_b route_a trk_b trk_a refn refp fb sample raw1 raw0 eoc
+// vector is [route_a trk_b trk_a refn refp fb sample raw1 raw0 eoc
 // code7 .. code0] (see the controller's SPICE subcircuit).
 
 module espra_ctrl_cosim (
     input  logic [4:0]  din,     // {dn, dp, tm, rst_n, clk}
-    output logic [18:0] dout     // {route_b, route_a, trk_b, trk_a, refn,
-                                 //  refp, fb, sample, raw[1:0], eoc, code}
+    output logic [17:0] dout     // {route_a, trk_b, trk_a, refn, refp, fb,
+                                 //  sample, raw[1:0], eoc, code}
 );
 
     espra_ctrl u_ctrl (
@@ -27,8 +27,7 @@ module espra_ctrl_cosim (
         .refn    (dout[14]),
         .trk_a   (dout[15]),
         .trk_b   (dout[16]),
-        .route_a (dout[17]),
-        .route_b (dout[18])
+        .route_a (dout[17])
     );
 
 endmodule

@@ -3,15 +3,22 @@
 signoff runs this once for each corner and sample (`python3 -m tester.bench`), with the
 corner's models in $SIGNOFF_HEADER and the leaves' netlists in $SIGNOFF_NETLIST. It writes
 one ngspice deck in $SIGNOFF_DIR that holds the analog block and the controller in test mode
-(TM = 1), converts four input levels for two frames each, and reads in the same run:
-  - the test pin: B's held sample in window 1 and A's held residue in window 3 (currents
-    out of ATEST, held at VLOOP), with RAW, written as a record file (tm_records.txt);
-  - the loop: x0 = the current into S at the end of clock 0's phase 1 (sense source
-    vsense_in) and x1 = the current into S at the end of clock 2's phase 1 (the copies'
-    and references' sense sources), the in-loop residue step of the same frame.
-The tester procedure (tester.espra_tester) reads the records and takes the gain from each
-pair of levels with the same d0; the in-loop gain of the same pair comes from the sense
-sources. Prints `gain_error_pct` for each pair (the row's figure), with both gains.
+(TM = 1) and runs ONE transient, frame by frame: the deck's script stops it in clock 4 of
+each frame (`stop when time`), reads RAW, sets the next frame's input (`alter` of a dc
+source) and resumes.
+  - Gain frames, every corner: four input levels, two frames each. Each frame gives the
+    test pin's two readings of cell A (clock 1: held x0, clock 3: held residue; currents
+    out of ATEST, held at VLOOP) with RAW, written as a record file (tm_records.txt), and
+    the loop's own x0 (current into S in clock 0's phase 1, vsense_in) and x1 (the copies'
+    and references' current into S in clock 2's phase 1, vsense_cp + vsense_ref).
+  - Threshold frames, at tt only: the bisection of both thresholds on RAW
+    (tester.espra_tester.bisect_both, 2 + 2*BISECT_STEPS frames), run by the deck's
+    script; the frames are written as tm_bisect.txt and the procedure is replayed on
+    them, which checks that the script took the procedure's inputs, frame by frame.
+Prints, for each pair of gain levels with the same d0, tester_gain, loop_gain and
+gain_error_pct (the row's figure); at tt, high_ua, low_ua, high_error_pct, low_error_pct
+(the threshold bench's names: each threshold as the held current x0 and its error in % of
+the Iref delivered, read at the sense source vsense_iref) and iref_ua.
 Exits non-zero when the simulation or the procedure fails.
 """
 
@@ -25,18 +32,30 @@ from pathlib import Path
 
 from tester import espra_tester as tp
 
-# Input levels as fractions of the span end vfs: pairs with the same d0 (0, then +1).
+# Gain levels as fractions of the span end vfs: a d0 = 0 pair symmetric about zero (it
+# cancels A's even-order readout error, see the procedure), then a d0 = +1 pair.
 LEVELS = [-0.18, 0.18, 0.48, 0.72]
 PAIRS = [(0, 1), (2, 3)]
-FRAMES = 2                  # frames per level: the tester averages them
-WIN = (0.30, 0.46)          # read window inside phase 1, in clock periods
+FRAMES = 2                  # frames per gain level: the tester averages them
+WIN = (0.30, 0.46)          # read window inside each clock (phase 1), in clock periods
+STOP = 4                    # the script stops each frame in clock 4 (idle) to set the next input
+# Bisection (tt only): bracket -+BRACKET*vfs (raw_n on, raw_p on), both thresholds together:
+# 2 + 2*7 = 16 frames, 24 with the gain's 8 in the one transient. 7 steps leave a final
+# bracket of 1.2*vfs/128, about 0.9 % of Iref, and the threshold is read at its middle.
+BRACKET = 0.6
+BISECT_STEPS = 7
+FIELDS = ("f", "lvl", "rp", "rn", "held", "res", "x0", "x1")
 
 
-def deck(root: Path, header: str, netlist: str, out: Path) -> str:
+def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool) -> str:
     timing = (root / "benches/timing.spice").read_text().replace("$ROOT", str(root))
     (out / "timing_tm.spice").write_text(timing)
-    nframes = len(LEVELS) * FRAMES
-    levels = " ".join(f"{v:g}" for v in LEVELS)
+    ng = len(LEVELS) * FRAMES
+    nb = 2 + 2 * BISECT_STEPS if bisect else 0
+    # one element a line: compose would read "-0.18 -0.18" as a subtraction
+    glv = "\n".join(f"let glv[{i}] = {v:g}"
+                     for i, v in enumerate(v for v in LEVELS for _ in range(FRAMES)))
+    w0, w1 = WIN
     return f"""* ESPRA tester bench (written by tester/bench.py)
 .include {header}
 .include {netlist}
@@ -45,43 +64,195 @@ def deck(root: Path, header: str, netlist: str, out: Path) -> str:
 .include {root}/netlist/espra_ctrl_cosim.spice
 .include {out}/timing_tm.spice
 vtm TM 0 {{dvdd}}
-* frame f (10 clocks from t0 + 10 f tclk) converts level floor(f / {FRAMES}); set 2 clocks before
-bfr FIDX 0 v = max(0, floor((time - t0 + 2*tclk)/(10*tclk)))
-.func lvl(l) {{ {" : ".join(f"l < {i + 0.5} ? {v:g}" for i, v in enumerate(LEVELS[:-1]))} : {LEVELS[-1]:g} }}
-bvin VINS 0 v = vinn + vfs*lvl(floor((v(FIDX) + 0.5)/{FRAMES}))
+* t0 (clock 0 of the first frame, from the timing file) as a node, for the script
+vt0 T0V 0 {{t0}}
+* the input in units of the span end vfs: a dc source that the script alters in clock {STOP}
+vlev LEV 0 dc {LEVELS[0]:g}
+bvin VINS 0 v = vinn + vfs*v(LEV)
 rvin VINS VINR 100
 cvin VINR 0 10p
 evin VINP 0 VINR 0 1
 .control
-tran 0.2n {1.2e-6 + nframes * 1e-6 + 0.1e-6:.4g}
+set numdgt=12
+save v(RAW1) v(RAW0) v(DVDD) v(T0V) v(TCLKV) vsense_iref#branch v.xana.xcore.vsense_in#branch
+save v.xana.xcore.vsense_cp#branch v.xana.xcore.vsense_ref#branch v.xana.xcore.vsense_at#branch
+* a first stop at 1 ns gives t0 and the clock; then one stop a frame, in clock {STOP}
+stop when time = 1n
+tran 0.2n 1m
 let tc = v(TCLKV)[0]
-let t0 = 12*tc
+let t0 = v(T0V)[0]
+let half = v(DVDD)[0]/2
+let ng = {ng}
+let nfr = {ng + nb}
+let glv = vector(ng + 1)*0
+{glv}
+let lvl = vector(nfr)*0
+let dd = vector(nfr)*0
+let lvl[0] = glv[0]
+* bisection state: on and off inputs of the high (raw_p) and low (raw_n) searches
+let bb = {BRACKET:g}
+let hon = 0
+let hoff = 0
+let lon = 0
+let loff = 0
 let f = 0
-while f < {nframes}
+while f < nfr
+  let ts = t0 + (10*f + {STOP})*tc
+  stop when time = $&ts
+  resume
+  let n = length(time)
+  if time[n-1] lt ts - 1n
+    echo "Error: the transient ended before frame $&f's stop"
+    quit 1
+  end
+  let dd[f] = (v(RAW1)[n-1] gt half) - (v(RAW0)[n-1] gt half)
+  let j = f - ng - 2
+  if j ge 0
+    if j - 2*floor(j/2) eq 0
+      if dd[f] eq 1
+        let hon = lvl[f]
+      else
+        let hoff = lvl[f]
+      end
+    else
+      if dd[f] eq -1
+        let lon = lvl[f]
+      else
+        let loff = lvl[f]
+      end
+    end
+  end
+  if f eq ng + 1
+    if dd[ng] eq 1
+      let hon = lvl[ng]
+      let hoff = lvl[ng + 1]
+    else
+      let hon = lvl[ng + 1]
+      let hoff = lvl[ng]
+    end
+    if dd[ng] eq -1
+      let lon = lvl[ng]
+      let loff = lvl[ng + 1]
+    else
+      let lon = lvl[ng + 1]
+      let loff = lvl[ng]
+    end
+  end
+  if f + 1 lt nfr
+    let k = f + 1
+    let j = k - ng - 2
+    if k lt ng
+      let lvl[k] = glv[k]
+    end
+    if k eq ng
+      let lvl[k] = -bb
+    end
+    if k eq ng + 1
+      let lvl[k] = bb
+    end
+    if j ge 0
+      if j - 2*floor(j/2) eq 0
+        let lvl[k] = 0.5*(hon + hoff)
+      else
+        let lvl[k] = 0.5*(lon + loff)
+      end
+    end
+    let next = lvl[k]
+    alter vlev dc = $&next
+  end
+  let f = f + 1
+end
+* the frames' readings: the test pin in clocks 1 and 3, the loop in clocks 0 and 2
+let tb = t0 + 10*nfr*tc
+meas tran iref avg i(vsense_iref) from=$&t0 to=$&tb
+print iref
+let f = 0
+while f < nfr
   let fs = t0 + 10*f*tc
-  let ta = fs + {WIN[0]}*tc
-  let tb = fs + {WIN[1]}*tc
+  let ta = fs + {w0}*tc
+  let tb = fs + {w1}*tc
   meas tran x0 avg i(v.xana.xcore.vsense_in) from=$&ta to=$&tb
-  let ta = fs + (1 + {WIN[0]})*tc
-  let tb = fs + (1 + {WIN[1]})*tc
+  let ta = fs + (1 + {w0})*tc
+  let tb = fs + (1 + {w1})*tc
   meas tran held avg i(v.xana.xcore.vsense_at) from=$&ta to=$&tb
-  let ta = fs + (2 + {WIN[0]})*tc
-  let tb = fs + (2 + {WIN[1]})*tc
+  let ta = fs + (2 + {w0})*tc
+  let tb = fs + (2 + {w1})*tc
   meas tran xc avg i(v.xana.xcore.vsense_cp) from=$&ta to=$&tb
   meas tran xr avg i(v.xana.xcore.vsense_ref) from=$&ta to=$&tb
-  let ta = fs + (3 + {WIN[0]})*tc
-  let tb = fs + (3 + {WIN[1]})*tc
+  let ta = fs + (3 + {w0})*tc
+  let tb = fs + (3 + {w1})*tc
   meas tran res avg i(v.xana.xcore.vsense_at) from=$&ta to=$&tb
   let tr = fs + 2.5*tc
   meas tran rp find v(RAW1) at=$&tr
   meas tran rn find v(RAW0) at=$&tr
   let x1 = xc + xr
-  echo "REC $&f $&rp $&rn $&held $&res $&x0 $&x1"
+  let lv = lvl[f]
+  echo "REC"
+  print f lv rp rn held res x0 x1
+  echo "END"
   let f = f + 1
 end
 .endc
 .end
 """
+
+
+def parse_frames(text: str) -> tuple[float, list[dict]]:
+    """The deck's output: the Iref delivered and, per frame, FIELDS as floats."""
+    m = re.search(r"(?m)^iref\s*=\s*(\S+)", text)
+    if not m:
+        raise tp.TesterError("no iref in the deck's output")
+    iref = float(m[1])
+    frames = []
+    for block in re.findall(r"(?ms)^REC\s*$(.*?)^END\s*$", text):
+        values = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", block))
+        try:
+            frame = {"lvl" if k == "lv" else k: float(values[k])
+                     for k in ("f", "lv", "rp", "rn", "held", "res", "x0", "x1")}
+        except (KeyError, ValueError) as exc:
+            raise tp.TesterError(f"frame {len(frames)}: unreadable record ({exc})") from None
+        frames.append(frame)
+    return iref, frames
+
+
+def record_lines(frames: list[dict], vfs: float, half: float, level_of) -> list[str]:
+    """Record lines (the procedure's file format) for frames; level_of(i) -> (level, frame)."""
+    lines = []
+    for i, fr in enumerate(frames):
+        level, frame = level_of(i)
+        raw_p, raw_n = int(fr["rp"] > half), int(fr["rn"] > half)
+        lines.append(f"{level} {fr['lvl'] * vfs:.9f} {frame} {raw_p} {raw_n} "
+                     f"{fr['held']:.9e} {fr['res']:.9e}")
+    return lines
+
+
+def replay_bisection(data: dict[int, tp.LevelData], vfs: float, iref: float,
+                     tol: float = 1e-5) -> tuple[tp.Threshold, tp.Threshold]:
+    """bisect_both on the recorded bisection frames (level i = i-th frame, in order).
+
+    Each input that the procedure asks for must be the one the deck's script set
+    (within tol of vfs): otherwise the script left the procedure, a BisectError.
+    """
+    queue = list(range(len(data)))
+
+    def measure(vins):
+        out = []
+        for v in vins:
+            if not queue:
+                raise tp.BisectError(f"the procedure asks for input {v:g} V after the "
+                                     f"{len(data)} frames of the run")
+            lv = data[queue.pop(0)]
+            if abs(lv.vin - v) > tol * vfs:
+                raise tp.BisectError(f"frame {lv.level}: the deck set {lv.vin:.6g} V where "
+                                     f"the procedure asks for {v:.6g} V")
+            out.append(lv)
+        return out
+
+    result = tp.bisect_both(measure, -BRACKET * vfs, BRACKET * vfs, steps=BISECT_STEPS,
+                            iref=iref)
+    if queue:
+        raise tp.BisectError(f"{len(queue)} frames of the run left unused by the procedure")
+    return result
 
 
 def main() -> int:
@@ -90,37 +261,57 @@ def main() -> int:
     out.mkdir(parents=True, exist_ok=True)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     dvdd = float(os.environ.get("SIGNOFF_DVDD", os.environ.get("SIGNOFF_VDD", "1.2")))
+    bisect = os.environ.get("SIGNOFF_CORNER") == "tt"
     vfs = float(re.search(r"vfs=([0-9.eE+-]+)", (root / "benches/conditions.spice").read_text())[1])
     path = out / "tester.spice"
-    path.write_text(deck(root, header, netlist, out))
+    path.write_text(deck(root, header, netlist, out, bisect))
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=out, capture_output=True, text=True)
-    (out / "tester.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?m)^Error", run.stdout + run.stderr):
+    log = run.stdout + run.stderr
+    (out / "tester.log").write_text(log)
+    if run.returncode != 0 or re.search(r"(?m)^Error", log):
         print("tester bench: ngspice failed; see tester.log", file=sys.stderr)
         return 1
-    rows = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("REC ")]
-    if len(rows) != len(LEVELS) * FRAMES:
-        print(f"tester bench: {len(rows)} frames read, {len(LEVELS) * FRAMES} expected", file=sys.stderr)
+    ng = len(LEVELS) * FRAMES
+    nb = 2 + 2 * BISECT_STEPS if bisect else 0
+    try:
+        iref, frames = parse_frames(run.stdout)
+    except tp.TesterError as exc:
+        print(f"tester bench: {exc}; see tester.log", file=sys.stderr)
         return 1
-    loop = {}
-    lines = [tp.HEADER, "# written by tester/bench.py from one transistor-level run"]
-    for f, rp, rn, held, res, x0, x1 in rows:
-        f = int(float(f))
-        level, frame = divmod(f, FRAMES)
-        raw_p, raw_n = int(float(rp) > dvdd / 2), int(float(rn) > dvdd / 2)
-        vin = LEVELS[level] * vfs
-        lines.append(f"{level} {vin:.6f} {frame} {raw_p} {raw_n} {float(held):.6e} {float(res):.6e}")
-        loop.setdefault(level, []).append((float(x0), float(x1)))
+    if len(frames) != ng + nb:
+        print(f"tester bench: {len(frames)} frames read, {ng + nb} expected", file=sys.stderr)
+        return 1
+    for i, fr in enumerate(frames[:ng]):
+        if abs(fr["lvl"] - LEVELS[i // FRAMES]) > 1e-9:
+            print(f"tester bench: frame {i} ran at level {fr['lvl']:g}, not "
+                  f"{LEVELS[i // FRAMES]:g}", file=sys.stderr)
+            return 1
+    note = "# written by tester/bench.py from one transistor-level run"
     rec = out / "tm_records.txt"
-    rec.write_text("\n".join(lines) + "\n")
+    rec.write_text("\n".join([tp.HEADER, note] + record_lines(
+        frames[:ng], vfs, dvdd / 2, lambda i: divmod(i, FRAMES))) + "\n")
     data = tp.read_records(rec, levels=list(range(len(LEVELS))))
+    loop: dict[int, list] = {}
+    for i, fr in enumerate(frames[:ng]):
+        loop.setdefault(i // FRAMES, []).append((fr["x0"], fr["x1"]))
     for a, b in PAIRS:
-        g_test = tp.gain_from_levels(data[a], data[b])
+        g_test = tp.gain_from_levels(data[a], data[b], iref=iref)
         (x0a, x1a), (x0b, x1b) = (tuple(sum(v) / len(v) for v in zip(*loop[i])) for i in (a, b))
         g_loop = (x1b - x1a) / (x0b - x0a)
         print(f"tester_gain = {g_test:.6f}")
         print(f"loop_gain = {g_loop:.6f}")
         print(f"gain_error_pct = {100 * (g_test / g_loop - 1):.4f}")
+    if bisect:
+        bis = out / "tm_bisect.txt"
+        bis.write_text("\n".join([tp.HEADER, note + ": the bisection's frames, a level each"]
+                                 + record_lines(frames[ng:], vfs, dvdd / 2,
+                                                lambda i: (i, 0))) + "\n")
+        high, low = replay_bisection(tp.read_records(bis), vfs, iref)
+        print(f"high_ua = {high.x0 * 1e6:.4f}")
+        print(f"low_ua = {low.x0 * 1e6:.4f}")
+        print(f"high_error_pct = {high.error_pct:.4f}")
+        print(f"low_error_pct = {low.error_pct:.4f}")
+        print(f"iref_ua = {iref * 1e6:.4f}")
     return 0
 
 

@@ -1,22 +1,23 @@
 """ESPRA production test procedure: loop gain and comparator thresholds from test mode.
 
-In test mode (TM = 1) the converter repeats a 10-clock frame: it samples the input,
-decides d0, drives the held sample x0 onto the analog test pin ATEST in window 1 and
-the residue x1 = G*x0 - d0*Iref in window 3, and shows d0 on RAW[1:0] = (dp, dn).
-The tester holds ATEST at the loop's potential and averages each window's current
-over several frames at one input level.
+In test mode (TM = 1) the converter repeats a 10-clock frame (architecture, "Timing"): in
+clock 0 cell A samples the input and the comparators decide d0; in clock 1 A's held sample
+x0 goes to the analog test pin ATEST; in clock 2 one residue step x1 = G*x0 - d0*Iref goes
+into A; in clock 3 A's held residue goes to ATEST; RAW[1:0] = (dp, dn) shows d0. Both
+readings leave the same cell through the same switch at the same pin potential, so A's
+transfer cancels in their ratio. The tester holds ATEST at the loop's potential (VLOOP)
+and averages each window's current over several frames at one input level.
 
 Loop quantities
     x     current into the loop's summing node S, in amperes.
-    Iref  20 uA nominal.
+    Iref  30 uA nominal.
     d0    +1 when x0 > +Iref/4 (raw_p = 1), -1 when x0 < -Iref/4 (raw_n = 1), else 0.
     x1    G*x0 - d0*Iref, G = 2 nominal.
 
 Sign convention at the pin
     A record's ``held_a`` and ``residue_a`` are currents flowing OUT of the chip's
-    ATEST pin into the tester, in amperes.
-    The held cell (B, a PMOS memory) pushes its sample out:      x0 = +held_a.
-    The residue cell (A, an NMOS memory) pulls its held current in: x1 = -residue_a.
+    ATEST pin into the tester, in amperes. Both come from cell A, an NMOS memory that
+    pulls its held current in through ATEST:  x0 = -held_a,  x1 = -residue_a.
 
 Record file (written by the bench), UTF-8 text
     first line exactly ``# espra tm records v1``; other lines starting with '#' are
@@ -28,6 +29,12 @@ Loop gain
     The offset x1 - G*x0 must then be about -d0*Iref (within OFFSET_TOL of Iref) for
     d0 = +-1, and within +-Iref/4 of 0 for d0 = 0; an offset about +d0*Iref means the
     decision sign is swapped and is reported as such.
+    Both readings pass A's readout r(x) = x + e(x). For e = k0 + k2*x^2/Iref a pair's
+    gain is off by about 2*k2*(c1 - c0)/Iref (relative), c0 and c1 the centres of its
+    x0 and x1. A d0 = 0 pair placed symmetrically about zero (x0 = -a, +a) has c0 = 0
+    and c1 = the loop's offset at zero input, so the even-order terms cancel to second
+    order: it is the pair for the gain. A pair with d0 = +-1 keeps the error (c1 - c0
+    is a fraction of Iref there).
 
 Thresholds
     Bisection of the input on RAW: 'high' finds where raw_p turns on, 'low' where
@@ -46,14 +53,15 @@ from dataclasses import dataclass
 from typing import Callable, Iterable, Mapping, Sequence
 
 HEADER = "# espra tm records v1"
-IREF = 20e-6            # nominal reference current, A
+IREF = 30e-6            # nominal reference current, A
 N_FIELDS = 7            # level vin_v frame raw_p raw_n held_a residue_a
 MIN_DX0_FRACTION = 1 / 50   # two gain levels must differ in x0 by at least Iref/50
 OFFSET_TOL = 0.25           # decision offset must lie within 25 % of Iref of -d0*Iref
 
-# Pin-to-loop signs (see "Sign convention at the pin" above).
-HELD_SIGN = +1.0        # held cell B pushes its sample out of ATEST: x0 = +held_a
-RESIDUE_SIGN = -1.0     # residue cell A pulls its current into ATEST: x1 = -residue_a
+# Pin-to-loop signs (see "Sign convention at the pin" above): both readings are cell A's,
+# an NMOS memory that pulls its held current in through ATEST.
+HELD_SIGN = -1.0        # clock 1, A's held sample: x0 = -held_a
+RESIDUE_SIGN = -1.0     # clock 3, A's held residue: x1 = -residue_a
 
 
 class TesterError(Exception):
@@ -391,7 +399,7 @@ def _cmd_gain(args):
 
 def _cmd_check(args):
     data = read_records(args.file, levels=args.levels)
-    print(f"# {args.file}: {len(data)} levels; x0 = +held_a, x1 = -residue_a")
+    print(f"# {args.file}: {len(data)} levels; x0 = -held_a, x1 = -residue_a")
     print(f"{'level':>5} {'vin_v':>12} {'d0':>3} {'frames':>6} "
           f"{'x0_a':>13} {'x1_a':>13} {'x0/Iref':>8} {'x1/Iref':>8}")
     for lv in data.values():
@@ -403,7 +411,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tester.espra_tester",
                                      description="ESPRA production test procedure")
     common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--iref", type=float, default=IREF, help="Iref in A (default 20e-6)")
+    common.add_argument("--iref", type=float, default=IREF, help="Iref in A (default 30e-6)")
     sub = parser.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("gain", parents=[common],
                        help="loop gain from two levels of the same decision")

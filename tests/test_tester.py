@@ -18,9 +18,10 @@ if str(ROOT) not in sys.path:
 from tester import espra_tester as et  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-IREF = 20e-6
+IREF = 30e-6
 G_KNOWN = 2.0100            # gain of residue_g2p0100.rec
 G_SCALED = 2.0100 / 2       # gain of residue_g1p0050_scaled.rec
+EVEN_K2 = 0.01              # square term of residue_g2p0100_even.rec's readout (per Iref)
 GAIN_TOL = 1e-4
 PAIRS = [(0, 1), (2, 3), (4, 5)]    # same-decision pairs: d0 = 0, +1, -1
 
@@ -47,6 +48,23 @@ def test_known_gain():
     assert_gains_of_both_records()
 
 
+def test_symmetric_d0_zero_pair_cancels_even_order_readout():
+    """A's readout with an offset and a square term (1 % of Iref at Iref): the d0 = 0 pair
+    at x0 = -+0.15 Iref gives G but for 2*k2*offset/Iref (2e-4, the loop's 0.01 Iref offset
+    at zero input); the d0 = +-1 pairs are off by 2*k2*(c1 - c0)/Iref, about -0.8 %."""
+    data = et.read_records(CASES / "residue_g2p0100_even.rec")
+    for a, b in ((0, 1), (1, 0)):
+        g = et.gain_from_levels(data[a], data[b], iref=IREF)
+        assert abs(g / G_KNOWN - 1 - 2 * EVEN_K2 * 0.01) <= GAIN_TOL / G_KNOWN
+    for i, j in PAIRS[1:]:
+        g = et.gain_from_levels(data[i], data[j], iref=IREF)
+        c0 = 0.5 * (data[i].x0 + data[j].x0)         # read values: centres to 1e-3 Iref
+        c1 = 0.5 * (data[i].x1 + data[j].x1)
+        predicted = 2 * EVEN_K2 * (c1 - c0) / IREF
+        assert abs(g / G_KNOWN - 1) > 10 * GAIN_TOL      # the readout error shows here
+        assert g / G_KNOWN - 1 == pytest.approx(predicted, rel=0.1)
+
+
 def test_gain_order_does_not_matter():
     data = et.read_records(CASES / "residue_g2p0100.rec")
     for i, j in PAIRS:
@@ -54,14 +72,14 @@ def test_gain_order_does_not_matter():
 
 
 def test_pin_sign_convention():
-    """x0 = +held_a and x1 = -residue_a, averaged over the frames of a level."""
+    """x0 = -held_a and x1 = -residue_a (both cell A's), averaged over a level's frames."""
     path = CASES / "residue_g2p0100.rec"
     rows = np.loadtxt(path, comments="#")
     data = et.read_records(path)
     for level, lv in data.items():
         sel = rows[rows[:, 0] == level]
         assert lv.frames == len(sel)
-        assert lv.x0 == pytest.approx(+sel[:, 5].mean(), rel=1e-12)
+        assert lv.x0 == pytest.approx(-sel[:, 5].mean(), rel=1e-12)
         assert lv.x1 == pytest.approx(-sel[:, 6].mean(), rel=1e-12)
         assert lv.d0 == int(sel[0, 3] - sel[0, 4])
     # level 3 (x0 = +0.8 Iref, d0 = +1): x1 = 2.01*0.8 Iref - Iref + 0.01 Iref = +0.618 Iref
@@ -78,9 +96,10 @@ MUTANTS = {
     "returns G/2": lambda mp: _wrap_gain(mp, 0.5),
     "returns 2G": lambda mp: _wrap_gain(mp, 2.0),
     "constant 2.01": lambda mp: mp.setattr(et, "gain_from_levels", lambda a, b, **kw: 2.01),
-    "held and residue swapped": lambda mp: mp.setattr(et, "pin_to_loop", lambda h, r: (+r, -h)),
-    "residue pin sign wrong": lambda mp: mp.setattr(et, "pin_to_loop", lambda h, r: (+h, +r)),
-    "held pin sign wrong": lambda mp: mp.setattr(et, "pin_to_loop", lambda h, r: (-h, -r)),
+    "held and residue swapped": lambda mp: mp.setattr(et, "pin_to_loop", lambda h, r: (-r, -h)),
+    "residue pin sign wrong": lambda mp: mp.setattr(et, "pin_to_loop", lambda h, r: (-h, +r)),
+    "held pin sign wrong": lambda mp: mp.setattr(et, "pin_to_loop", lambda h, r: (+h, -r)),
+    "held read as cell B's (old frame)": lambda mp: mp.setattr(et, "HELD_SIGN", +1.0),
 }
 
 

@@ -13,6 +13,7 @@ Device list (one item a line; '#' starts a comment line, ';' the reason of a dev
     M<name> D G S B nmos|pmos w=.. l=.. [ng=..] [m=..] ; reason
     R<name> P M B w=.. l=.. [b=..] [m=..] ; reason      (rppd, body terminal B)
     C<name> P M VALUE [m=..] ; reason                   (ideal wire-load capacitor)
+    K<name> P M w=.. l=.. [m=..] ; reason               (MIM capacitor, cap_cmim)
     V<name> P M VALUE ; reason                          (0 V sense source)
 """
 import re
@@ -59,6 +60,9 @@ def parse(text):
         elif key[0] in "Rr":
             p, m, b = tok[1:4]
             devs.append(("R", key, dict(P=p, M=m), b, kv(tok[4:]), reason.strip()))
+        elif key[0] in "Kk":
+            p, m = tok[1:3]
+            devs.append(("K", key, dict(P=p, M=m), "cap_cmim", kv(tok[3:]), reason.strip()))
         elif key[0] in "CcVv":
             p, m, val = tok[1:4]
             devs.append((key[0].upper(), key, dict(P=p, M=m), val, kv(tok[4:]), reason.strip()))
@@ -101,6 +105,10 @@ def draw(src):
             attrs = (f"name={name} w={p['w']} l={p['l']} model=rppd body={model} spiceprefix=X "
                      f"b={p.get('b', '0')} m={p.get('m', '1')}")
             out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{{attrs}}}")
+            pinmap = TWO_PINS
+        elif kind == "K":
+            attrs = f"name={name} w={p['w']} l={p['l']} model=cap_cmim spiceprefix=X m={p.get('m', '1')}"
+            out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{{attrs}}}")
             pinmap = TWO_PINS
         elif kind == "C":
             out.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={model} m={p.get('m', '1')}}}")

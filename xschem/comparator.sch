@@ -4,38 +4,40 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: drawn by tools/spice2sch.py from xschem/src/comparator.cir; edit the device list and redraw.} -200 -320 0 0 0.4 0.4 {}
-T {Rectifying current switch: inverter I1 senses IN, followers MF1/MF2 return Y to IN, so IN stays near the inverter threshold.} -200 -290 0 0 0.4 0.4 {}
-T {OUT is high when current is drawn out of IN (the copy beats the reference)} -200 -260 0 0 0.4 0.4 {}
+T {comparator: drawn by tools/spice2sch.py from xschem/src/comparator.cir; edit the device list and redraw.} -200 -380 0 0 0.4 0.4 {}
+T {Rectifying current switch: inverter I1 senses IN, followers MF1/MF2 return Y to IN, so IN stays near the inverter threshold.} -200 -350 0 0 0.4 0.4 {}
+T {OUT is high when current is drawn out of IN (the copy beats the reference)} -200 -320 0 0 0.4 0.4 {}
+T {Scratch runs fin_tb_cmp/fin_tb_cmp60 (30 fF / 60 fF at IN), tt/ss_cold/ss_hot/ff_hot: 75 nA drawn out after 7.5 uA pushed in decides in 18/27/14/11 ns (24/37/20/14 ns)} -200 -290 0 0 0.4 0.4 {}
+T {75 nA pushed in after 7.5 uA drawn out 11/24/10/4 ns (13/33/14/4 ns). Standing current 3.7 uA at tt} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=IN}
 C {opin.sym} -200 120 0 0 {name=p4 lab=OUT}
 C {opin.sym} -200 160 0 0 {name=p5 lab=OUTB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MI1P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MI1P l=0.4u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
-T {sensing inverter: long L keeps its standing current near 5 uA with IN at threshold} 310 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MI1N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sensing inverter: small gate area (IN's charge sets the decision time), standing current about 3 uA at tt} 310 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MI1N l=0.4u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l5 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 740 30 0 0 {name=l7 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 740 0 0 0 {name=l8 sig_type=std_logic lab=AVSS}
-T {sensing inverter, N side} 830 -20 0 0 0.18 0.18 {}
+T {sensing inverter, N side: threshold between the two followers' clamp levels} 830 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=MF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l9 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1220 0 0 0 {name=l10 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1260 30 0 0 {name=l11 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1260 0 0 0 {name=l12 sig_type=std_logic lab=AVSS}
-T {follower that sources IN when the copy wins} 1350 -20 0 0 0.18 0.18 {}
+T {follower that sources IN when the copy wins; small, as its Cgs is a Miller capacitance across I1} 1350 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=MF2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 30 0 0 {name=l13 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1740 0 0 0 {name=l14 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1780 -30 0 0 {name=l15 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1780 0 0 0 {name=l16 sig_type=std_logic lab=AVDD}
-T {follower that sinks IN when the reference wins} 1870 -20 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1780 0 0 0 {name=l16 sig_type=std_logic lab=IN}
+T {follower that sinks IN when the reference wins; body at IN (own well) lowers its Vsg at ss_cold} 1870 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l17 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 180 200 0 0 {name=l18 sig_type=std_logic lab=Y}

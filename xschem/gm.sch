@@ -18,29 +18,29 @@ C {ipin.sym} -200 320 0 0 {name=p9 lab=VBN}
 C {ipin.sym} -200 360 0 0 {name=p10 lab=VBNC}
 C {ipin.sym} -200 400 0 0 {name=p11 lab=VBP}
 C {ipin.sym} -200 440 0 0 {name=p12 lab=VBPC}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RIN w=2u l=102.2u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RIN w=2u l=68.1u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=VINP}
 C {lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=X}
-T {R = 13.2k: 16.6 uA at 0.22 V (tt); w=2u for matching and low 1/f; rppd is linear here (<0.001 % of span)} 310 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNX l=4u w=2u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
+T {R = 8.8k: 25 uA (0.83 Iref) at 0.22 V (tt), 28 uA at ss_cold (lowest rppd), 21 uA at ss_hot; w=2u for matching and low 1/f} 310 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNX l=4u w=3u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l3 sig_type=std_logic lab=X}
 C {lab_pin.sym} 700 0 0 0 {name=l4 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 30 0 0 {name=l5 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 740 0 0 0 {name=l6 sig_type=std_logic lab=AVSS}
-T {18 NMOS units = 22.5 uA: M1 keeps >= 4 uA at +VFS, so G1's log swing stays small (nonlinearity 0.03 % at ff_hot); no cascode: X is a virtual ground at 0.25 V, about the Vds units have under their cascode} 830 -20 0 0 0.18 0.18 {}
+T {18 NMOS units (Iref/16 each) = 33.75 uA: M1 keeps >= 5 uA at +VFS, so G1's log swing stays small (nonlinearity 0.03 % at ff_hot); no cascode: X is a virtual ground at 0.25 V, about the Vds units have under their cascode} 830 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1220 0 0 0 {name=l8 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 1260 30 0 0 {name=l9 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l10 sig_type=std_logic lab=AVSS}
 T {weak-moderate inversion at 4-41 uA: saturated with 0.1 V to S at ff_hot; G1 stays in 0.44-0.76 V, inside the folded cascode's range} 1350 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=MPY l=2u w=2u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=MPY l=2u w=3u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 30 0 0 {name=l11 sig_type=std_logic lab=py}
 C {lab_pin.sym} 1740 0 0 0 {name=l12 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1780 -30 0 0 {name=l13 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=AVDD}
-T {18 PMOS units = 22.5 uA, cancels the sink at X at the output} 1870 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPYC l=1u w=2u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
+T {18 PMOS units = 33.75 uA, cancels the sink at X at the output} 1870 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPYC l=1u w=3u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l15 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 200 0 0 {name=l16 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 220 170 0 0 {name=l17 sig_type=std_logic lab=py}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 740 430 0 0 {name=l35 sig_type=std_logic lab=t}
 C {lab_pin.sym} 700 400 0 0 {name=l36 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 740 370 0 0 {name=l37 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 740 400 0 0 {name=l38 sig_type=std_logic lab=AVDD}
-T {tail 16 PMOS units = 20 uA, not cascoded: the tail node sits near 0.8 V, too high for a cascoded unit at 1.08 V} 830 380 0 0 0.18 0.18 {}
+T {tail 16 two-thirds-width PMOS units = 20 uA, not cascoded: the tail node sits near 0.8 V, too high for a cascoded unit at 1.08 V} 830 380 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 400 0 0 {name=MPA l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 430 0 0 {name=l39 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1220 400 0 0 {name=l40 sig_type=std_logic lab=VINN}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 220 570 0 0 {name=l47 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 180 600 0 0 {name=l48 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 220 630 0 0 {name=l49 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 220 600 0 0 {name=l50 sig_type=std_logic lab=AVSS}
-T {10 NMOS units = 12.5 uA: pair half (10 uA) plus 2.5 uA for the folded branch} 310 580 0 0 0.18 0.18 {}
+T {10 two-thirds-width NMOS units = 12.5 uA: pair half (10 uA) plus 2.5 uA for the folded branch} 310 580 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MNB l=4u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 570 0 0 {name=l51 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 700 600 0 0 {name=l52 sig_type=std_logic lab=VBN}

@@ -1,14 +1,20 @@
 // Self-check of espra_ctrl (Icarus Verilog, -g2012).
 //
-// The comparator inputs come from a behavioural model of the residue loop:
-// the cell output during a clock is the input while sample=1, and
-// x(n+1) = 2*x(n) - d*Iref while fb=1 (d from refp/refn, so the references
-// the controller switches close the loop); the comparator has thresholds at
-// +-Iref/4. Checked:
+// The comparator inputs come from a behavioural model of the residue loop,
+// two memory cells driven by the controller's enables: in phase 1 (clk high)
+// the current into S is the input while sample=1, 2*b - d*Iref while fb=1
+// (d from refp/refn, so the references the controller switches close the
+// loop), else 0; cell A takes it at the end of phase 1 when trk_a=1, else
+// holds; cell B takes A's held value at the end of phase 2 when trk_b=1, else
+// holds; the comparator judges A's held value with thresholds at +-Iref/4,
+// and ATEST shows A's held value while route_a=1. Checked:
 //   - codes for a set of inputs against floor((C+256)/2), with C from a
 //     software model of the same loop, and against the ideal code (+-1 LSB);
-//   - every enable, refp/refn, raw, eoc and code clock by clock in both modes,
-//     including tm changing mid-frame (takes effect at the next frame);
+//   - every enable (sample, fb, trk_a, trk_b, route_a), refp/refn, raw, eoc
+//     and code clock by clock in both modes, including tm changing mid-frame
+//     (takes effect at the next frame);
+//   - test mode reads cell A twice at ATEST: x0 in clock 1, 2*x0 - d0*Iref
+//     in clock 3 (the architecture's "Timing");
 //   - outputs change only just after a rising edge (no combinational path);
 //   - both comparator outputs high read as d=0, and the TM residue step
 //     switching the reference from d0 even when the comparator has changed;
@@ -28,7 +34,7 @@ module espra_ctrl_tb;
     logic       dp = 1'b0, dn = 1'b0;
     logic [7:0] code;
     logic [1:0] raw;
-    logic       eoc, sample, fb, refp, refn, trk_a, trk_b, route_a, route_b;
+    logic       eoc, sample, fb, refp, refn, trk_a, trk_b, route_a;
 
     espra_ctrl dut (.*);
 
@@ -36,24 +42,26 @@ module espra_ctrl_tb;
 
     // ------------------------------------------------------------ loop model
     real vin = 0.0;
-    real x_held = 0.0;                       // value held from the last clock
-    real x_out;                              // settled cell output this clock
+    real a = 0.0;                            // cell A: held at the end of phase 1
+    real b = 0.0;                            // cell B: held at the end of phase 2
+    real s_in;                               // current into S in phase 1
 
     always @* begin
-        if (sample)  x_out = vin;
-        else if (fb) x_out = 2.0 * x_held - (refp ? IREF : refn ? -IREF : 0.0);
-        else         x_out = x_held;
+        if (sample)  s_in = vin;
+        else if (fb) s_in = 2.0 * b - (refp ? IREF : refn ? -IREF : 0.0);
+        else         s_in = 0.0;
     end
 
-    always @(posedge clk) x_held <= x_out;
+    always @(negedge clk) if (trk_a) a <= s_in;   // trk_a of the current clock
+    always @(posedge clk) if (trk_b) b <= a;      // trk_b of the clock that ends
 
     // comparator settles 2 ns after its input; two faults for directed
     // tests: both outputs high, and the two outputs swapped
     logic both_high = 1'b0, swapped = 1'b0;
 
     always @* begin
-        dp <= #2 both_high || (swapped ? (x_out < -IREF / 4.0) : (x_out > IREF / 4.0));
-        dn <= #2 both_high || (swapped ? (x_out > IREF / 4.0) : (x_out < -IREF / 4.0));
+        dp <= #2 both_high || (swapped ? (a < -IREF / 4.0) : (a > IREF / 4.0));
+        dn <= #2 both_high || (swapped ? (a > IREF / 4.0) : (a < -IREF / 4.0));
     end
 
     // ------------------------------------------------------ reference models
@@ -76,16 +84,16 @@ module espra_ctrl_tb;
         return (c < 0) ? 0 : (c > 255) ? 255 : c;
     endfunction
 
-    // expected {sample, fb, trk_a, trk_b, route_a, route_b} for clock k
-    function automatic logic [5:0] enables(logic test, int k);
+    // expected {sample, fb, trk_a, trk_b, route_a} for clock k (the header's tables)
+    function automatic logic [4:0] enables(logic test, int k);
         if (!test)
-            return (k == 0) ? 6'b101100 : (k <= 7) ? 6'b011100 : 6'b001100;
+            return (k == 0) ? 5'b10110 : (k <= 7) ? 5'b01110 : 5'b00110;
         case (k)
-            0:       return 6'b101100;
-            1:       return 6'b000001;
-            2:       return 6'b011000;
-            3:       return 6'b000010;
-            default: return 6'b001100;
+            0:       return 5'b10110;    // A samples x0, B tracks A
+            1:       return 5'b00001;    // A's held x0 out, both hold
+            2:       return 5'b01100;    // residue step into A, B holds
+            3:       return 5'b00001;    // A's held residue out
+            default: return 5'b00110;    // idle
         endcase
     endfunction
 
@@ -109,7 +117,7 @@ module espra_ctrl_tb;
     int         c_obs;        // Horner sum of the observed decisions
     real        v_conv;       // input of the current frame
     int         n_conv = 0, n_tm = 0;
-    logic [18:0] outs_edge;
+    logic [17:0] outs_edge;
 
     always @(negedge rst_n) edges = -1;
     always @(posedge rst_n) edges = 0;
@@ -122,16 +130,16 @@ module espra_ctrl_tb;
         if (k == 1) v_conv = vin;
         #1;
         outs_edge = {code, eoc, raw, sample, fb, refp, refn, trk_a, trk_b,
-                     route_a, route_b};
+                     route_a};
         if (k < 0) begin
             check("reset values", {sample, fb, refp, refn, trk_a, trk_b,
-                                   route_a, route_b, eoc} == 9'b000011000);
+                                   route_a, eoc} == 8'b00001100);
             check("reset code/raw", code == 8'd0 && raw == 2'b00);
             raw_last  = 2'b00;
             code_last = 8'd0;
         end else begin
             check($sformatf("enables tm=%0b clock %0d", frame_tm, k),
-                  {sample, fb, trk_a, trk_b, route_a, route_b}
+                  {sample, fb, trk_a, trk_b, route_a}
                   == enables(frame_tm, k));
             check($sformatf("refp/refn tm=%0b clock %0d", frame_tm, k),
                   refp == (fb && raw == 2'b10) && refn == (fb && raw == 2'b01));
@@ -163,12 +171,12 @@ module espra_ctrl_tb;
                          code, ideal_code(v_conv));
             end else
                 check("code holds", code == code_last);
-            if (frame_tm && k == 1)          // test pin sees B's sample
-                check("TM clock 1 routes the sample", x_out == v_conv);
-            if (frame_tm && k == 3) begin    // test pin sees A's residue
+            if (frame_tm && k == 1)          // test pin sees A's held sample
+                check("TM clock 1 routes A's x0", route_a && a == v_conv);
+            if (frame_tm && k == 3) begin    // test pin sees A's held residue
                 n_tm++;
-                check("TM clock 3 routes 2*vin - d0*Iref",
-                      x_out == 2.0 * v_conv
+                check("TM clock 3 routes A's 2*x0 - d0*Iref",
+                      route_a && a == 2.0 * v_conv
                              - ((raw == 2'b10) ? IREF : (raw == 2'b01) ? -IREF : 0.0));
             end
             raw_last  = raw;
@@ -183,7 +191,7 @@ module espra_ctrl_tb;
         if (rst_n && edges >= 1)
             check("outputs stable between edges",
                   {code, eoc, raw, sample, fb, refp, refn, trk_a, trk_b,
-                   route_a, route_b} == outs_edge);
+                   route_a} == outs_edge);
 
     // ------------------------------------------------------------- stimulus
     task automatic wait_clock(int n);
@@ -252,8 +260,8 @@ module espra_ctrl_tb;
         #20 rst_n = 1'b0;
         #0.1;
         check("async reset in mid-conversion",
-              {sample, fb, refp, refn, trk_a, trk_b, route_a, route_b, eoc}
-              == 9'b000011000 && code == 8'd0 && raw == 2'b00);
+              {sample, fb, refp, refn, trk_a, trk_b, route_a, eoc}
+              == 8'b00001100 && code == 8'd0 && raw == 2'b00);
         #230 rst_n = 1'b1;
         vin = -0.81;
         wait_clock(9);
@@ -267,8 +275,8 @@ module espra_ctrl_tb;
         #20 rst_n = 1'b0;
         #0.1;
         check("async reset in TM frame",
-              {sample, fb, refp, refn, trk_a, trk_b, route_a, route_b, eoc}
-              == 9'b000011000 && code == 8'd0 && raw == 2'b00);
+              {sample, fb, refp, refn, trk_a, trk_b, route_a, eoc}
+              == 8'b00001100 && code == 8'd0 && raw == 2'b00);
         #100 rst_n = 1'b1;
         tm = 1'b0;
         vin = 0.55;

@@ -1,7 +1,11 @@
-# Bias: every current from IREF. A flipped-voltage-follower input holds the IREF pin at a cascoded unit's drain potential (<= 0.2 V).
+# Bias: every current from IREF (Iref = 30 uA, unit Iref/16 = 1.875 uA), the cascode lines, VLOOP and the class-AB dump.
 .cell bias
-.title IREF input: MIN sinks Iref + I_b (20 + 4 units), its gate is VBN; MCG (gate VBNC) carries I_b = 4 PMOS units and regulates the pin.
-.title Units: NMOS w=2u l=4u (cascode w=2u l=2u), PMOS w=2u l=2u, each 1.25 uA = Iref/16. VLOOP: quarter replica of cell A's diode. DUMP: 2x replica of it.
+.title IREF: flipped-voltage-follower input (MIN, MCG), pin = I*R_CG (rppd) <= 0.2 V; MIN's Vds equals every unit's Vds (VBNC made the same way).
+.title Units: NMOS w=3u l=4u (cascode w=3u l=2u, drain at VLOOP); PMOS w=3u l=2u (cascode w=3u l=1u). VBP from 16 PMOS units against 17 NMOS units, their drains held at VLOOP.
+.title VLOOP = Iref-derived current in rppd plus 0.34 of an NMOS Vgs (the Vgs part narrows the rppd corner spread) (scratch runs fin_tb_start, corners tt/ss_cold/ss_hot/ff_hot): VLOOP 0.401/0.380/0.438/0.374 V.
+.title DUMP: class AB, held at VLOOP by two common-gate loops (sink: FVF MD1-MDN; source: MD3-MDP), quiescent 15 uA at tt. Scratch runs fin_tb_bias_dc, fin_tb_dstep3, tt/ss_cold/ss_hot/ff_hot: DUMP - VLOOP idle +2/+9/+1/-7 mV;
+.title 120 uA drawn out -25/-28/-40/-23 mV, 120 uA pushed in +12/+20/+25/+6 mV; back inside +-60 mV within 15/20/19/8 ns of a 0 <-> 120 uA step, 20/36/30/12 ns after a 240 uA reversal.
+.title Same corners (fin_tb_start, fin_tb_su): IREF pin 0.178/0.160/0.194/0.157 V; unit / (Iref/16) 0.996/0.995/1.000/1.031; started (1 %) 1.30/1.18/1.29/0.90 us after the Iref edge; AVDD 94 uA at tt, dump idle.
 .pin AVDD inout
 .pin AVSS inout
 .pin IREF inout
@@ -11,36 +15,69 @@
 .pin VBPC out
 .pin VLOOP out
 .pin DUMP inout
-MIN IREF VBN AVSS AVSS nmos w=2u l=4u m=20 ; input device: 20 units carry Iref + I_b = 25 uA, so VBN gives 1.25 uA a unit
-MCG VBN VCG IREF AVSS nmos w=2u l=2u m=4 ; common gate: pin = VCG - Vgs, held at 0.2 V or less so the bench's 1 MOhm loses at most 1 %
-MIBP pIB VBP AVDD AVDD pmos w=2u l=2u m=4 ; I_b = 4 units = 5 uA, one fifth of MIN's current
-MIBC VBN VBPC pIB AVDD pmos w=2u l=1u m=4 ; unit cascode
+MIN IREF VBN AVSS AVSS nmos w=60u l=4u ng=20 ; input: 20 units carry Iref + I_b, so VBN gives Iref/16 a unit; Vds = pin = the units' Vds
+MCG VBN VCG IREF AVSS nmos w=12u l=2u ng=4 ; FVF common gate at I_b = 4 cascode units: pin = VCG - Vgs = I*R_CG, VBN low impedance
+MIBP pIB VBP AVDD AVDD pmos w=12u l=2u ng=4 ; I_b = 4 PMOS units (MIN then needs 20 units for 16 + 4)
+MIBC VBN VBPC pIB AVDD pmos w=12u l=1u ng=4 ; unit cascodes
 MSU IREF SU VBN AVSS nmos w=1u l=1u ; start-up: while the bias is off, the pin's charge turns VBN on
-MSUP SU AVSS AVDD AVDD pmos w=0.3u l=10u ; weak pull-up: the start-up is on while VBNC is low
-MSUN SU VBNC AVSS AVSS nmos w=1u l=1u ; once VBNC is up the start-up is off, so the input loop alone sets VBN
-MPD1 nPD VBN AVSS AVSS nmos w=2u l=4u m=16 ; 16 NMOS units feed the PMOS diode: 20 uA keeps VBP's impedance near 5 kOhm, so the cells' coupling settles in ns
-MPD1C VBP VBNC nPD AVSS nmos w=2u l=2u m=16 ; unit cascode
-MPD2 pPD VBP AVDD AVDD pmos w=2u l=2u m=16 ; PMOS diode of 16 units: VBP (wide-swing, gate at the cascode's drain)
-MPD2C VBP VBPC pPD AVDD pmos w=2u l=1u m=16 ; unit cascode of the diode
-MCP1 VBPC VBN AVSS AVSS nmos w=2u l=4u m=8 ; 8 NMOS units (uncascoded, start first) feed the VBPC diode: 10 uA for a low impedance
-MCP2 VBPC VBPC AVDD AVDD pmos w=4u l=6u ; long PMOS diode: VBPC about AVDD - 0.9 V, units keep about 0.3 V across
-MCN1 VBNC VBPC AVDD AVDD pmos w=4u l=6u ; mirror of the VBPC diode feeds the VBNC diode with 10 uA
-MCN2 VBNC VBNC AVSS AVSS nmos w=2.4u l=6u ; long NMOS diode: VBNC about 0.6 V, so NMOS units keep about 0.27 V across (output conductance 0.7 %/V)
-MCG1 VCG VBPC AVDD AVDD pmos w=0.5u l=6u ; mirror of the VBPC diode feeds the VCG diode
-MCG2 VCG VCG AVSS AVSS nmos w=0.6u l=6u ; long NMOS diode: VCG about 0.53 V sets the IREF pin near 0.2 V
-MCD5 AVSS VCG AVSS AVSS nmos w=4u l=4u ; decoupling of VCG
-MLR dLR VLOOP AVSS AVSS nmos w=4u l=4u ; VLOOP: a quarter of cell A's memory at a quarter of J_A, so VLOOP = S at mid-scale
-MLRC VLOOP VBNC dLR AVSS nmos w=6u l=0.5u ng=1 ; a quarter of A's cascode
-MLRP pLR VBP AVDD AVDD pmos w=2u l=2u m=8 ; J_A/4 = 8 units
-MLRPC VLOOP VBPC pLR AVDD pmos w=2u l=1u m=8 ; unit cascode
-MDM dDM DUMP AVSS AVSS nmos w=32u l=4u ng=8 ; dump: 2x cell A's diode at 2 J_A; takes down to -80 uA and any sink current at about S's potential
-MDMC DUMP VBNC dDM AVSS nmos w=48u l=0.5u ng=8 ; 2x A's cascode
-MDMP pDM VBP AVDD AVDD pmos w=2u l=2u m=64 ; 2 J_A = 64 units = 80 uA
-MDMPC DUMP VBPC pDM AVDD pmos w=2u l=1u m=64 ; unit cascode
+MSUP SU AVSS AVDD AVDD pmos w=0.3u l=5u ; weak pull-up: start-up on while VBNC is low
+MSUN SU VBNC AVSS AVSS nmos w=2u l=0.5u ; start-up off once VBNC is up
+MSU2 VBP SU AVSS AVSS nmos w=1u l=4u ; pulls VBP down to start the PMOS side; long, so its off-leakage stays out of VBP at ff_hot
+MPD1 nPD VBN AVSS AVSS nmos w=3u l=4u m=17 ; 17 NMOS units sink 16 PMOS units + MQA's 1 unit
+MPD1C Q VBNC nPD AVSS nmos w=3u l=2u m=17 ; unit cascodes; drain Q at VLOOP, as the cells' and the steering's drains
+MPD2 pPD VBP AVDD AVDD pmos w=3u l=2u m=16 ; 16 PMOS units: VBP set so that they match 16 NMOS units at the same drain potential
+MPD2C Q VBPC pPD AVDD pmos w=3u l=1u m=16 ; unit cascodes, drain Q
+MPU pPU VBP AVDD AVDD pmos w=3u l=2u ; 1 unit pulls VBP up; MQA passes it into Q
+MPUC VBP VBPC pPU AVDD pmos w=3u l=1u ; unit cascode
+MQA VBP VGQ Q AVSS nmos w=2u l=2u ; common gate: holds Q at VLOOP (density of MLR) and drives VBP; +Iref/-Iref within 0.1 %
+RVGQ VG VGQ AVSS w=0.5u l=98u b=0 ; 50 kOhm: MQA's gate filtered from VG
+MCVGQ AVSS VGQ AVSS AVSS nmos w=10u l=10u ; about 0.7 pF
+MCP1 VBPC VBN AVSS AVSS nmos w=12u l=4u ng=4 ; 4 NMOS units (uncascoded: start first) feed the VBPC replica
+MCP2 VBPC VBPC pCP AVDD pmos w=12u l=1u ng=4 ; 4 PMOS cascode units, diode: VBPC = AVDD - I*R_CP - Vsg(cascode)
+RCP AVDD pCP AVSS w=0.5u l=65.3u b=0 ; 33 kOhm at 7.5 uA: PMOS units keep about 0.28 V (tt) across
+MCN1 VBNC VBP AVDD AVDD pmos w=12u l=2u ng=4 ; 4 PMOS units feed the VBNC replica
+MCN2 VBNC VBNC nCN AVSS nmos w=12u l=2u ng=4 ; 4 NMOS cascode units, diode: VBNC = I*R_CN + Vgs(cascode)
+RCN nCN AVSS AVSS w=0.5u l=46.5u b=0 ; 24 kOhm at 7.5 uA: NMOS units keep 0.18 V (tt) across, as MIN
+MCG1 VCG VBP AVDD AVDD pmos w=12u l=2u ng=4 ; 4 PMOS units feed the VCG replica
+MCG2 VCG VCG nCG AVSS nmos w=12u l=2u ng=4 ; replica of MCG at its density
+RCG nCG AVSS AVSS w=0.5u l=46.5u b=0 ; as RCN: the pin sits at the units' drain potential, <= 0.2 V
+MLP pLP VBP AVDD AVDD pmos w=3u l=2u m=2 ; 2 units into VLOOP
+MLPC VLOOP VBPC pLP AVDD pmos w=3u l=1u m=2 ; unit cascodes
+MLRP VG VBP AVDD AVDD pmos w=3u l=2u m=4 ; replica of MD1P: 4 units into VG
+MLR VG VG VLOOP AVSS nmos w=4u l=2u m=2 ; replica of MD1 at twice its current: VG = VLOOP + Vgs, so DUMP = VLOOP
+MLRD VLOOP VBN AVSS AVSS nmos w=3u l=4u m=2 ; replica of MDFN: 2 units out of VLOOP, so MLR carries 4 and VLOOP nets 2
+RVG VG VGD AVSS w=0.5u l=50u b=0 ; 25 kOhm: the dump's swing stays off VG and VLOOP
+MCVG AVSS VG AVSS AVSS nmos w=10u l=10u ; about 0.7 pF on VG
+MCVGD AVSS VGD AVSS AVSS nmos w=10u l=10u ; about 0.7 pF on VGD (the dump loops' gates)
+RL VLOOP T AVSS w=0.5u l=12.8u b=0 ; VLOOP = 7.5 uA x (RL + RD1||RD2) + 0.34 x V(A)
+RD1 A T AVSS w=0.5u l=178u b=0 ; divider from the CTAT node A
+RD2 T AVSS AVSS w=0.5u l=93u b=0 ; divider to AVSS: 0.34 of V(A) at T
+MCT A A AVSS AVSS nmos w=3u l=4u ; V(A) = NMOS Vgs: higher at ss_cold, lower at ff_hot, against the rppd's spread
+MCTP A VBP AVDD AVDD pmos w=3u l=2u m=2 ; 2 units into MCT
+MCL AVDD VLOOP AVDD AVDD pmos w=20u l=10u ng=2 ; VLOOP decoupling, about 1.6 pF (PMOS inverted at Vsg 0.6-0.9 V)
+MD1 X VGD DUMP AVSS nmos w=4u l=2u ; sink loop (FVF) sense: carries I1 = 2 units, so DUMP = VGD - Vgs = VLOOP
+MD1P X VBPD AVDD AVDD pmos w=3u l=2u m=4 ; I1 + I_ls = 4 units into X
+RDF X GN AVSS w=0.5u l=212u b=0 ; level shift I_ls x 108 kOhm = 0.4 V: X sits 0.4 V above MDN's gate, so MD1 stays saturated
+MCDF GN X GN GN pmos w=5u l=2.3u ; about 100 fF across RDF (accumulation): GN follows X at once
+MDFN GN VBND AVSS AVSS nmos w=3u l=4u m=2 ; I_ls = 2 units through RDF
+MDN DUMP GN AVSS AVSS nmos w=20u l=0.2u ng=4 ; sink: 120 uA within the +-60 mV at every corner
+MD3 Z VGD DUMP AVSS nmos w=4u l=2u ; source loop sense: 2 units at DUMP = VLOOP against MD3P's 3: MDP off at rest, takes over 20-40 mV lower
+MD3P Z VBPD AVDD AVDD pmos w=3u l=2u m=3 ; 3 units into Z
+MDP DUMP Z AVDD AVDD pmos w=80u l=0.25u ng=8 ; source: up to 130 uA; L = 0.25 um keeps its off-leakage small at ff_hot
+MCCX DUMP X DUMP DUMP pmos w=5u l=4.6u ; about 200 fF DUMP to X (accumulation): a step on DUMP moves X at once, damps the sink loop
+MCCZ DUMP Z DUMP DUMP pmos w=5u l=2.3u ; about 100 fF DUMP to Z: damps the source loop
+MCDD AVDD DUMP AVDD AVDD pmos w=10u l=6u m=2 ; DUMP decoupling, about 1 pF
+MDD VBPD VBPD AVDD AVDD pmos w=3u l=2u m=1 ; the dump's own PMOS diode: X's and Z's swings would kick VBP through MD1P, MD3P
+MDDN nDD VBND AVSS AVSS nmos w=3u l=4u m=1 ; 1 NMOS unit feeds it
+MDDC VBPD VBNC nDD AVSS nmos w=3u l=2u m=1 ; unit cascode
+MCBPD AVDD VBPD AVDD AVDD pmos w=10u l=10u ; about 0.8 pF on VBPD
+RBND VBN VBND AVSS w=0.5u l=49u b=0 ; 25 kOhm: the dump's own filtered copy of VBN (GN swings)
+MCBND AVDD VBND AVDD AVDD pmos w=10u l=10u ; about 0.8 pF on VBND
 C1 VBN AVSS 200f ; wire load of the VBN line to all blocks
 C2 VBP AVSS 200f ; wire load of the VBP line
 C3 IREF AVSS 100f ; pad and wire
-MCD1 AVDD VBN AVDD AVDD pmos w=20u l=10u ; decoupling of VBN (PMOS in inversion at Vsg 0.85 V): about 3 pF
-MCD2 AVSS VBP AVSS AVSS nmos w=20u l=10u ; decoupling of VBP: about 3 pF against the held gates' coupling
-MCD3 AVSS VBNC AVSS AVSS nmos w=20u l=10u ; decoupling of VBNC: the cascodes' sources swing with the cells' drains
-MCD4 AVDD VBPC AVDD AVDD pmos w=20u l=10u ; decoupling of VBPC
+MCD1 AVDD VBN AVDD AVDD pmos w=20u l=10u ng=2 ; VBN decoupling, about 3 pF (PMOS inverted at Vsg 0.8-1.1 V)
+MCD2 AVDD VBP AVDD AVDD pmos w=10u l=10u m=4 ; VBP decoupling to AVDD (an NMOS cap on VBP leaks 0.1 uA at ff_hot)
+MCD3 AVSS VBNC AVSS AVSS nmos w=20u l=10u ng=2 ; VBNC decoupling: the cascodes' sources swing with the cells' drains
+MCD4 AVDD VBPC AVDD AVDD pmos w=20u l=10u ng=2 ; VBPC decoupling
+MCD5 AVSS VCG AVSS AVSS nmos w=4u l=4u ; VCG decoupling

@@ -2,15 +2,17 @@
 .cell comparator
 .title Rectifying current switch: inverter I1 senses IN, followers MF1/MF2 return Y to IN, so IN stays near the inverter threshold.
 .title OUT is high when current is drawn out of IN (the copy beats the reference); OUTB is its complement.
+.title Scratch runs fin_tb_cmp/fin_tb_cmp60 (30 fF / 60 fF at IN), tt/ss_cold/ss_hot/ff_hot: 75 nA drawn out after 7.5 uA pushed in decides in 18/27/14/11 ns (24/37/20/14 ns);
+.title 75 nA pushed in after 7.5 uA drawn out 11/24/10/4 ns (13/33/14/4 ns). Standing current 3.7 uA at tt; IN rests at 0.41-0.60 V; static threshold +20..+28 nA at IN (fin_tb_cmpdc, ramp included).
 .pin AVDD inout
 .pin AVSS inout
 .pin IN inout
 .pin OUT out
 .pin OUTB out
-MI1P Y IN AVDD AVDD pmos w=0.5u l=1u ; sensing inverter: long L keeps its standing current near 5 uA with IN at threshold
-MI1N Y IN AVSS AVSS nmos w=0.3u l=1u ; sensing inverter, N side
-MF1 AVDD Y IN AVSS nmos w=1u l=0.13u ; follower that sources IN when the copy wins
-MF2 AVSS Y IN AVDD pmos w=2u l=0.13u ; follower that sinks IN when the reference wins
+MI1P Y IN AVDD AVDD pmos w=0.4u l=0.4u ; sensing inverter: small gate area (IN's charge sets the decision time), standing current about 3 uA at tt
+MI1N Y IN AVSS AVSS nmos w=0.22u l=0.4u ; sensing inverter, N side: threshold between the two followers' clamp levels
+MF1 AVDD Y IN AVSS nmos w=1u l=0.13u ; follower that sources IN when the copy wins; small, as its Cgs is a Miller capacitance across I1
+MF2 AVSS Y IN IN pmos w=2u l=0.13u ; follower that sinks IN when the reference wins; body at IN (own well) lowers its Vsg at ss_cold
 MI2P Z Y AVDD AVDD pmos w=1u l=0.13u ; restoring inverter
 MI2N Z Y AVSS AVSS nmos w=0.5u l=0.13u ; restoring inverter
 MI3P OUT Z AVDD AVDD pmos w=2u l=0.13u ; output driver

@@ -2,11 +2,11 @@
 #
 # Folded regulated common gate. RIN carries (VINP-VINN)/R into node X, which the amplifier
 # (PMOS pair, folded cascode) holds at VINN through the gate G1 of M1. X also feeds a standing
-# sink of 18 NMOS units (I0 = 22.5 uA), so M1 carries I0 - (VINP-VINN)/R from node Y into X.
+# sink of 18 NMOS units (I0 = 33.75 uA), so M1 carries I0 - (VINP-VINN)/R from node Y into X.
 # A matched source of 18 PMOS units puts I0 into Y, so Y delivers +(VINP-VINN)/R: the current
 # into OUT is +Gm*(VINP-VINN) with no mirror in the signal path (a mirror of the X-node current
 # would invert the sign). The pair SMP/SMPB steers Y to OUT (sampling) or to DUMP.
-# Gm = 1/R: 16.6 uA at VINP-VINN = +0.22 V at tt, 27 C. VINP sees R = 13.2 kOhm (tt, +-10 % by
+# Gm = 1/R: 25 uA at VINP-VINN = +0.22 V at tt, 27 C. VINP sees R = 8.8 kOhm (tt, +-10 % by
 # process) into a virtual ground at VINN = 0.25 V; VINN is a gate only. X is held low (0.25 V) so
 # that M1 keeps >= 0.1 V below the loop node S, which the bias block's VLOOP puts at 0.43-0.51 V.
 .cell gm
@@ -24,24 +24,24 @@
 .pin VBP in
 .pin VBPC in
 # --- input resistor: sets Gm = 1/R
-RIN VINP X AVSS w=2u l=102.2u ; R = 13.2k: 16.6 uA at 0.22 V (tt); w=2u for matching and low 1/f; rppd is linear here (<0.001 % of span)
-# --- standing sink at X (18 units, I0 = 22.5 uA > 18.8 uA, the span current at ss_cold)
-MNX X VBN AVSS AVSS nmos w=2u l=4u m=18 ; 18 NMOS units = 22.5 uA: M1 keeps >= 4 uA at +VFS, so G1's log swing stays small (nonlinearity 0.03 % at ff_hot); no cascode: X is a virtual ground at 0.25 V, about the Vds units have under their cascode
+RIN VINP X AVSS w=2u l=68.1u ; R = 8.8k: 25 uA (0.83 Iref) at 0.22 V (tt), 28 uA at ss_cold (lowest rppd), 21 uA at ss_hot; w=2u for matching and low 1/f
+# --- standing sink at X (18 units, I0 = 33.75 uA > 28 uA, the span current at ss_cold)
+MNX X VBN AVSS AVSS nmos w=3u l=4u m=18 ; 18 NMOS units (Iref/16 each) = 33.75 uA: M1 keeps >= 5 uA at +VFS, so G1's log swing stays small (nonlinearity 0.03 % at ff_hot); no cascode: X is a virtual ground at 0.25 V, about the Vds units have under their cascode
 # --- M1: regulated common gate from Y into X
 M1 Y G1 X AVSS nmos w=8u l=0.5u ng=2 ; weak-moderate inversion at 4-41 uA: saturated with 0.1 V to S at ff_hot; G1 stays in 0.44-0.76 V, inside the folded cascode's range
 # --- standing source at Y (18 units, matched to the sink at X)
-MPY py VBP AVDD AVDD pmos w=2u l=2u m=18 ; 18 PMOS units = 22.5 uA, cancels the sink at X at the output
-MPYC Y VBPC py AVDD pmos w=2u l=1u m=18 ; unit cascode: 0.03 % of full scale over OUT +-80 mV at tt
+MPY py VBP AVDD AVDD pmos w=3u l=2u m=18 ; 18 PMOS units = 33.75 uA, cancels the sink at X at the output
+MPYC Y VBPC py AVDD pmos w=3u l=1u m=18 ; unit cascode: 0.03 % of full scale over OUT +-80 mV at tt
 # --- steering: transmission gates, PMOS bodies at Y (no body effect at 1.08 V)
 MSON Y SMP OUT AVSS nmos w=4u l=0.13u ; conducts at tt/ff where OUT is low; short for low charge
 MSOP Y SMPB OUT Y pmos w=16u l=0.13u ; carries the current at ss_cold where the NMOS is nearly off: Y within 80 mV of OUT at 18.8 uA
 MSDN Y SMPB DUMP AVSS nmos w=4u l=0.13u ; same as MSON, to the dump
 MSDP Y SMP DUMP Y pmos w=16u l=0.13u ; same as MSOP, to the dump
 # --- amplifier: PMOS pair at the 0.25 V common mode, folded into NMOS cascodes
-MT t VBP AVDD AVDD pmos w=2u l=2u m=16 ; tail 16 PMOS units = 20 uA, not cascoded: the tail node sits near 0.8 V, too high for a cascoded unit at 1.08 V
+MT t VBP AVDD AVDD pmos w=2u l=2u m=16 ; tail 16 two-thirds-width PMOS units = 20 uA, not cascoded: the tail node sits near 0.8 V, too high for a cascoded unit at 1.08 V
 MPA fa VINN t AVDD pmos w=20u l=1u ; VINN side: wide for gm/I 14 and a low Vsg (tail headroom); 20 um2 for about 0.7 mV offset sigma
 MPB fb X t AVDD pmos w=20u l=1u ; X side, matched to MPA
-MNA fa VBN AVSS AVSS nmos w=2u l=4u m=10 ; 10 NMOS units = 12.5 uA: pair half (10 uA) plus 2.5 uA for the folded branch
+MNA fa VBN AVSS AVSS nmos w=2u l=4u m=10 ; 10 two-thirds-width NMOS units = 12.5 uA: pair half (10 uA) plus 2.5 uA for the folded branch
 MNB fb VBN AVSS AVSS nmos w=2u l=4u m=10 ; same as MNA
 MCA d VBNC fa AVSS nmos w=2u l=4u ; folding cascode: long, so fa, fb sit at 0.18-0.26 V and G1 may fall to 0.44 V at ff_hot
 MCB G1 VBNC fb AVSS nmos w=2u l=4u ; same as MCA, drives G1

@@ -1,6 +1,9 @@
 # The reference currents of the residue: -Iref (refp, d = +1) and +Iref (refn, d = -1) steered to S or the dump.
 .cell iref_steer
-.title Reference steering: 16 NMOS units sink Iref from S when RP is high; 16 PMOS units push Iref into S when RN is high; else both go to the dump.
+.title 16 NMOS units sink Iref from RS when RP is high; 16 PMOS units push Iref into RS when RN is high; else each goes to DUMP (make before break).
+.title RS and DUMP sit at VLOOP; switches are NMOS (gate at AVDD) on both sides: a PMOS switch at 0.4-0.46 V barely conducts at ss_cold.
+.title Scratch run fin_tb_steer (bias leaf, RS held at VLOOP), tt/ss_cold/ss_hot/ff_hot: |I_sink|/|I_source| - 1 = +0.024/+0.028/+0.048/-0.070 %;
+.title settled to 0.1 % of Iref 1.2/1.6/1.1/2.2 ns after the edge into RS, 0.33 ns into the dump. Headroom by the model's vdss (fin_tb_head): NMOS unit +25/+32/-3/-30 mV, cascode +79/+98/+44/+18 mV.
 .pin AVDD inout
 .pin AVSS inout
 .pin RS inout
@@ -13,12 +16,12 @@
 .pin VBNC in
 .pin VBP in
 .pin VBPC in
-MNS sN VBN AVSS AVSS nmos w=2u l=4u m=16 ; -Iref: 16 units x 1.25 uA
-MNC OSNK VBNC sN AVSS nmos w=2u l=2u m=16 ; unit cascode
-MPS sP VBP AVDD AVDD pmos w=2u l=2u m=16 ; +Iref: 16 units x 1.25 uA
-MPC OSRC VBPC sP AVDD pmos w=2u l=1u m=16 ; unit cascode
-MRP OSNK RP RS AVSS nmos w=4u l=0.13u ; -Iref into S when d = +1
-MRPB OSNK RPB DUMP AVSS nmos w=4u l=0.13u ; else to the dump
-MRN OSRC RN RS AVSS nmos w=4u l=0.13u ; +Iref into S when d = -1
-MRNB OSRC RNB DUMP AVSS nmos w=4u l=0.13u ; else to the dump
+MNS sN VBN AVSS AVSS nmos w=48u l=4u ng=16 ; -Iref: 16 NMOS units of 3/4 um (one device of 16 fingers: one mismatch draw for the sum)
+MNC OSNK VBNC sN AVSS nmos w=48u l=2u ng=16 ; 16 unit cascodes: sources' Vds set by VBNC as in the bias
+MPS sP VBP AVDD AVDD pmos w=48u l=2u ng=16 ; +Iref: 16 PMOS units of 3/2 um
+MPC OSRC VBPC sP AVDD pmos w=48u l=1u ng=16 ; 16 unit cascodes
+MRP OSNK RP RS AVSS nmos w=8u l=0.13u ; -Iref into S when d = +1: Ron 0.47 kOhm at ss_cold, 14 mV at 30 uA
+MRPB OSNK RPB DUMP AVSS nmos w=8u l=0.13u ; else to the dump
+MRN OSRC RN RS AVSS nmos w=8u l=0.13u ; +Iref into S when d = -1: Ron 0.52 kOhm at ss_cold (source at RS)
+MRNB OSRC RNB DUMP AVSS nmos w=8u l=0.13u ; else to the dump
 C1 RS AVSS 10f ; wire load to S

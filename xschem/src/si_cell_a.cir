@@ -1,39 +1,85 @@
-# Cell A of the delay: second-generation switched-current track-and-hold, NMOS memory.
+# Cell A of the delay: second-generation switched-current track-and-hold, NMOS memory, amplifier-assisted.
+#
+# Closing (revision 2 of the plan, "A's drain in track and hold"). Iref = 30 uA, J_A = 2 Iref = 60 uA, so
+# MA carries 30-90 uA over x = -Iref..+Iref. The loop node S sits at VLOOP (0.38-0.44 V over the corners,
+# bias block): in track the amplifier (MP1/MP2, MN1/MN2) holds MA's cascode drain NA at VLOOP by driving
+# MA's gate through the gate switch MSG, so MA's Vgs no longer sets S; MA's own drain dA is held by the
+# cascode MAC (gate VBNC) at VBNC - Vgs(MAC) in track and in hold alike, whatever NA meets in hold (B's
+# node, ATEST or the dump). J_A (32 PMOS units) is steered: into S while A tracks, to ATEST while A is
+# routed (so the pin carries x), else to the dump; its drain stays at VLOOP in every phase, so its output
+# conductance makes no signal-dependent error. In hold MAC delivers J_A + x to B, which carries it (B has
+# no J sink of its own), and the 2 J sink at the copies removes 2 J_A.
+# The amplifier loop: NA and the gate are two integrating nodes. The fast path is the capacitor KF from
+# the amplifier's input to its output: with the gate switch closed it couples NA to the gate (a diode
+# connection through a floating capacitor, k = CF/(CF + Cgate) = 0.7), the amplifier's small current
+# restores NA to VLOOP (integral path). Scratch runs (stepA, 1 uA step at S, ideal bias): 1 % settling in
+# 4-10 ns at all four corners and 30 uA / 90 uA, no overshoot above 2 % except ss_cold at 90 uA.
+# Headroom (scratch op, ss_hot 90 uA): MA Vds 0.20 V against Vdsat 0.196 V (the plan's 50 mV margin is
+# not met there: see the pending list); MAC keeps 0.2-0.5 V.
+# While A holds, its amplifier's input is parked on VLOOP (MAV), so its output rests near its tracking
+# level and the next track starts without a kick.
 .cell si_cell_a
-.title Cell A: NMOS memory MA under cascode MAC, bias J_A = 40 uA from 32 PMOS units; two 1/4 copies of MA judge x against J_A/4 +- Iref/16.
-.title Track (TAG, TA high): MA diode-connected, draws J_A + x from S. Hold: TAG opens first, nA goes to B (TB in cell B), ATEST (RA) or the dump (ADMP).
+.title Cell A: NMOS memory MA under cascode MAC (gate VBNC); amplifier MP1/MP2/MN1/MN2 holds NA at VLOOP in track through the gate switch MSG; KF couples NA to the gate (fast path).
+.title J_A = 32 PMOS units: into S (track), ATEST (route), else the dump. Two 1/4 copies of MA (own cascodes) judge J_A/4 + x/4 against J_A/4 +- Iref/16 at CH, CL.
 .pin AVDD inout
 .pin AVSS inout
 .pin S inout
 .pin NA inout
 .pin ATEST inout
 .pin DUMP inout
+.pin VLOOP in
 .pin TAG in
 .pin TA in
 .pin RA in
 .pin ADMP in
+.pin SPK in
 .pin VBP in
 .pin VBPC in
 .pin VBNC in
 .pin CH inout
 .pin CL inout
-.pin SPK in
-MA dA gA AVSS AVSS nmos w=16u l=4u ng=4 ; memory: gm/I about 8 at 40 uA, W*L = 64 um2 sets C about 0.9 pF (tau about 3 ns) and matching; 4 fingers of 4 um as the VLOOP replica
-MAC NA VBNC dA AVSS nmos w=24u l=0.5u ng=4 ; cascode: holds MA's drain near 0.25 V in track and hold alike (lambda of MA is 0.15/V); Vgs sized so that it stays saturated down to S at 0.4 V
-MJA pA VBP AVDD AVDD pmos w=2u l=2u m=32 ; J_A = 32 units x 1.25 uA = 40 uA: modulation x/J up to 0.5, A's current never below 20 uA
-MJAC NA VBPC pA AVDD pmos w=2u l=1u m=32 ; unit cascode: J_A independent of nA's potential
-MSG NA TAG gA AVSS nmos w=1u l=0.13u ; gate switch: Ron about 2 kOhm << 1/gm, small so its charge moves gA by < 0.3 mV
-MST NA TA S AVSS nmos w=4u l=0.13u ; track switch to S: carries x, Ron small against the diode's 1/gm
-MSR NA RA ATEST AVSS nmos w=2u l=0.13u ; test-mode route of the held residue to ATEST
-MSD NA ADMP DUMP AVSS nmos w=2u l=0.13u ; idle: held current to the dump, so nA never floats
-MSP S SPK DUMP AVSS nmos w=4u l=0.13u ; S parked at the dump while A does not track, so S starts each phase 1 near its own potential
-MQH dQH gA AVSS AVSS nmos w=4u l=4u ; quarter copy of MA for the high comparator: (J_A + x)/4
-MQHC CH VBNC dQH AVSS nmos w=6u l=0.5u ng=1 ; quarter of MAC: copy's drain at MA's drain potential, CH kept off gA
-MQL dQL gA AVSS AVSS nmos w=4u l=4u ; quarter copy of MA for the low comparator
-MQLC CL VBNC dQL AVSS nmos w=6u l=0.5u ng=1 ; quarter of MAC
-MRH pRH VBP AVDD AVDD pmos w=2u l=2u m=9 ; high reference J_A/4 + Iref/16 = 9 units = 11.25 uA: CH falls when x > +Iref/4
-MRHC CH VBPC pRH AVDD pmos w=2u l=1u m=9 ; unit cascode
-MRL pRL VBP AVDD AVDD pmos w=2u l=2u m=7 ; low reference J_A/4 - Iref/16 = 7 units = 8.75 uA: CL rises when x < -Iref/4
-MRLC CL VBPC pRL AVDD pmos w=2u l=1u m=7 ; unit cascode
+# --- memory and cascode
+MA dA gA AVSS AVSS nmos w=40u l=1u ng=8 ; memory: 5 um fingers at 0.75-2.25 uA/um, Vgs 0.16-0.41 V over corners and signal, so its gate switch works at 1.08 V; 40 um2
+MAC NA VBNC dA AVSS nmos w=80u l=1u ng=8 ; cascode: weak inversion (Vdsat near 0.15 V) keeps dA fixed when NA moves 0.4-1.0 V between track and hold; L = 1 um for its output resistance
+# --- J_A, steered
+MJA pJ VBP AVDD AVDD pmos w=3u l=2u m=32 ; J_A = 32 units x 1.875 uA = 60 uA = 2 Iref: A's current never falls below 30 uA
+MJAC nJ VBPC pJ AVDD pmos w=3u l=1u m=32 ; unit cascodes: nJ sits at VLOOP in every phase (S, ATEST or the dump)
+MSJ S TA nJ AVSS nmos w=32u l=0.13u ng=4 ; J_A into S while A tracks; wide: carries 60 uA with Vgs 0.64 V at ss_cold
+MSJR nJ RA ATEST AVSS nmos w=16u l=0.13u ng=2 ; J_A to ATEST while A is routed: the pin then carries the net x
+MSJD nJ jdm DUMP AVSS nmos w=32u l=0.13u ng=4 ; J_A to the dump otherwise
+MJNPA jdm TA njs AVDD pmos w=2u l=0.13u ; jdm = NOT(TA OR RA), pull-up stack (input next to the output)
+MJNPB njs RA AVDD AVDD pmos w=2u l=0.13u ; pull-up stack, top
+MJNNA jdm TA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by TA
+MJNNB jdm RA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by RA
+# --- amplifier: PMOS pair at VLOOP, NMOS mirror; NA on the mirror's diode side (non-inverting to the gate)
+MT tl VBP AVDD AVDD pmos w=0.8u l=2u ; tail about 0.5 uA (a quarter-width unit): slow integral path, no overshoot over corners (scratch stepA)
+MP1 m1 AI tl AVDD pmos w=10u l=0.5u ng=2 ; input (NA while tracking): weak inversion, Vsg near 0.45 V leaves the tail 0.2 V at 1.08 V
+MP2 AO VLOOP tl AVDD pmos w=10u l=0.5u ng=2 ; reference input at VLOOP
+MN1 m1 m1 AVSS AVSS nmos w=2u l=2u ; mirror diode
+MN2 AO m1 AVSS AVSS nmos w=2u l=2u ; mirror output: AO swings 0.1-0.5 V (A's gate range)
+KF AI AO w=26u l=26u ; fast path, about 1 pF MIM: k = 0.7 of NA's movement reaches the gate at once
+MAI NA TA AI AVSS nmos w=4u l=0.13u ; amplifier input on NA while tracking
+MAV VLOOP tab AI AVSS nmos w=4u l=0.13u ; amplifier input parked on VLOOP otherwise
+MITP tab TA AVDD AVDD pmos w=1u l=0.13u ; tab = NOT TA
+MITN tab TA AVSS AVSS nmos w=0.5u l=0.13u ; tab = NOT TA, N side
+# --- gate switch with half-size dummy on the opposite phase
+MSG AO TAG gA AVSS nmos w=2u l=0.13u ; gate switch: gA at 0.16-0.41 V, Ron below 3 kOhm at ss_cold; small for little charge
+MSGD gA tagb gA AVSS nmos w=1u l=0.13u ; half-size dummy, shorted, on the opposite phase: takes back the channel charge
+MIGP tagb TAG AVDD AVDD pmos w=1u l=0.13u ; tagb = NOT TAG, local so the dummy switches with the switch
+MIGN tagb TAG AVSS AVSS nmos w=0.5u l=0.13u ; tagb = NOT TAG, N side
+# --- signal switches
+MST S TA NA AVSS nmos w=32u l=0.13u ng=4 ; track: S to NA, 30-90 uA at Vgs 0.64 V (ss_cold), Ron about 0.2 kOhm
+MSR NA RA ATEST AVSS nmos w=16u l=0.13u ng=2 ; test mode: A's held current to ATEST (held at VLOOP by the tester)
+MSD NA ADMP DUMP AVSS nmos w=16u l=0.13u ng=2 ; idle: held current to the dump, so NA never floats
+MSP S SPK DUMP AVSS nmos w=8u l=0.13u ; S parked at the dump while A does not track
+# --- quarter copies of MA for the comparators, each under a quarter cascode; their drains at dA's potential
+MQH dQH gA AVSS AVSS nmos w=10u l=1u ng=2 ; quarter copy of MA for the high comparator: (J_A + x)/4
+MQHC CH VBNC dQH AVSS nmos w=20u l=1u ng=2 ; quarter of MAC: dQH at dA's potential, CH kept off gA
+MQL dQL gA AVSS AVSS nmos w=10u l=1u ng=2 ; quarter copy of MA for the low comparator
+MQLC CL VBNC dQL AVSS nmos w=20u l=1u ng=2 ; quarter of MAC
+MRH pRH VBP AVDD AVDD pmos w=3u l=2u m=9 ; high reference J_A/4 + Iref/16 = 9 units = 16.875 uA: CH falls when x > +Iref/4
+MRHC CH VBPC pRH AVDD pmos w=3u l=1u m=9 ; unit cascodes
+MRL pRL VBP AVDD AVDD pmos w=3u l=2u m=7 ; low reference J_A/4 - Iref/16 = 7 units = 13.125 uA: CL rises when x < -Iref/4
+MRLC CL VBPC pRL AVDD pmos w=3u l=1u m=7 ; unit cascodes
 C1 S AVSS 20f ; wire load of the summing node S
-C2 NA AVSS 10f ; wire load of nA to cell B
+C2 NA AVSS 10f ; wire load of NA to cell B

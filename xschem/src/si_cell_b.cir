@@ -1,37 +1,56 @@
-# Cell B of the delay with the gain-2 copy group: PMOS memory MB; two PMOS units MC1, MC2 on MB's gate give 2(J_B + x).
+# Cell B of the delay with the gain-2 copy group: PMOS memory MB, diode-connected in track; copies MC1, MC2.
+#
+# Closing (revision 2). B carries A's held J_A + x = 30-90 uA (no J sink of its own). PMOS for matching
+# (A_VT 2.2 mV um): MB and each copy are 80/1.2 um in 8 fingers of 10 um (the kit's PMOS Vsg rises
+# steeply in wider fingers); WL = 96 um2 each. Ratio sigma from the kit's figures at tt (gm/I about 11):
+# (gm/I)/2 x sqrt(1.5) x 2.2 mV um / sqrt(96 um2) = 0.15 %, plus beta 0.04 %: about 0.16 %.
+# Settling: Cgate of three devices about 2.1 pF; gm at 30 uA, ss_hot, 0.36 mS: tau about 6 ns.
+# An amplifier-assisted B (node held at VLOOP) was tried and dropped: its amplifier could not move a 2 pF
+# gate within phase 2 (doc/failures.md). So B is a plain diode and its node sits at AVDD - Vsg_B:
+# 0.48-0.56 V at ss_cold, 0.52-0.64 V at ss_hot, 0.65-0.75 V at tt, 0.86-0.99 V at ff_hot; cell A's
+# cascode takes that difference.
+# Every memory and copy has a cascode whose gate VCC follows B's gate through the NMOS follower MF
+# (VCC = gB - Vgs_f): the memory's and the copies' drains sit at one potential in track and in hold
+# (the copies' drains are then independent of S), and the cascode inside B's diode loop keeps room at
+# every corner (a fixed cascode bias cannot: at low current it left MB in triode at ff_hot).
+# Switches on B's node (0.5-1.0 V) are transmission gates: an NMOS alone barely conducts there at 1.08 V.
 .cell si_cell_b
-.title Cell B: PMOS memory MB under cascode MBC, sink J_B = 40 uA; copies MC1, MC2 (each the size of MB) less 2 J_B put 2x on CP.
-.title Track (TBG, TB high): MB diode-connected, takes A's held output. Hold: nB to the dump (BDMP) or ATEST (RB); CP to S (FB) or the dump (FBB).
+.title Cell B: PMOS memory MB (diode in track through the gate switch), cascodes MBC, MC1C, MC2C on VCC = gB - Vgs(MF); copies MC1, MC2 less the 2 J sink put 2x on CP.
+.title Track (TBG, TB): B takes A's J_A + x at NB. Hold: NB to the dump (BDMP); CP to S (FB) or the dump (FBB).
 .pin AVDD inout
 .pin AVSS inout
 .pin NA inout
 .pin CPS inout
-.pin ATEST inout
 .pin DUMP inout
 .pin TBG in
 .pin TB in
-.pin RB in
 .pin BDMP in
 .pin FB in
 .pin FBB in
 .pin VBN in
 .pin VBNC in
-.pin VBPC in
-MB dB gB AVDD AVDD pmos w=12u l=1u ; memory: L = 1 um so that MB and two copies (3 x 12 um2) settle in phase 2 at 20 uA; W = 12 um keeps nB (= AVDD - Vsg) high enough for cell A's cascode at 60 uA
-MBC NB VBPC dB AVDD pmos w=80u l=0.5u ng=8 ; cascode, wide so that MB keeps 0.3 V (out of triode at 60 uA); MB's drain at the copies' drain potential
-MJB NB VBNC nJB AVSS nmos w=4u l=4u m=32 ; J_B cascode, 32 units, long as the 2 J_B cascode: nB moves with x in track
-MJBS nJB VBN AVSS AVSS nmos w=2u l=4u m=32 ; J_B = 40 uA: B's current J_B + x stays above 20 uA
-MSG NB TBG gB AVSS nmos w=1u l=0.13u ; gate switch, opens before TB
-MST NB TB NA AVSS nmos w=4u l=0.13u ; input switch from cell A
-MSR NB RB ATEST AVSS nmos w=2u l=0.13u ; test-mode route of the held sample to ATEST
-MSD NB BDMP DUMP AVSS nmos w=2u l=0.13u ; hold: B's own output to the dump
-MC1 dC1 gB AVDD AVDD pmos w=12u l=1u ; copy 1, a separate device of MB's size (own mismatch draw)
-MC1C CP VBPC dC1 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC: same drain potential as MB
-MC2 dC2 gB AVDD AVDD pmos w=12u l=1u ; copy 2
-MC2C CP VBPC dC2 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC
-MK CP VBNC nK AVSS nmos w=4u l=4u m=64 ; 2 J_B cascode, long (w/l as the unit cascode) for 4x its gain: CP moves with S
-MKS nK VBN AVSS AVSS nmos w=2u l=4u m=64 ; 2 J_B = 64 units, same units as J_B: CP carries 2x
-MFB CP FB CPS AVSS nmos w=4u l=0.13u ; feedback switch to S (make before break with FBB)
-MFD CP FBB DUMP AVSS nmos w=4u l=0.13u ; copies to the dump when fb is low
+MB dB gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; memory: 8 fingers of 10 um, 0.4-1.1 uA/um; WL = 96 um2 for the ratio's matching, L = 1.2 um for tau about 6 ns at 30 uA, ss_hot
+MBC NB VCC dB AVDD pmos w=80u l=0.5u ng=8 ; cascode: dB = VCC + Vsg(MBC); wide for a low Vdsat inside the diode loop
+MC1 dC1 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 1, a separate device of MB's size (own mismatch draw)
+MC1C CP VCC dC1 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC: the copy's drain at MB's drain potential
+MC2 dC2 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 2
+MC2C CP VCC dC2 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC
+MF AVDD gB VCC AVSS nmos w=2u l=2u ; follower: VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; gate only on gB (no DC load)
+MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=4 ; follower bias, 4 units = 7.5 uA: VCC settles in a few ns on the cascodes' 0.3 pF
+MK CP VBNC nK AVSS nmos w=3u l=2u m=64 ; 2 J sink cascodes (64 unit cascodes)
+MKS nK VBN AVSS AVSS nmos w=3u l=4u m=64 ; 2 J = 64 units = 120 uA = 2 J_A: CP carries 2x
+MSGN NB TBG gB AVSS nmos w=8u l=0.13u ; gate switch, N half (conducts at the low end of gB)
+MSGP NB tbgb gB AVDD pmos w=8u l=0.13u ; gate switch, P half (conducts at the high end of gB)
+MSDN gB tbgb gB AVSS nmos w=4u l=0.13u ; half-size dummy of MSGN, opposite phase
+MSDP gB TBG gB AVDD pmos w=4u l=0.13u ; half-size dummy of MSGP, opposite phase
+MIGP tbgb TBG AVDD AVDD pmos w=1u l=0.13u ; tbgb = NOT TBG, local so the dummies switch with the switch
+MIGN tbgb TBG AVSS AVSS nmos w=0.5u l=0.13u ; tbgb = NOT TBG, N side
+MSTN NA TB NB AVSS nmos w=16u l=0.13u ng=2 ; input from cell A, N half
+MSTP NA tbn NB AVDD pmos w=16u l=0.13u ng=2 ; input from cell A, P half: B's node reaches 1.0 V at ff_hot
+MITP tbn TB AVDD AVDD pmos w=1u l=0.13u ; tbn = NOT TB
+MITN tbn TB AVSS AVSS nmos w=0.5u l=0.13u ; tbn = NOT TB, N side
+MSD NB BDMP DUMP AVSS nmos w=8u l=0.13u ; hold: B's current to the dump (source at the dump's 0.4 V)
+MFB CP FB CPS AVSS nmos w=32u l=0.13u ng=4 ; feedback switch to S: 2x up to 60 uA at Vgs 0.64 V (ss_cold)
+MFD CP FBB DUMP AVSS nmos w=32u l=0.13u ng=4 ; copies to the dump when fb is low
 C1 CP AVSS 20f ; wire load of the copy node
-C2 NB AVSS 10f ; wire load of nB
+C2 NB AVSS 10f ; wire load of NB
