@@ -23,11 +23,13 @@ vtm TM 0 0
 bcode CODEV 0 v = (v(C7)>dvdd/2)*128 + (v(C6)>dvdd/2)*64 + (v(C5)>dvdd/2)*32 + (v(C4)>dvdd/2)*16 + (v(C3)>dvdd/2)*8 + (v(C2)>dvdd/2)*4 + (v(C1)>dvdd/2)*2 + (v(C0)>dvdd/2)
 
 .control
-let tc = 0
-tran 0.2n 17.3u
-* at 15 MHz the same 16 conversions end sooner; tclk comes from the deck's own source
+* the run's length follows the clock (15 MHz for the stretch row): tclk from the deck's own source
+op
+let tc = v(TCLKV)
+let tstop = 166*tc
+tran 0.2n $&tstop
 let tc = v(TCLKV)[0]
-let t0 = 12*tc
+let t0 = 5*tc
 let codes = vector(16)
 let k = 0
 while k < 16

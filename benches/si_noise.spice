@@ -7,21 +7,19 @@ ESPRA si_noise: sampled noise of each memory cell, an estimate from .noise while
 * aliasing of the sampling clock. Sparse solver for .noise (KLU breaks it).
 * Prints a_na and b_na: the held current's sampled noise of cells A and B, nA rms.
 .include conditions.spice
-.param irefdc=20u
 
 vdd AVDD 0 {vdd}
 xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
 * cell A tracking x = 0 from S: TAG, TA high
-xa AVDD 0 SA NA ATA DUMP TRK TRK 0 0 VBP VBPC VBNC CHA CLA 0 si_cell_a
+xa AVDD 0 SA NA ATA DUMP VLOOP TRK TRK 0 0 0 VBP VBPC VBNC CHA CLA si_cell_a
 iina 0 SA dc 0 ac 0
 vcha CHA VLOOP 0
 vcla CLA VLOOP 0
 vata ATA VLOOP 0
-* cell B tracking x = 0 from its input: TBG, TB high; the copies go to the dump
-xb AVDD 0 NB CPB ATB DUMP TRK TRK 0 0 0 TRK VBN VBNC VBPC si_cell_b
-iinb NB 0 dc 0 ac 0
+* cell B tracking x = 0 from its input (cell A's J_A drawn from B's node): TBG, TB high; the copies go to the dump
+xb AVDD 0 NB CPB DUMP TRK TRK 0 0 TRK VBN VBNC si_cell_b
+iinb NB 0 dc 60u ac 0
 vcpb CPB VLOOP 0
-vatb ATB VLOOP 0
 vtrk TRK 0 {vdd}
 
 .control
@@ -29,7 +27,7 @@ option sparse
 dc iina -1u 1u 1u
 let gma = 2u/(v(xa.ga)[2] - v(xa.ga)[0])
 set v_gma = $&gma
-dc iinb -1u 1u 1u
+dc iinb 59u 61u 1u
 let gmb = 2u/abs(v(xb.gb)[2] - v(xb.gb)[0])
 set v_gmb = $&gmb
 * after .noise the current plot holds the integrated noise; onoise_total is in V rms

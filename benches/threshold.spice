@@ -9,16 +9,15 @@ ESPRA threshold: both comparator thresholds at the loop, from a .dc sweep with c
 * and, for the review: high_dc_ua, low_dc_ua, shift_high_na, shift_low_na, iref_ua.
 .include conditions.spice
 .include ../netlist/espra_core.spice
-* Iref on from the start: the .dc sweep and the transient both begin from the operating point
-.param irefdc=20u
+* the .dc sweep and the transient both begin from the operating point with Iref on (conditions)
 
 vdd AVDD 0 {vdd}
 xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
-xcore AVDD 0 IN ATEST DUMP VBN VBNC VBP VBPC SPK TAG TA RA ADMP TBG TB RB BDMP FB FBB RP RPB RN RNB DP DN espra_core
+xcore AVDD 0 IN ATEST DUMP VLOOP VBN VBNC VBP VBPC SPK TAG TA RA ADMP TBG TB BDMP FB FBB RP RPB RN RNB DP DN espra_core
 * the tester's side: ATEST held at VLOOP (VLOOP is not loaded)
 eat ATEST 0 VLOOP 0 1
-* x into S: swept in .dc; in the transient +5 uA, then -5 uA
-iin 0 IN dc 0 pwl(0 5u 200n 5u 200.2n -5u)
+* x into S: swept in .dc; in the transient +Iref/4, then -Iref/4
+iin 0 IN dc 0 pwl(0 7.5u 200n 7.5u 200.2n -7.5u)
 * drives: A tracks at t = 0 (the .dc state), holds at 100 ns, routed to ATEST from 104 ns;
 * tracks again from 200 ns, holds at 300 ns, routed from 304 ns. B, copies and references idle.
 vtag TAG 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0)
@@ -28,7 +27,6 @@ vra RA 0 pwl(0 0 104n 0 104.2n {vdd} 196n {vdd} 196.2n 0 304n 0 304.2n {vdd})
 vadmp ADMP 0 pwl(0 0 102n 0 102.2n {vdd} 104n {vdd} 104.2n 0 196n 0 196.2n {vdd} 200n {vdd} 200.2n 0 302n 0 302.2n {vdd} 304n {vdd} 304.2n 0)
 vtbg TBG 0 0
 vtb TB 0 0
-vrb RB 0 0
 vbdmp BDMP 0 {vdd}
 vfb FB 0 0
 vfbb FBB 0 {vdd}
@@ -38,7 +36,7 @@ vrn RN 0 0
 vrnb RNB 0 {vdd}
 
 .control
-dc iin -8u 8u 10n
+dc iin -12u 12u 10n
 meas dc iref_dc find i(vsense_iref) at=0
 let half = v(AVDD)[0]/2
 meas dc th_hi when v(DP)=$&half rise=1
