@@ -10,7 +10,6 @@ ESPRA gm: DC transfer of the input transconductor into the loop node, and its sa
 * The bias block supplies the bias lines, VLOOP and the dump; OUT is held at VLOOP by a buffer
 * (VLOOP is not loaded). Iref delivered: read at the Iref input's sense source (conditions).
 .include conditions.spice
-.param irefdc=20u
 
 vdd AVDD 0 {vdd}
 xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMPB bias

@@ -90,12 +90,12 @@ C {lab_pin.sym} 1220 400 0 0 {name=l42 sig_type=std_logic lab=RA}
 C {lab_pin.sym} 1260 430 0 0 {name=l43 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1260 400 0 0 {name=l44 sig_type=std_logic lab=AVSS}
 T {pull-down by RA} 1350 380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MT l=2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MT l=2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 430 0 0 {name=l45 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 1740 400 0 0 {name=l46 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1780 370 0 0 {name=l47 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1780 400 0 0 {name=l48 sig_type=std_logic lab=AVDD}
-T {tail about 0.5 uA (a quarter-width unit): slow integral path, no overshoot over corners (scratch stepA)} 1870 380 0 0 0.18 0.18 {}
+T {tail about 0.25 uA (an eighth-width unit): the integral path slow against the fast path; a larger tail raised A's transfer by 1-4 % (scratch residue runs, tail 0.8u and 1.6u)} 1870 380 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l49 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 180 600 0 0 {name=l50 sig_type=std_logic lab=AI}

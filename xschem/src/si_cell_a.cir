@@ -52,7 +52,7 @@ MJNPB njs RA AVDD AVDD pmos w=2u l=0.13u ; pull-up stack, top
 MJNNA jdm TA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by TA
 MJNNB jdm RA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by RA
 # --- amplifier: PMOS pair at VLOOP, NMOS mirror; NA on the mirror's diode side (non-inverting to the gate)
-MT tl VBP AVDD AVDD pmos w=0.8u l=2u ; tail about 0.5 uA (a quarter-width unit): slow integral path, no overshoot over corners (scratch stepA)
+MT tl VBP AVDD AVDD pmos w=0.4u l=2u ; tail about 0.25 uA (an eighth-width unit): the integral path slow against the fast path; a larger tail raised A's transfer by 1-4 % (scratch residue runs, tail 0.8u and 1.6u)
 MP1 m1 AI tl AVDD pmos w=10u l=0.5u ng=2 ; input (NA while tracking): weak inversion, Vsg near 0.45 V leaves the tail 0.2 V at 1.08 V
 MP2 AO VLOOP tl AVDD pmos w=10u l=0.5u ng=2 ; reference input at VLOOP
 MN1 m1 m1 AVSS AVSS nmos w=2u l=2u ; mirror diode

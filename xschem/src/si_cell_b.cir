@@ -35,8 +35,8 @@ MC1 dC1 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 1, a separate device of MB's 
 MC1C CP VCC dC1 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC: the copy's drain at MB's drain potential
 MC2 dC2 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 2
 MC2C CP VCC dC2 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC
-MF AVDD gB VCC AVSS nmos w=2u l=2u ; follower: VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; gate only on gB (no DC load)
-MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=4 ; follower bias, 4 units = 7.5 uA: VCC settles in a few ns on the cascodes' 0.3 pF
+MF AVDD gB VCC AVSS nmos w=4u l=2u ; follower (4u: the shift that balanced ss_hot and ff_hot in the scratch residue runs): VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; gate only on gB (no DC load)
+MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=2 ; follower bias, 2 units = 3.75 uA: VCC settles in a few ns on the cascodes' 0.3 pF
 MK CP VBNC nK AVSS nmos w=3u l=2u m=64 ; 2 J sink cascodes (64 unit cascodes)
 MKS nK VBN AVSS AVSS nmos w=3u l=4u m=64 ; 2 J = 64 units = 120 uA = 2 J_A: CP carries 2x
 MSGN NB TBG gB AVSS nmos w=8u l=0.13u ; gate switch, N half (conducts at the low end of gB)
