@@ -1,11 +1,13 @@
 * ESPRA bench surroundings of the analog block: supplies, the clock, VINN, the tester's side of ATEST.
 * Needs conditions.spice (vdd, dvdd, fclk, vinn, the Iref source) before it. The deck adds the
 * enables (from the controller, timing.spice, or from sources) and VINP.
-* CLK: rising edges at k*tclk (1 ns edges, 50 Ohm source, DVDD levels).
+* CLK: rising edges from k*tclk (50 % at k*tclk + 0.5 ns; 1 ns edges, 50 Ohm source, DVDD levels). It starts
+* low at t = 0, so the operating point sees every gate at a rail (a clock at mid-supply there left
+* gmin and source stepping without a solution in a mismatch sample).
 vtclk TCLKV 0 {tclk}
 vdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
-vclk CLKS 0 pulse(0 {dvdd} -0.5n 1n 1n {tclk/2-1n} {tclk})
+vclk CLKS 0 pulse(0 {dvdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk CLKS CLK 50
 vvinn VINN 0 {vinn}
 * the tester's side of ATEST: held at VLOOP (VLOOP is not loaded)

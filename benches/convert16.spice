@@ -26,10 +26,11 @@ bcode CODEV 0 v = (v(C7)>dvdd/2)*128 + (v(C6)>dvdd/2)*64 + (v(C5)>dvdd/2)*32 + (
 * the run's length follows the clock (15 MHz for the stretch row): tclk from the deck's own source
 op
 let tc = v(TCLKV)
-let tstop = 166*tc
+let tz = v(T0S)
+let tstop = tz + 161*tc
 tran 0.2n $&tstop
 let tc = v(TCLKV)[0]
-let t0 = 5*tc
+let t0 = v(T0S)[0]
 let codes = vector(16)
 let k = 0
 while k < 16

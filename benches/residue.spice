@@ -17,7 +17,7 @@ ESPRA residue: residue gain of the loop, two levels in each decision region, two
 .include chip.spice
 
 * level k (k = 0..5) samples in clock 0 at toff + 2 k tclk
-.param toff={2*tclk} ted=0.3n
+.param toff={10*tclk} ted=0.3n
 .func lvl(k) { k < 0.5 ? -0.95 : k < 1.5 ? -0.5 : k < 2.5 ? -0.18 : k < 3.5 ? 0.18 : k < 4.5 ? 0.5 : 0.95 }
 .func dz(k) { k < 1.5 ? -1 : k < 3.5 ? 0 : 1 }
 * the input changes one clock before its level's clock 0 (while the gm is steered to the dump)
@@ -36,9 +36,9 @@ vtkb TRK_B 0 {dvdd}
 vrta ROUTE_A 0 0
 
 .control
-tran 0.2n 1.45u
+tran 0.2n 2.25u
 let tc = v(TCLKV)[0]
-let t0 = 2*tc
+let t0 = 10*tc
 let k = 0
 let x0 = vector(6)
 let x1 = vector(6)

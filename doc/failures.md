@@ -78,3 +78,84 @@ the core with ideal phase drives (cell A, cell B, references, comparators and bi
   levels_16 misses by 30 and 16 LSB there; at ss_cold the whole-circuit transients abort after
   a failed operating point (the core-only benches run there).
 - Cause: not traced yet. Pending with its figures; the corners are the next issue's work.
+
+# Revision 2 of the residue loop (the residue loop at 1.08 V)
+
+Runs named "scratch" are decks outside the project with ideal phase drives and, unless said, ideal
+bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.toml residue
+--samples 0`) and copies of its decks with one more sense source between the cells.
+
+## Attempt 1 at the residue gain: both cells amplifier-assisted
+- Seen (scratch loop deck, tt): cell A's loop oscillated (its drain swung 0.19-0.57 V); with a series
+  resistor at the gate nothing changed; cell B (folded-cascode amplifier on a 2.7 pF gate) still
+  moved its gate by 5-10 mV at the end of phase 2, and the gain read 0.36 to 1.72 across the levels.
+- Cause: the drain node and the gate are two integrators, and a resistor in series with the gate adds
+  a pole to the gate's voltage, not a zero; B's amplifier slews its 10 uA into 2.7 pF.
+- Fix: a capacitor from the amplifier's input to its output (a capacitive diode connection, k = 0.7)
+  makes the fast path, the amplifier only restores the drain (slow integral); B went back to a plain
+  diode, since its own current is the only one large enough to charge its gate in time.
+
+## Attempt 2: cell A's drain at VLOOP without a cascode
+- Seen (scratch, A tracking 28.5 uA then holding into an ideal 0.4 V node): A's transfer 0.926, and
+  with a switch drop of 8 mV between A's drain and B's node, about 1 % per 8 mV.
+- Cause: the drain moves by the switch drop between track and hold, and MA's gate-drain capacitance
+  and output conductance carry that into the held current.
+- Fix: cell A has a cascode (MAC) inside the amplifier's loop, so its memory's drain stays at
+  VBNC - Vgs(MAC) in track and hold whatever its output node meets.
+
+## Cell A's J source saw B's node in hold
+- Seen (scratch): negative levels held 16-22 uA instead of 28.5 uA; A's output rose to 1.04 V in hold.
+- Cause: in hold A's node joined B's diode node (0.5-1.0 V), which pushed J_A's cascode out of
+  saturation; before that, a missing inverter left the P half of B's input gate floating.
+- Fix: J_A is steered (into S in track, to ATEST while routed, else the dump), so its drain stays at
+  VLOOP; B carries A's J_A + x, has no J sink of its own, and the 2 J sink removes 2 J_A.
+
+## Attempt 3: cell B's cascode bias
+- Seen (scratch, fixed cascode gate AVDD - 0.85 V): B's transfer 1.91-1.96 at the ends of the span at
+  ss_hot and ff_hot; at ff_hot the cascodes' sources sat at 1.10 V with B's gate at 0.88-0.99 V.
+- Cause: B's cascode is inside B's diode loop; at low current B's node is high and a fixed cascode
+  gate leaves B's memory in triode, at high current the copies' cascodes near triode.
+- Fix: the cascodes' gate follows B's gate through an NMOS follower (VCC = gB - Vgs); the 2 J sink's
+  cascode bias lowered (the bias block's VBNC). Residual errors stay (see the pending list).
+
+## Cell A's amplifier tail
+- Seen (residue runs): A's transfer 1.024-1.069 with a 1.6u tail, 1.006-1.029 with 0.4u, 0.996-1.017
+  with 0.4u/4u (but ss_cold's region -1 then fell to 1.69).
+- Cause: the integral path (amplifier) and the capacitive fast path overlap in frequency; a faster
+  integral overshoots before A's gate switch opens.
+- Fix: tail 0.4u/2u (about 0.25 uA). The remaining 0.3-2.8 % is pending.
+
+## The residue bench's own script
+- Seen: `Error: ambiguous output redirect` and no decision read.
+- Cause: `>` inside ngspice's `let` is taken as a redirection.
+- Fix: `gt` and `eq`.
+
+## Bias block (helper's block notes)
+- Bias stuck at zero: VBP needed VBNC, which needed VBP; a start-up device pulls VBP down while off.
+- The IREF pin rose to 5 V: a common-gate device cannot pass Iref up to VBN; a follower input instead.
+- Units 4-11 % high at ff_hot: the input device ran at a lower Vds than the units; pin and unit Vds
+  now come from matched current-times-rppd replicas.
+- Reference asymmetry 0.5-2.7 %: VBP's NMOS sink drain sat at 0.6-0.9 V, not at VLOOP; held at VLOOP
+  by a common-gate device; start-up off-leakage and a leaking NMOS decoupling cap removed.
+- Dump offset 10-20 mV: level-shift current subtracted from the sense current, replicas of other
+  finger widths; identical-geometry replicas.
+- Dump rang and recovered in 80-190 ns: two integrating nodes per loop; 200 fF and 100 fF feedforward
+  caps from DUMP to each loop's internal node.
+- VLOOP moved 13-15 mV with dump steps: the sense devices' gate-source coupling; 25 kOhm isolation.
+- Steered current settled in 56-98 ns: the dump kicked VBP; the dump has its own PMOS diode and a
+  filtered copy of VBN.
+- Comparator 42 ns at ss_cold, 10-52 uA standing: the followers' Vgs did not fit in 1.08 V; PMOS
+  follower's body at IN, small followers, small sensing inverter.
+
+## Clock generator (helper's block notes)
+- Latch window: the enables' latches were clocked by phi1, which rises a whole gap after the phi1w
+  drives open; the latches now close on phi2's fall and phi1w is one inverter after phi2 (window
+  1.99 ns at ff_hot).
+- Edges of 0.67-1.38 ns on 60 fF: drivers sized for 20 fF and a 3-high PMOS stack for ADMP; 5u/2.5u
+  drivers and a NAND3 for ADMP (0.21 ns worst at ss_hot).
+
+## Tester bench (helper's block notes)
+- Levels shifted by one frame: ngspice's `compose ... values -0.18 -0.18` reads a subtraction; one
+  `let` a level, and the bench checks every gain frame's level.
+- A d0 = 0 pair was still 2e-4 off the gain on synthetic records: the loop's offset moves the
+  residue's centre; the residual (2 k2 offset/Iref) is stated in the procedure and its test.
