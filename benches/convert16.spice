@@ -28,7 +28,7 @@ op
 let tc = v(TCLKV)
 let tz = v(T0S)
 let tstop = tz + 161*tc
-tran 0.2n $&tstop
+tran 0.5n $&tstop
 let tc = v(TCLKV)[0]
 let t0 = v(T0S)[0]
 let codes = vector(16)

@@ -36,7 +36,7 @@ vtkb TRK_B 0 {dvdd}
 vrta ROUTE_A 0 0
 
 .control
-tran 0.2n 2.25u
+tran 0.5n 2.25u
 let tc = v(TCLKV)[0]
 let t0 = 10*tc
 let k = 0

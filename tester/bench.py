@@ -78,7 +78,7 @@ save v(RAW1) v(RAW0) v(DVDD) v(T0V) v(TCLKV) vsense_iref#branch v.xana.xcore.vse
 save v.xana.xcore.vsense_cp#branch v.xana.xcore.vsense_ref#branch v.xana.xcore.vsense_at#branch
 * a first stop at 1 ns gives t0 and the clock; then one stop a frame, in clock {STOP}
 stop when time = 1n
-tran 0.2n 1m
+tran 0.5n 1m
 let tc = v(TCLKV)[0]
 let t0 = v(T0V)[0]
 let half = v(DVDD)[0]/2

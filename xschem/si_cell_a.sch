@@ -6,7 +6,7 @@ S {}
 E {}
 T {si_cell_a: drawn by tools/spice2sch.py from xschem/src/si_cell_a.cir; edit the device list and redraw.} -200 -320 0 0 0.4 0.4 {}
 T {Cell A: NMOS memory MA under cascode MAC (gate VBNC)} -200 -290 0 0 0.4 0.4 {}
-T {J_A = 32 PMOS units: into S (track), ATEST (route), else the dump. Two 1/4 copies of MA (own cascodes) judge J_A/4 + x/4 against J_A/4 +- Iref/16 at CH, CL.} -200 -260 0 0 0.4 0.4 {}
+T {J_A = 32 PMOS units: into S (track), ATEST (route), else the dump. Two 1/2 copies of MA (own cascodes) judge (J_A + x)/2 against J_A/2 +- Iref/8 at CH, CL.} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=S}
@@ -196,49 +196,49 @@ C {lab_pin.sym} 180 1400 0 0 {name=l112 sig_type=std_logic lab=SPK}
 C {lab_pin.sym} 220 1430 0 0 {name=l113 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 220 1400 0 0 {name=l114 sig_type=std_logic lab=AVSS}
 T {S parked at the dump while A does not track} 310 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MQH l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MQH l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1370 0 0 {name=l115 sig_type=std_logic lab=dQH}
 C {lab_pin.sym} 700 1400 0 0 {name=l116 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 740 1430 0 0 {name=l117 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 740 1400 0 0 {name=l118 sig_type=std_logic lab=AVSS}
-T {quarter copy of MA for the high comparator: (J_A + x)/4} 830 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1400 0 0 {name=MQHC l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half copy of MA for the high comparator: (J_A + x)/2, 20 um2} 830 1380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1400 0 0 {name=MQHC l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1370 0 0 {name=l119 sig_type=std_logic lab=CH}
 C {lab_pin.sym} 1220 1400 0 0 {name=l120 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1260 1430 0 0 {name=l121 sig_type=std_logic lab=dQH}
 C {lab_pin.sym} 1260 1400 0 0 {name=l122 sig_type=std_logic lab=AVSS}
-T {quarter of MAC: dQH at dA's potential, CH kept off gA} 1350 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1400 0 0 {name=MQL l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of MAC: dQH at dA's potential, CH kept off gA} 1350 1380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1400 0 0 {name=MQL l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1370 0 0 {name=l123 sig_type=std_logic lab=dQL}
 C {lab_pin.sym} 1740 1400 0 0 {name=l124 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 1780 1430 0 0 {name=l125 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1780 1400 0 0 {name=l126 sig_type=std_logic lab=AVSS}
-T {quarter copy of MA for the low comparator} 1870 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MQLC l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half copy of MA for the low comparator} 1870 1380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MQLC l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l127 sig_type=std_logic lab=CL}
 C {lab_pin.sym} 180 1600 0 0 {name=l128 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 220 1630 0 0 {name=l129 sig_type=std_logic lab=dQL}
 C {lab_pin.sym} 220 1600 0 0 {name=l130 sig_type=std_logic lab=AVSS}
-T {quarter of MAC} 310 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MRH l=2u w=3u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+T {half of MAC} 310 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MRH l=2u w=3u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1630 0 0 {name=l131 sig_type=std_logic lab=pRH}
 C {lab_pin.sym} 700 1600 0 0 {name=l132 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 740 1570 0 0 {name=l133 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 740 1600 0 0 {name=l134 sig_type=std_logic lab=AVDD}
-T {high reference J_A/4 + Iref/16 = 9 units = 16.875 uA: CH falls when x > +Iref/4} 830 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1600 0 0 {name=MRHC l=1u w=3u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+T {high reference J_A/2 + Iref/8 = 18 units = 33.75 uA: CH falls when x > +Iref/4} 830 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1600 0 0 {name=MRHC l=1u w=3u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1630 0 0 {name=l135 sig_type=std_logic lab=CH}
 C {lab_pin.sym} 1220 1600 0 0 {name=l136 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1260 1570 0 0 {name=l137 sig_type=std_logic lab=pRH}
 C {lab_pin.sym} 1260 1600 0 0 {name=l138 sig_type=std_logic lab=AVDD}
 T {unit cascodes} 1350 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1600 0 0 {name=MRL l=2u w=3u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1600 0 0 {name=MRL l=2u w=3u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1630 0 0 {name=l139 sig_type=std_logic lab=pRL}
 C {lab_pin.sym} 1740 1600 0 0 {name=l140 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1780 1570 0 0 {name=l141 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1780 1600 0 0 {name=l142 sig_type=std_logic lab=AVDD}
-T {low reference J_A/4 - Iref/16 = 7 units = 13.125 uA: CL rises when x < -Iref/4} 1870 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MRLC l=1u w=3u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+T {low reference J_A/2 - Iref/8 = 14 units = 26.25 uA: CL rises when x < -Iref/4} 1870 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MRLC l=1u w=3u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 0 {name=l143 sig_type=std_logic lab=CL}
 C {lab_pin.sym} 180 1800 0 0 {name=l144 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 220 1770 0 0 {name=l145 sig_type=std_logic lab=pRL}

@@ -20,7 +20,7 @@
 # level and the next track starts without a kick.
 .cell si_cell_a
 .title Cell A: NMOS memory MA under cascode MAC (gate VBNC); amplifier MP1/MP2/MN1/MN2 holds NA at VLOOP in track through the gate switch MSG; KF couples NA to the gate (fast path).
-.title J_A = 32 PMOS units: into S (track), ATEST (route), else the dump. Two 1/4 copies of MA (own cascodes) judge J_A/4 + x/4 against J_A/4 +- Iref/16 at CH, CL.
+.title J_A = 32 PMOS units: into S (track), ATEST (route), else the dump. Two 1/2 copies of MA (own cascodes) judge (J_A + x)/2 against J_A/2 +- Iref/8 at CH, CL.
 .pin AVDD inout
 .pin AVSS inout
 .pin S inout
@@ -72,14 +72,17 @@ MST S TA NA AVSS nmos w=32u l=0.13u ng=4 ; track: S to NA, 30-90 uA at Vgs 0.64 
 MSR NA RA ATEST AVSS nmos w=16u l=0.13u ng=2 ; test mode: A's held current to ATEST (held at VLOOP by the tester)
 MSD NA ADMP DUMP AVSS nmos w=16u l=0.13u ng=2 ; idle: held current to the dump, so NA never floats
 MSP S SPK DUMP AVSS nmos w=8u l=0.13u ; S parked at the dump while A does not track
-# --- quarter copies of MA for the comparators, each under a quarter cascode; their drains at dA's potential
-MQH dQH gA AVSS AVSS nmos w=10u l=1u ng=2 ; quarter copy of MA for the high comparator: (J_A + x)/4
-MQHC CH VBNC dQH AVSS nmos w=20u l=1u ng=2 ; quarter of MAC: dQH at dA's potential, CH kept off gA
-MQL dQL gA AVSS AVSS nmos w=10u l=1u ng=2 ; quarter copy of MA for the low comparator
-MQLC CL VBNC dQL AVSS nmos w=20u l=1u ng=2 ; quarter of MAC
-MRH pRH VBP AVDD AVDD pmos w=3u l=2u m=9 ; high reference J_A/4 + Iref/16 = 9 units = 16.875 uA: CH falls when x > +Iref/4
-MRHC CH VBPC pRH AVDD pmos w=3u l=1u m=9 ; unit cascodes
-MRL pRL VBP AVDD AVDD pmos w=3u l=2u m=7 ; low reference J_A/4 - Iref/16 = 7 units = 13.125 uA: CL rises when x < -Iref/4
-MRLC CL VBPC pRL AVDD pmos w=3u l=1u m=7 ; unit cascodes
+# --- half copies of MA for the comparators, each under a half cascode; their drains at dA's potential.
+# Half, not the plan's quarter: a quarter copy (10/1 um) against MA measured 3-sigma threshold errors of
+# 13.3 % and 15.4 % of Iref over 30 samples (sign-off run of this issue); a half copy has twice the area
+# and its error reaches the loop times 2, not 4 (about 2.8 times less), for 30 uA more at tt.
+MQH dQH gA AVSS AVSS nmos w=20u l=1u ng=4 ; half copy of MA for the high comparator: (J_A + x)/2, 20 um2
+MQHC CH VBNC dQH AVSS nmos w=40u l=1u ng=4 ; half of MAC: dQH at dA's potential, CH kept off gA
+MQL dQL gA AVSS AVSS nmos w=20u l=1u ng=4 ; half copy of MA for the low comparator
+MQLC CL VBNC dQL AVSS nmos w=40u l=1u ng=4 ; half of MAC
+MRH pRH VBP AVDD AVDD pmos w=3u l=2u m=18 ; high reference J_A/2 + Iref/8 = 18 units = 33.75 uA: CH falls when x > +Iref/4
+MRHC CH VBPC pRH AVDD pmos w=3u l=1u m=18 ; unit cascodes
+MRL pRL VBP AVDD AVDD pmos w=3u l=2u m=14 ; low reference J_A/2 - Iref/8 = 14 units = 26.25 uA: CL rises when x < -Iref/4
+MRLC CL VBPC pRL AVDD pmos w=3u l=1u m=14 ; unit cascodes
 C1 S AVSS 20f ; wire load of the summing node S
 C2 NA AVSS 10f ; wire load of NA to cell B
