@@ -38,7 +38,7 @@ def main(run: Path):
     b.axhline(-1.5, color="k", lw=0.8, ls="--")
     b.set_ylabel("code - end-point line (LSB)")
     b.set_xlabel("input level j (VINP - VINN = -vfs + 2 vfs j / 15)")
-    fig.suptitle("ESPRA 16-level conversion, transistors (first sign-off run)", fontsize=9)
+    fig.suptitle("ESPRA 16-level conversion, transistors (sign-off run, schematics)", fontsize=9)
     fig.tight_layout()
     fig.savefig("doc/convert16.png", dpi=90)
 

@@ -12,8 +12,11 @@
 # The amplifier loop: NA and the gate are two integrating nodes. The fast path is the capacitor KF from
 # the amplifier's input to its output: with the gate switch closed it couples NA to the gate (a diode
 # connection through a floating capacitor, k = CF/(CF + Cgate) = 0.7), the amplifier's small current
-# restores NA to VLOOP (integral path). Scratch runs (stepA, 1 uA step at S, ideal bias): 1 % settling in
-# 4-10 ns at all four corners and 30 uA / 90 uA, no overshoot above 2 % except ss_cold at 90 uA.
+# restores NA to VLOOP (integral path). Scratch runs (stepA, 1 uA step at S, ideal bias, a 0.5 uA tail
+# and 0.6 pF): 1 % settling in 4-10 ns at all four corners and 30 uA / 90 uA, overshoot below 2 % except
+# ss_cold at 90 uA; the tail and the capacitor were then set from the residue bench (doc/failures.md).
+# The integral path is slow: NA is not back at VLOOP when A's gate switch opens, and A's transfer is
+# 1-3 % high (pending list).
 # Headroom (scratch op, ss_hot 90 uA): MA Vds 0.20 V against Vdsat 0.196 V (the plan's 50 mV margin is
 # not met there: see the pending list); MAC keeps 0.2-0.5 V.
 # While A holds, its amplifier's input is parked on VLOOP (MAV), so its output rests near its tracking

@@ -1,66 +1,91 @@
 # ESPRA: 8-bit 1 MS/s switched-current cyclic ADC on IHP SG13G2
 
 ESPRA is the general-purpose analog input of a microcontroller: an 8-bit, 1 MS/s algorithmic
-(cyclic) converter built in switched current on IHP SG13G2 (sg13_lv MOS and rppd), working
-from 1.08 to 1.32 V and -40 to 125 C from a 10 MHz clock and a 20 uA reference current. An
-rppd-based transconductor turns the input VINP-VINN into a current; a loop of two
-second-generation switched-current cells, a gain-2 PMOS copy group and a 1.5-bit decision
-(two rectifying current comparators at +-Iref/4) iterates x(n+1) = 2 x(n) - d(n) Iref eight
-times, and a synthesisable controller adds the redundant digits into the code. A test mode
-(pin TM) opens the loop after one residue step and routes the held sample and the residue to
-an analog test pin, so a production tester can measure the residue gain and both thresholds.
-This is the first cut: every block is transistors, converting at the typical corner; corners,
-mismatch, layout and the behavioural model come next (see `signoff/pending`).
+(cyclic) converter built in switched current on IHP SG13G2 (sg13_lv MOS, rppd, MIM), working from
+1.08 to 1.32 V and -40 to 125 C from a 10 MHz clock and a 30 uA reference current. An rppd-based
+transconductor turns the input VINP-VINN into a current; a loop of two second-generation
+switched-current cells, a gain-2 PMOS copy group and a 1.5-bit decision (two rectifying current
+comparators at +-Iref/4) iterates x(n+1) = 2 x(n) - d(n) Iref eight times, and a synthesisable
+controller adds the redundant digits into the code. A test mode (pin TM) opens the loop after one
+residue step and routes cell A's held sample, then its residue, to an analog test pin, so a
+production tester can measure the residue gain and both thresholds.
+
+State: revision 2 of the residue loop (the plan's revision 2): every block is transistors, and every
+whole-circuit bench simulates at every corner; the residue gain is still 0.5-9 % off the
+specification's 0.7 % at some corners (see the results and `signoff/pending`); the front end's
+ratiometric span, the noise in the loop, the layout and the behavioural model come next.
 
 ## Block diagram
 
 ```
- VINP ──┐                          node S (loop input)
- VINN ──┴─[gm]── iin ──sample─────▶ ● ──trk_a──▶ [si_cell_a] ──trk_b──▶ [si_cell_b] ──┐ hold: to the dump,
-                  else dump         ▲               │ two 1/4 copies, cascoded     │ or ATEST (TM)
-                                    │               ▼                              │
-   ∓Iref [iref_steer] (refp/refn) ──┤   [comparator hi: J/4+Iref/16] ─ dp ─┐       │ x2 PMOS copies on
-                                    │   [comparator lo: J/4-Iref/16] ─ dn ─┤       │ B's held gate, less 2 J_B
-                                    └──fb──── 2x - d·Iref ◀────────────────┼───────┘ (else dump)
- IREF ─[bias]─ unit currents (Iref/16), cascode biases, VLOOP, dump    │
- CLK ─[clkgen]─ φ1, φ2, gated enables ─▶ switches                      ▼
+ VINP ──┐                        node S (loop input, held at VLOOP)
+ VINN ──┴─[gm]── iin ──sample───▶ ● ──track──▶ [si_cell_a] ──hold (TB)──▶ [si_cell_b] ──┐ hold: B's node
+                  else dump       ▲            amplifier holds its node       diode PMOS  │ to the dump
+                                  │            at VLOOP; cascoded memory;     memory,     │
+   ∓Iref [iref_steer] (refp/refn) ┤            J_A steered (S/ATEST/dump);    cascodes on │ x2 PMOS copies on
+                                  │            two 1/2 copies ──▶ comparators VCC = gB-Vgs│ B's held gate, less
+                                  │            hi: J/2+Iref/8 ─ dp   lo: J/2-Iref/8 ─ dn  │ the 2 J sink
+                                  └──fb──── 2x - d·Iref ◀─────────────────────────────────┘ (else dump)
+ IREF ─[bias]─ unit currents (Iref/16), cascode lines, VLOOP, class-AB dump at VLOOP
+ CLK ─[clkgen]─ φ1, φ2, latched enables, switch drives (latch window 1.99 ns at ff_hot)
              CLK RST_N TM ─▶ [controller rtl/espra_ctrl.sv] ─▶ CODE[7:0] EOC RAW[1:0]
-                              sample fb refp refn trk_a trk_b route_a route_b
+                              sample fb refp refn trk_a trk_b route_a
 ```
 
-Leaves are xschem schematics in `xschem/` (drawn from the device lists in `xschem/src/`, each
-device with the reason for its size); the levels above are hand-written SPICE in `netlist/`
-(`espra_core.spice` states the sign convention and holds the sense sources;
-`espra_analog.spice` is the analog top). The controller is `rtl/espra_ctrl.sv`; the benches run
-it inside ngspice through d_cosim (Verilator, `make cosim`).
+Cell A (`xschem/si_cell_a.sch`): an NMOS memory under a cascode whose drain an amplifier holds at
+VLOOP in track; a MIM capacitor from the amplifier's input to its output is the fast path, the
+amplifier's small current the slow one. Its J source is steered into S while A tracks, to ATEST while
+A is routed, else to the dump, so its drain never leaves VLOOP. Cell B (`xschem/si_cell_b.sch`): a
+PMOS diode-connected memory carrying A's J_A + x, with two copies of its size, every one under a
+cascode whose gate follows B's gate through an NMOS follower. Leaves are xschem schematics in
+`xschem/` (drawn from the device lists in `xschem/src/`, each device with the reason for its size);
+the levels above are hand-written SPICE in `netlist/` (`espra_core.spice` states the sign convention,
+the potentials and the sense sources; `espra_analog.spice` is the analog top). The controller is
+`rtl/espra_ctrl.sv`; the benches run it inside ngspice through d_cosim (Verilator, `make cosim`).
 
 ## Results
 
-Figures from the first sign-off run (`.ci/run` of this issue: `signoff run signoff/espra.toml`,
-schematic netlists, all corners; tests and sign-off took 29 min 52 s on 8 cores). Status: met,
-or pending (every pending item stands in `signoff/pending` with its reason). Verdict of that
-run: not signed off (SIGNOFF OPEN with the pending list).
+Figures from the sign-off run of this issue's last design commit (`signoff run signoff/espra.toml`,
+schematic netlists, all corners; its report build/signoff/espra/report.json): 20 min 33 s wall and
+125 CPU-minutes (user + sys) on 8 cores. `.ci/run` prints both times for its own run. Verdict of
+that run: SIGNOFF OPEN (not signed off; every failing row stands in `signoff/pending`).
 
-| row | limit | tt value | other corners | status |
-|---|---|---|---|---|
-| residue_gain | 1.986 .. 2.014 | 1.990, 2.000, 2.011 (d0 = -1, 0, +1) | ss_hot 1.18-1.59, ff_hot 1.91-2.02, ss_cold did not simulate | pending |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.971 .. 2.024 | - | pending |
-| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | 8.41 % | - | met |
-| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -6.01 % | - | met |
-| full_scale | <= 1.0 Iref | 0.845 | ss_cold 0.965, ss_hot 0.765, ff_hot 0.969 | met |
-| levels_16 | <= 1.5 LSB | 1.67 | ss_hot 30.4, ff_hot 16.1, ss_cold did not simulate | pending |
-| avdd_power | <= 1.0 mW (tt) | 0.498 mW | - | met |
-| tester_gain | +-0.3 % | -1.66 %, -1.17 % | ss_hot, ff_hot -13 .. +16 %, ss_cold did not simulate | pending |
-| dnl, inl, sndr, model_match | model | not built | - | pending (model's issue) |
-| controller_bench, _setup, _hold, _drc | controller | not built | - | pending (controller's issue) |
-| levels_16_15mhz (stretch) | <= 1.5 LSB | 5.87 (first conversion before the bias settles) | - | stretch, missed |
-| sndr_stretch (stretch) | >= 48 dB | not built | - | stretch |
-| si_noise_a (own row, plan's budget, estimate) | <= 14 nA rms | 54.0 | 42-50 | pending |
-| si_noise_b (own row, plan's budget, estimate) | <= 14 nA rms | 72.9 | 60-73 | pending |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.037, 2.021, 2.020 | 2.074, 2.017, 2.010 | 1.827, 1.991, 1.993 | 2.052, 2.035, 2.044 | pending |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 23 samples 2.003 .. 2.066, 7 lose a region | - | - | - | pending |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | 10.36 % | - | - | - | met |
+| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | 11.97 % | - | - | - | met |
+| full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
+| levels_16 | <= 1.5 LSB | 1.13 | 0.87 | 1.93 | 3.73 | pending |
+| avdd_power | <= 1.0 mW (tt) | 0.621 mW | (0.536) | (0.546) | (0.762) | met |
+| tester_gain (two level pairs) | +-0.3 % | -0.25, -0.28 | -0.23, -0.39 | +0.11, -0.06 | -0.16, +0.56 | pending |
+| dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
+| controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
+| levels_16_15mhz (stretch) | <= 1.5 LSB | 2.67 | - | - | - | stretch, missed |
+| sndr_stretch (stretch) | >= 48 dB | not built | | | | stretch |
+| si_noise_a (own row, estimate) | <= 14 nA rms | 118 | 209 | 108 | 1426 | pending (bench unfit for the cell) |
+| si_noise_b (own row, estimate) | <= 14 nA rms | 60.2 | 60.0 | 59.0 | 59.2 | pending |
 
+The tester's bisection of both thresholds on RAW, on the transistors at tt in one transient (same
+run): +Iref/4 at -2.73 % and -Iref/4 at -2.47 % of Iref in the pin's terms, beside the threshold
+bench's +0.22 % and +0.50 % in the loop's terms (pending row `tester-threshold-terms`). Power at the
+other corners is printed in brackets: the row is judged at tt only.
+
+Each block's own figures (scratch runs named in the leaf headers): the bias holds VLOOP at 0.40,
+0.38, 0.44, 0.37 V (tt, ss_cold, ss_hot, ff_hot) and the class-AB dump within +-40 mV of it at
++-120 uA, on 15 uA quiescent; the clock generator's latch window is 1.99 ns at ff_hot (its
+smallest), non-overlap 2.26-3.51 ns; the comparators decide in 11-37 ns at 75 nA.
+
+![One residue step at ss_cold and ss_hot](doc/residue_step.png)
+
+`doc/residue_step.png`: one residue step (input +0.5 of the span end, d0 = +1) at ss_cold and
+ss_hot: the current into S from the gm, the copies and the reference, cell A's gate and the switch
+drives; drawn by `doc/residue_step.py` from the residue bench's decks of the sign-off run above.
 ![16-level conversion](doc/convert16.png)
 
-`doc/convert16.png` is drawn by `doc/plots.py` from that run's logs.
+`doc/convert16.png`: the 16 levels' codes at every corner and at 15 MHz, and their distance from the
+line through the end levels; drawn by `doc/plots.py` from the convert16 logs of the sign-off run above.
 
 ## Commands
 
@@ -74,8 +99,9 @@ item stands in `signoff/pending` with its reason.
 
 ## Files
 
-`xschem/` leaves · `netlist/` levels above · `rtl/` controller · `benches/` decks and
-`conditions.spice` · `tester/` production test procedure and its bench · `tests/` pytest
-(`cases/`) · `tb/` controller smoke test · `signoff/` configuration, locked limits copy, pending
-list · `doc/` review table (`review.md`), design failures (`failures.md`), second review
-(`design_review.rst`) · `tools/` the schematic drawing aid · `Makefile` · `.ci/run`.
+`xschem/` leaves · `netlist/` levels above · `rtl/` controller · `benches/` decks, `conditions.spice`,
+`chip.spice` (the block's surroundings) and `timing.spice` (reset and the controller) · `tester/`
+production test procedure and its bench · `tests/` pytest (`cases/`) · `tb/` controller smoke test ·
+`signoff/` configuration, locked limits copy, pending list · `doc/` review table (`review.md`), design
+failures (`failures.md`), second review (`design_review.rst`), plots and their generators · `tools/`
+the schematic drawing aid · `Makefile` · `.ci/run`.

@@ -78,6 +78,8 @@ the core with ideal phase drives (cell A, cell B, references, comparators and bi
   levels_16 misses by 30 and 16 LSB there; at ss_cold the whole-circuit transients abort after
   a failed operating point (the core-only benches run there).
 - Cause: not traced yet. Pending with its figures; the corners are the next issue's work.
+- Revision 2: every whole-circuit bench now simulates at every corner (switches at VLOOP, transmission
+  gates on B's node, a clock that starts low); the gain's errors are in the notes below.
 
 # Revision 2 of the residue loop (the residue loop at 1.08 V)
 
@@ -159,3 +161,40 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   `let` a level, and the bench checks every gain frame's level.
 - A d0 = 0 pair was still 2e-4 off the gain on synthetic records: the loop's offset moves the
   residue's centre; the residual (2 k2 offset/Iref) is stated in the procedure and its test.
+
+## A mismatch sample's operating point did not converge
+- Seen (residue bench, 30 samples at tt): sample 7 stopped with "Transient op failed, timestep too
+  small" after gmin and source stepping failed.
+- Cause: the bench's clock started at half supply at t = 0 (its edge was centred on 0), so the clock
+  generator's gates sat between the rails at the operating point.
+- Fix: the clock starts low at t = 0 (`benches/chip.spice`); gmin stepping then converges there.
+  signoff still notes that some residue runs reach their operating point only by the transient
+  fallback (pending list).
+
+## The first conversion after reset read 9 LSB low at ss_hot
+- Seen (convert16, ss_hot): level 0 (the first conversion) gave code 24, the line predicted 33; 8.9 LSB.
+- Cause: cell A's amplifier integrator starts from the operating point and needs about 1 us of
+  clocking; reset was released 0.23 us in.
+- Fix: reset is released after 1 us of clocking at any clock rate (`benches/timing.spice`): 1.6 LSB
+  there (scratch copy of the deck); the residue bench starts its levels after the same 1 us.
+
+## Comparator thresholds missed with quarter copies
+- Seen (sign-off run): 3-sigma threshold errors 13.3 % and 15.4 % of Iref over 30 samples.
+- Cause: cell A's quarter copies (10/1 um) against its 40/1 um memory: about 2 % of the copy's current,
+  times 4 at the loop.
+- Fix: half copies (20/1 um) against J_A/2 +- Iref/8: 10.4 % and 12.0 %. Since then the residue gain's
+  region -1 at ss_hot reads 1.83 (it read 1.99 with quarter copies); not traced.
+
+## Point-to-point alternation of the currents into S
+- Seen (residue bench waveforms, ss_hot): the sense-source currents alternate by about +-1.7 uA from one
+  time point to the next around a steady mean; cell A's gate is steady to 0.2 mV.
+- Cause: numerical (period two time steps); not traced to a node.
+- Fix: none in the circuit; the benches average over windows of several steps, and the plot draws
+  two-point means.
+
+## CPU time of the sign-off
+- Seen: the first full sign-off run of revision 2 took 160 CPU-minutes (residue 47, convert16 68,
+  tester 38), near the 180 CPU-minutes that the whole of CI may take.
+- Cause: 0.2 ns transient steps with the new cells' fast and slow loops.
+- Fix: 0.5 ns steps in the residue, convert16 and tester decks: 125 CPU-minutes. The residue gains
+  moved by up to 0.5 % between 0.2 and 0.5 ns steps at tt, a sign of the simulation's accuracy there.

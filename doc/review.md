@@ -16,3 +16,26 @@ build/signoff/espra/report.json), "tt run" is `signoff sim signoff/espra.toml BE
 | R7 SNDR split left out the DNL budget's errors | the model's `dnl`, `inl`, `sndr` with each error's share | not built yet (the model's issue) |
 | R8 mismatch budgets on the limits | threshold sigma budget Iref/40, systematic Iref/32; ratio sigma 0.12 % | threshold sigma 1.53 % and 1.85 % of Iref (budget 2.5 %), systematic +3.4 % high (budget 3.1 %), tt run of `threshold`; ratio sigma not read out yet |
 | R9 sign-off time not budgeted | thresholds from a .dc sweep plus one transient; levels batched per transient; `.ci/run` prints its time | the first sign-off run with the tests took 29 min 52 s on 8 cores |
+
+## Review of the first cut and of revision 2 (findings R10 to R21)
+
+The design review's findings on the first cut and on revision 2 of the plan: the guard of each and its
+state after the residue loop's rebuild (this issue). "Sign-off run" is `signoff run
+signoff/espra.toml` of this issue's last commit (its report is build/signoff/espra/report.json);
+the README's results table lists its figures per corner. Items of the next issue (front end, noise,
+mismatch) are marked so.
+
+| finding | guard | state now |
+|---|---|---|
+| R10 switches on mid-supply nodes barely conduct at 1.08 V | `residue` levels at +-0.95 of the span in every decision region, `residue_gain` and `levels_16` at every corner | built: S, cell A's node and the copies' node sit at VLOOP (0.37-0.44 V), NMOS switches 32/0.13 um there; B's node (0.5-1.0 V) has transmission gates; every whole-circuit bench simulates at every corner (ss_cold included); gains still off (R11, R17 rows below) |
+| R11 A's output stack hung on B's Vsg | the same, with the plan's 50 mV saturation margin | built: A's memory is cascoded (gate VBNC) inside an amplifier loop, B's node may sit anywhere from 0.45 to 1.0 V; the 50 mV margin is not met everywhere (pending `headroom`) |
+| R12 bare gate switches inject signal-dependent charge | `residue_gain` at every corner, `levels_16` | built: half-size dummies on the opposite phase (cell A NMOS, cell B transmission gate); an ideal gate switch in cell A moved its transfer by 0.0-0.7 % of the 1.0-1.9 % it was off (tt, residue runs with the 0.8u amplifier tail), so injection is not most of what is left |
+| R13 noise budgeted per cell; the loop samples every neighbour | `input_noise` in the loop, the model's `sndr` | not built yet (next issue); `si_noise` estimates for the new cells are in the README |
+| R14 the tester compared two signal chains | `tester_gain` at every corner | built: test mode reads cell A twice (clock 1 x0, clock 3 the residue); the tester bench runs at every corner, and its bisection of both thresholds on RAW runs at tt in one transient |
+| R15 the span moved with the rppd corner | `full_scale` at every corner, `span_margin` | not built yet (next issue: VREF); `full_scale` met with the fixed span |
+| R16 sign-off time budgeted on 8 cores | `.ci/run` prints the sign-off run's CPU time | built: `.ci/run` prints wall and CPU time of the sign-off run and of the whole of CI |
+| R17 without a cascode A's gain moves with supply and corner | `residue_gain` at every corner, `span_margin` | built: cascode MAC in A's loop, J_A steered so its drain stays at VLOOP; residue gain still 0.2-4 % off (pending, three attempts in doc/failures.md) |
+| R18 S's potential and the gm's input range | `gm` over the span at every corner (`full_scale`), `levels_16` | S set by design (VLOOP per corner in the core's header); the gm keeps the fixed span (next issue) |
+| R19 no room for A's tracking delay | the model's `sndr` | not built yet (the model's issue); the gm still tracks a continuous input in clock 0 |
+| R20 per-cell noise rows out of reach | `input_noise` | rows `si_noise_a`, `si_noise_b` stay pending with their figures; `input_noise` comes with the next issue |
+| R21 the CPU budget did not close | `.ci/run` prints CPU time; 180 CPU-minutes | residue bench from the operating point, two clocks a level, enables from sources; threshold by .dc; bisection batched in one transient; 0.5 ns transient steps; figure in the README |
