@@ -8,7 +8,7 @@
 # would invert the sign). The pair SMP/SMPB steers Y to OUT (sampling) or to DUMP.
 # Gm = 1/R: 25 uA at VINP-VINN = +0.22 V at tt, 27 C. VINP sees R = 8.8 kOhm (tt, +-10 % by
 # process) into a virtual ground at VINN = 0.25 V; VINN is a gate only. X is held low (0.25 V) so
-# that M1 keeps >= 0.1 V below the loop node S, which the bias block's VLOOP puts at 0.43-0.51 V.
+# that M1 keeps >= 0.1 V below the loop node S, which the bias block's VLOOP puts at 0.37-0.44 V.
 .cell gm
 .title gm: VINP -> rppd -> X (held at VINN) ; I(OUT) = +(VINP-VINN)/R ; steered to OUT or DUMP
 .pin AVDD inout
