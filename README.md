@@ -47,7 +47,9 @@ the potentials and the sense sources; `espra_analog.spice` is the analog top). T
 
 Figures from the sign-off run of this issue's last design commit (`signoff run signoff/espra.toml`,
 schematic netlists, all corners; its report build/signoff/espra/report.json): 20 min 33 s wall and
-125 CPU-minutes (user + sys) on 8 cores. `.ci/run` prints both times for its own run. Verdict of
+125 CPU-minutes (user + sys) on 8 cores. `.ci/run` prints both times for its own run: on a clean
+clone of this issue's last commit with an empty HOME it took 22 min 34 s wall and 134 CPU-minutes for
+the whole of CI (tests and sign-off; budget 180 CPU-minutes, so about 67 minutes on two cores). Verdict of
 that run: SIGNOFF OPEN (not signed off; every failing row stands in `signoff/pending`).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
