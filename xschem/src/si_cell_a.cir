@@ -17,8 +17,9 @@
 # ss_cold at 90 uA; the tail and the capacitor were then set from the residue bench (doc/failures.md).
 # The integral path is slow: NA is not back at VLOOP when A's gate switch opens, and A's transfer is
 # 1-3 % high (pending list).
-# Headroom (scratch op, ss_hot 90 uA): MA Vds 0.20 V against Vdsat 0.196 V (the plan's 50 mV margin is
-# not met there: see the pending list); MAC keeps 0.2-0.5 V.
+# Headroom (scratch loop deck, ss_hot, 90 uA, an ideal 0.55 V on MAC's gate): MA Vds 0.20 V against a
+# Vdsat of 0.196 V; the bias block's VBNC is 0.51 V at ss_hot, so MA has less there: the plan's 50 mV
+# margin is not met (pending list). MAC keeps 0.2-0.5 V in that deck.
 # While A holds, its amplifier's input is parked on VLOOP (MAV), so its output rests near its tracking
 # level and the next track starts without a kick.
 .cell si_cell_a

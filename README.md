@@ -11,8 +11,8 @@ residue step and routes cell A's held sample, then its residue, to an analog tes
 production tester can measure the residue gain and both thresholds.
 
 State: revision 2 of the residue loop (the plan's revision 2): every block is transistors, and every
-whole-circuit bench simulates at every corner; the residue gain is still 0.5-9 % off the
-specification's 0.7 % at some corners (see the results and `signoff/pending`); the front end's
+whole-circuit bench simulates at every corner; the residue gain reads 1.83-2.07 against the
+specification's 1.986-2.014 (see the results and `signoff/pending`); the front end's
 ratiometric span, the noise in the loop, the layout and the behavioural model come next.
 
 ## Block diagram

@@ -198,3 +198,10 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Cause: 0.2 ns transient steps with the new cells' fast and slow loops.
 - Fix: 0.5 ns steps in the residue, convert16 and tester decks: 125 CPU-minutes. The residue gains
   moved by up to 0.5 % between 0.2 and 0.5 ns steps at tt, a sign of the simulation's accuracy there.
+
+## The gm bench read full scale 1.35 Iref
+- Seen (gm bench, all corners, after Iref went to 30 uA): full_scale_iref 1.23-1.51 and 6 % nonlinearity
+  at ss_cold.
+- Cause: the deck still set its own Iref of 20 uA after the shared conditions, so the bias ran at 20 uA
+  and the ratio divided by 20 uA.
+- Fix: the line removed; every bench takes Iref from the shared conditions (0.77-0.99 Iref).
