@@ -6,19 +6,25 @@ ESPRA residue: residue gain of the loop, two levels in each decision region, two
 * after CLK rises, as the controller's do. d0 of each level is known from its place in its region;
 * the bench reads the comparators' decision at the end of clock 0 and prints a region's gain only
 * where both its levels decided as placed (else the row has no value and fails).
-* Levels (fractions of the span end vfs): -0.95 -0.5 (d0 = -1), -0.18 +0.18 (d0 = 0), +0.5 +0.95
-* (d0 = +1): the ends near +-0.95 of the span, where a stack leaves saturation first.
-* x0 = the current into S at the end of clock 0's phase 1 (vsense_in); x1 = the current into S at the
-* end of clock 1's phase 1 (copies vsense_cp + references vsense_ref). Each region's gain is
+* Levels (fractions of the span end vfs): -0.95 -0.5 (d0 = -1), -0.12 +0.12 (d0 = 0), +0.5 +0.95
+* (d0 = +1): the ends near +-0.95 of the span, where a stack leaves saturation first. The d0 = 0 levels
+* sit 0.13-0.16 Iref inside the thresholds at +-Iref/4, more than the thresholds' 3-sigma limit (Iref/8):
+* at +-0.18 of the span (0.02 Iref inside at ff_hot) a threshold within its limit flipped a decision.
+* x0 = the current into S at the end of clock 0's phase 1 (vsense_in, mean over its last 6 ns, before
+* A's gate switch opens); x1 = the current into S at the end of clock 1's phase 1 (copies vsense_cp +
+* references vsense_ref, the same window). Each region's gain is
 * (x1b - x1a)/(x0b - x0a): offsets drop out. Prints `gain` three times (d0 = -1, 0, +1), and
 * x0_ua_K, x1_ua_K for the six levels.
 .include conditions.spice
+* The residue gain is a 0.1 % figure: at the sign-off's reltol of 1e-3 the region gains moved by up to
+* 4 % against reltol 1e-4 (scratch runs of this deck, doc/failures.md), so this deck tightens it.
+.option reltol=1e-4
 .include ../netlist/espra_analog.spice
 .include chip.spice
 
 * level k (k = 0..5) samples in clock 0 at toff + 2 k tclk
 .param toff={10*tclk} ted=0.3n
-.func lvl(k) { k < 0.5 ? -0.95 : k < 1.5 ? -0.5 : k < 2.5 ? -0.18 : k < 3.5 ? 0.18 : k < 4.5 ? 0.5 : 0.95 }
+.func lvl(k) { k < 0.5 ? -0.95 : k < 1.5 ? -0.5 : k < 2.5 ? -0.12 : k < 3.5 ? 0.12 : k < 4.5 ? 0.5 : 0.95 }
 .func dz(k) { k < 1.5 ? -1 : k < 3.5 ? 0 : 1 }
 * the input changes one clock before its level's clock 0 (while the gm is steered to the dump)
 bvin VINS 0 v = vinn + vfs*lvl(max(0, floor((time - toff + tclk)/(2*tclk))))
@@ -44,8 +50,8 @@ let x0 = vector(6)
 let x1 = vector(6)
 let dok = vector(6)
 while k < 6
-  let ta = t0 + 2*k*tc + 0.38*tc
-  let tb = t0 + 2*k*tc + 0.46*tc
+  let ta = t0 + 2*k*tc + 0.44*tc
+  let tb = t0 + 2*k*tc + 0.50*tc
   meas tran m0 avg i(v.xana.xcore.vsense_in) from=$&ta to=$&tb
   let td = t0 + 2*k*tc + 0.95*tc
   meas tran dpk find v(DP) at=$&td

@@ -1,9 +1,11 @@
 ESPRA threshold: both comparator thresholds at the loop, from a .dc sweep with cell A tracking, and A's injection shift from one transient
-* The current x into S is swept with cell A tracking (TAG, TA high); each comparator judges
-* A's quarter copy, so its threshold is the x where DP (or DN) crosses AVDD/2. A held current
-* differs from the tracked one by A's injection shift; the comparators judge the held current,
-* so the threshold that the loop sees is the swept one less that shift. The shift is read in one
-* transient: A tracks +Iref/4 (then -Iref/4), holds, and its held current is read at ATEST.
+* The current x into S is swept with cell A tracking (TAG, TA high); each comparator judges one
+* of A's half copies, so its threshold is the x where DP (or DN) crosses AVDD/2. A held current
+* differs from the tracked one by the gate switch's injection shift; the comparators judge the
+* half copies' held current (their own gate node, switched with MA's gate by a switch of the same
+* size onto the same gate area), so the threshold that the loop sees is the swept one less that
+* shift, read on MA in one transient: A tracks +Iref/4 (then -Iref/4), holds, and its held current
+* is read at ATEST.
 * Prints, in % of the Iref delivered (read at the sense source of the Iref input):
 *   high_error_pct  (loop threshold of dp) - Iref/4       low_error_pct  (loop threshold of dn) + Iref/4
 * and, for the review: high_dc_ua, low_dc_ua, shift_high_na, shift_low_na, iref_ua.

@@ -52,8 +52,6 @@ def main(runs: Path):
         t0 = (toff + 2 * LEVEL) * tclk
         m = (d[:, 0] >= t0) & (d[:, 0] <= t0 + 2 * tclk)
         t = (d[m, 0] - t0) * 1e9
-        for k in (1, 2, 3):
-            d[:, k] = np.convolve(d[:, k], [0.5, 0.5], mode="same")
         a, b, c = axes[:, col]
         a.plot(t, d[m, 1] * 1e6, label="gm")
         a.plot(t, d[m, 2] * 1e6, label="copies")

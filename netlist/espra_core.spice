@@ -26,7 +26,7 @@ vsense_cp  CPS S 0
 vsense_ref RS S 0
 vsense_a   S SA 0
 vsense_at  ATA ATEST 0
-xa AVDD AVSS SA NA ATA DUMP VLOOP TAG TA RA ADMP SPK VBP VBPC VBNC CH CL si_cell_a
+xa AVDD AVSS SA NA ATA DUMP VLOOP TAG TA RA ADMP SPK VBP VBPC CH CL si_cell_a
 xb AVDD AVSS NA CPS DUMP TBG TB BDMP FB FBB VBN VBNC si_cell_b
 xr AVDD AVSS RS DUMP RP RPB RN RNB VBN VBNC VBP VBPC iref_steer
 xch AVDD AVSS CH DP DPB comparator

@@ -6,7 +6,7 @@ one ngspice deck in $SIGNOFF_DIR that holds the analog block and the controller 
 (TM = 1) and runs ONE transient, frame by frame: the deck's script stops it in clock 4 of
 each frame (`stop when time`), reads RAW, sets the next frame's input (`alter` of a dc
 source) and resumes.
-  - Gain frames, every corner: four input levels, two frames each. Each frame gives the
+  - Gain frames, every corner: four input levels, one frame each. Each frame gives the
     test pin's two readings of cell A (clock 1: held x0, clock 3: held residue; currents
     out of ATEST, held at VLOOP) with RAW, written as a record file (tm_records.txt), and
     the loop's own x0 (current into S in clock 0's phase 1, vsense_in) and x1 (the copies'
@@ -33,14 +33,17 @@ from pathlib import Path
 from tester import espra_tester as tp
 
 # Gain levels as fractions of the span end vfs: a d0 = 0 pair symmetric about zero (it
-# cancels A's even-order readout error, see the procedure), then a d0 = +1 pair.
-LEVELS = [-0.18, 0.18, 0.48, 0.72]
+# cancels A's even-order readout error, see the procedure), then a d0 = +1 pair. Each level
+# sits at least 0.13 Iref from a threshold at every corner (span 0.77-0.99 Iref), more than
+# the thresholds' 3-sigma limit (Iref/8): at -0.18 of the span a threshold within its limit
+# flipped the decision at ff_hot (doc/failures.md).
+LEVELS = [-0.12, 0.12, 0.6, 0.9]
 PAIRS = [(0, 1), (2, 3)]
-FRAMES = 2                  # frames per gain level: the tester averages them
-WIN = (0.30, 0.46)          # read window inside each clock (phase 1), in clock periods
+FRAMES = 1                  # frames per gain level: the procedure averages what it gets; a simulation has no noise to average (two frames agreed within 3 nA)
+WIN = (0.44, 0.50)          # read window: the last 6 ns of phase 1, before A's gate switch opens (clock periods)
 STOP = 4                    # the script stops each frame in clock 4 (idle) to set the next input
 # Bisection (tt only): bracket -+BRACKET*vfs (raw_n on, raw_p on), both thresholds together:
-# 2 + 2*7 = 16 frames, 24 with the gain's 8 in the one transient. 7 steps leave a final
+# 2 + 2*7 = 16 frames, 20 with the gain's 4 in the one transient. 7 steps leave a final
 # bracket of 1.2*vfs/128, about 0.9 % of Iref, and the threshold is read at its middle.
 BRACKET = 0.6
 BISECT_STEPS = 7
@@ -63,6 +66,8 @@ def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool) -> str:
 .include {root}/netlist/espra_analog.spice
 .include {root}/netlist/espra_ctrl_cosim.spice
 .include {out}/timing_tm.spice
+* the gain error is a 0.3 % figure: reltol 1e-4, as the residue deck (doc/failures.md)
+.option reltol=1e-4
 vtm TM 0 {{dvdd}}
 * t0 (clock 0 of the first frame, from the timing file) as a node, for the script
 vt0 T0V 0 {{t0}}

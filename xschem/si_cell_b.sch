@@ -55,18 +55,18 @@ C {lab_pin.sym} 700 200 0 0 {name=l22 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 740 170 0 0 {name=l23 sig_type=std_logic lab=dC2}
 C {lab_pin.sym} 740 200 0 0 {name=l24 sig_type=std_logic lab=AVDD}
 T {cascode as MBC} 830 180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=MF l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=MF l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 0 {name=l25 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1220 200 0 0 {name=l26 sig_type=std_logic lab=gB}
 C {lab_pin.sym} 1260 230 0 0 {name=l27 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1260 200 0 0 {name=l28 sig_type=std_logic lab=AVSS}
-T {follower (4u: the shift that balanced ss_hot and ff_hot in the scratch residue runs): VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; gate only on gB (no DC load)} 1350 180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 200 0 0 {name=MFS l=4u w=3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {follower: VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; 16 um at 15 uA keeps the 4 um follower's shift (same density); gate only on gB (no DC load)} 1350 180 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 200 0 0 {name=MFS l=4u w=3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 170 0 0 {name=l29 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1740 200 0 0 {name=l30 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1780 230 0 0 {name=l31 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l32 sig_type=std_logic lab=AVSS}
-T {follower bias, 2 units = 3.75 uA: VCC settles in a few ns on the cascodes' 0.3 pF} 1870 180 0 0 0.18 0.18 {}
+T {follower bias, 8 units = 15 uA: with 3.75 uA VCC slewed for 30 ns after B's node stepped, and MB was still moving 0.3-0.7 uA at the end of its track at ff_hot (doc/failures.md)} 1870 180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MK l=2u w=3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l33 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 180 400 0 0 {name=l34 sig_type=std_logic lab=VBNC}

@@ -3,16 +3,19 @@
 # Closing (revision 2). B carries A's held J_A + x = 30-90 uA (no J sink of its own). PMOS for matching
 # (A_VT 2.2 mV um): MB and each copy are 80/1.2 um in 8 fingers of 10 um (the kit's PMOS Vsg rises
 # steeply in wider fingers); WL = 96 um2 each. Ratio sigma from the kit's figures at tt (gm/I about 11):
-# (gm/I)/2 x sqrt(1.5) x 2.2 mV um / sqrt(96 um2) = 0.15 %, plus beta 0.04 %: about 0.16 %.
+# (gm/I)/2 x sqrt(1.5) x 2.2 mV um / sqrt(96 um2) = 0.15 %, plus beta 0.04 %: about 0.16 %. Not borne
+# out: the sign-off run's 30 samples at tt spread the residue gain's regions with sigmas of 0.50-0.73 %
+# (the mismatch row is the next issue's).
 # Settling: Cgate of three devices about 2.1 pF; gm at 30 uA, ss_hot, 0.36 mS: tau about 6 ns.
 # An amplifier-assisted B (node held at VLOOP) was tried and dropped: its amplifier could not move a 2 pF
 # gate within phase 2 (doc/failures.md). So B is a plain diode and its node sits at AVDD - Vsg_B:
 # 0.48-0.56 V at ss_cold, 0.52-0.64 V at ss_hot, 0.65-0.75 V at tt, 0.86-0.99 V at ff_hot; cell A's
-# cascode takes that difference.
+# regulated cascode takes that difference.
 # Every memory and copy has a cascode whose gate VCC follows B's gate through the NMOS follower MF
 # (VCC = gB - Vgs_f): the memory's and the copies' drains sit at one potential in track and in hold
 # (the copies' drains are then independent of S), and the cascode inside B's diode loop keeps room at
-# every corner (a fixed cascode bias cannot: at low current it left MB in triode at ff_hot).
+# every corner (a fixed cascode bias cannot: at low current it left MB in triode at ff_hot). The
+# follower runs at 15 uA so that VCC follows B's gate within B's track (doc/failures.md).
 # Switches on B's node (0.5-1.0 V) are transmission gates: an NMOS alone barely conducts there at 1.08 V.
 .cell si_cell_b
 .title Cell B: PMOS memory MB (diode in track through the gate switch), cascodes MBC, MC1C, MC2C on VCC = gB - Vgs(MF); copies MC1, MC2 less the 2 J sink put 2x on CP.
@@ -35,8 +38,8 @@ MC1 dC1 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 1, a separate device of MB's 
 MC1C CP VCC dC1 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC: the copy's drain at MB's drain potential
 MC2 dC2 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 2
 MC2C CP VCC dC2 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC
-MF AVDD gB VCC AVSS nmos w=4u l=2u ; follower (4u: the shift that balanced ss_hot and ff_hot in the scratch residue runs): VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; gate only on gB (no DC load)
-MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=2 ; follower bias, 2 units = 3.75 uA: VCC settles in a few ns on the cascodes' 0.3 pF
+MF AVDD gB VCC AVSS nmos w=16u l=2u ng=2 ; follower: VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; 16 um at 15 uA keeps the 4 um follower's shift (same density); gate only on gB (no DC load)
+MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=8 ; follower bias, 8 units = 15 uA: with 3.75 uA VCC slewed for 30 ns after B's node stepped, and MB was still moving 0.3-0.7 uA at the end of its track at ff_hot (doc/failures.md)
 MK CP VBNC nK AVSS nmos w=3u l=2u m=64 ; 2 J sink cascodes (64 unit cascodes)
 MKS nK VBN AVSS AVSS nmos w=3u l=4u m=64 ; 2 J = 64 units = 120 uA = 2 J_A: CP carries 2x
 MSGN NB TBG gB AVSS nmos w=8u l=0.13u ; gate switch, N half (conducts at the low end of gB)

@@ -11,8 +11,9 @@ residue step and routes cell A's held sample, then its residue, to an analog tes
 production tester can measure the residue gain and both thresholds.
 
 State: revision 2 of the residue loop (the plan's revision 2): every block is transistors, and every
-whole-circuit bench simulates at every corner; the residue gain reads 1.83-2.07 against the
-specification's 1.986-2.014 (see the results and `signoff/pending`); the front end's
+whole-circuit bench simulates at every corner; the residue gain is met at tt and ff_hot and missed in
+one decision region at ss_cold (2.021) and ss_hot (1.968) against the specification's 1.986-2.014,
+the tester's gain at ss_hot and ff_hot (see the results and `signoff/pending`); the front end's
 ratiometric span, the noise in the loop, the layout and the behavioural model come next.
 
 ## Block diagram
@@ -21,7 +22,7 @@ ratiometric span, the noise in the loop, the layout and the behavioural model co
  VINP ──┐                        node S (loop input, held at VLOOP)
  VINN ──┴─[gm]── iin ──sample───▶ ● ──track──▶ [si_cell_a] ──hold (TB)──▶ [si_cell_b] ──┐ hold: B's node
                   else dump       ▲            amplifier holds its node       diode PMOS  │ to the dump
-                                  │            at VLOOP; cascoded memory;     memory,     │
+                                  │            at VLOOP; regulated cascode;   memory,     │
    ∓Iref [iref_steer] (refp/refn) ┤            J_A steered (S/ATEST/dump);    cascodes on │ x2 PMOS copies on
                                   │            two 1/2 copies ──▶ comparators VCC = gB-Vgs│ B's held gate, less
                                   │            hi: J/2+Iref/8 ─ dp   lo: J/2-Iref/8 ─ dn  │ the 2 J sink
@@ -32,10 +33,13 @@ ratiometric span, the noise in the loop, the layout and the behavioural model co
                               sample fb refp refn trk_a trk_b route_a
 ```
 
-Cell A (`xschem/si_cell_a.sch`): an NMOS memory under a cascode whose drain an amplifier holds at
-VLOOP in track; a MIM capacitor from the amplifier's input to its output is the fast path, the
-amplifier's small current the slow one. Its J source is steered into S while A tracks, to ATEST while
-A is routed, else to the dump, so its drain never leaves VLOOP. Cell B (`xschem/si_cell_b.sch`): a
+Cell A (`xschem/si_cell_a.sch`): an NMOS memory under a regulated cascode (a booster holds the
+memory's drain at VDA, about 0.2 V, whatever the cell's node meets in hold), and an amplifier that holds
+the cell's node at VLOOP in track; a MIM capacitor from the amplifier's input to its output is the fast
+path, the amplifier (15 uA tail) the slow one. Its J source is steered into S while A tracks, to ATEST
+while A is routed, else to the dump, so its drain never leaves VLOOP. The comparators' half copies
+sample the amplifier's output on a gate of their own, so their swings never reach the memory's held
+gate. Cell B (`xschem/si_cell_b.sch`): a
 PMOS diode-connected memory carrying A's J_A + x, with two copies of its size, every one under a
 cascode whose gate follows B's gate through an NMOS follower. Leaves are xschem schematics in
 `xschem/` (drawn from the device lists in `xschem/src/`, each device with the reason for its size);
@@ -46,32 +50,33 @@ the potentials and the sense sources; `espra_analog.spice` is the analog top). T
 ## Results
 
 Figures from the sign-off run of this issue's last design commit (`signoff run signoff/espra.toml`,
-schematic netlists, all corners; its report build/signoff/espra/report.json): 20 min 33 s wall and
-125 CPU-minutes (user + sys) on 8 cores. `.ci/run` prints both times for its own run: on a clean
-clone of this issue's last commit with an empty HOME it took 22 min 34 s wall and 134 CPU-minutes for
-the whole of CI (tests and sign-off; budget 180 CPU-minutes, so about 67 minutes on two cores). Verdict of
-that run: SIGNOFF OPEN (not signed off; every failing row stands in `signoff/pending`).
+schematic netlists, all corners; its report build/signoff/espra/report.json): 28 min 53 s wall and
+159 CPU-minutes (user + sys) on 8 cores. `.ci/run` prints both times for its own run (tests and
+sign-off; budget 180 CPU-minutes, so about 90 minutes on two cores). Verdict of that run: SIGNOFF FAIL,
+because `signoff/pending` still held `levels_16`, which the run met; the row is gone, and every row
+that failed stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.037, 2.021, 2.020 | 2.074, 2.017, 2.010 | 1.827, 1.991, 1.993 | 2.052, 2.035, 2.044 | pending |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 23 samples 2.003 .. 2.066, 7 lose a region | - | - | - | pending |
-| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | 10.36 % | - | - | - | met |
-| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | 11.97 % | - | - | - | met |
+| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.002, 2.002, 1.996 | 2.021, 1.998, 1.994 | 1.968, 1.987, 1.999 | 2.013, 1.990, 2.002 | pending (region -1 at ss_cold, ss_hot) |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.984 .. 2.016, 2 samples outside, 1 region without a value | - | - | - | pending (next issue) |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | 11.84 % | - | - | - | met |
+| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | 9.24 % | - | - | - | met |
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
-| levels_16 | <= 1.5 LSB | 1.13 | 0.87 | 1.93 | 3.73 | pending |
-| avdd_power | <= 1.0 mW (tt) | 0.621 mW | (0.536) | (0.546) | (0.762) | met |
-| tester_gain (two level pairs) | +-0.3 % | -0.25, -0.28 | -0.23, -0.39 | +0.11, -0.06 | -0.16, +0.56 | pending |
+| levels_16 | <= 1.5 LSB | 0.60 | 0.93 | 0.60 | 1.40 | met |
+| avdd_power | <= 1.0 mW (tt) | 0.676 mW | (0.585) | (0.593) | (0.826) | met |
+| tester_gain (two level pairs) | +-0.3 % | +0.20, +0.09 | -0.01, -0.02 | -1.23, +0.39 | -0.78, -0.55 | pending |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
-| levels_16_15mhz (stretch) | <= 1.5 LSB | 2.67 | - | - | - | stretch, missed |
+| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.73 | - | - | - | stretch, met |
 | sndr_stretch (stretch) | >= 48 dB | not built | | | | stretch |
-| si_noise_a (own row, estimate) | <= 14 nA rms | 118 | 209 | 108 | 1426 | pending (bench unfit for the cell) |
-| si_noise_b (own row, estimate) | <= 14 nA rms | 60.2 | 60.0 | 59.0 | 59.2 | pending |
+| si_noise_a (own row, estimate) | <= 14 nA rms | 118 | 171 | 140 | 1018 | pending (bench unfit for the cell) |
+| si_noise_b (own row, estimate) | <= 14 nA rms | 59.1 | 59.1 | 57.7 | 58.2 | pending |
 
 The tester's bisection of both thresholds on RAW, on the transistors at tt in one transient (same
-run): +Iref/4 at -2.73 % and -Iref/4 at -2.47 % of Iref in the pin's terms, beside the threshold
-bench's +0.22 % and +0.50 % in the loop's terms (pending row `tester-threshold-terms`). Power at the
+run): +Iref/4 at +3.00 % and -Iref/4 at +3.01 % of Iref in the pin's terms, beside the threshold
+bench's +1.29 % and +1.22 % in the loop's terms (`signoff sim signoff/espra.toml threshold --corner
+tt --samples 0`; pending row `tester-threshold-terms`). Power at the
 other corners is printed in brackets: the row is judged at tt only.
 
 Each block's own figures (scratch runs named in the leaf headers): the bias holds VLOOP at 0.40,

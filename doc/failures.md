@@ -186,11 +186,13 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   region -1 at ss_hot reads 1.83 (it read 1.99 with quarter copies); not traced.
 
 ## Point-to-point alternation of the currents into S
-- Seen (residue bench waveforms, ss_hot): the sense-source currents alternate by about +-1.7 uA from one
-  time point to the next around a steady mean; cell A's gate is steady to 0.2 mV.
-- Cause: numerical (period two time steps); not traced to a node.
-- Fix: none in the circuit; the benches average over windows of several steps, and the plot draws
-  two-point means.
+- Seen (residue bench waveforms, ss_hot): the sense-source currents alternated by about +-1.7 uA from one
+  time point to the next around a steady mean; cell A's gate was steady to 0.2 mV.
+- Cause: the sign-off's option line read `gear`, which ngspice does not take as the integration
+  method: every bench ran with trapezoidal integration, whose point-to-point ringing this is.
+- Fix: `method=gear` in the sign-off configuration's options: the waveforms are smooth, and the plot
+  of one residue step no longer draws two-point means. The residue gains read before this fix were
+  made under trapezoidal integration, the amplifier-tail trials below included.
 
 ## CPU time of the sign-off
 - Seen: the first full sign-off run of revision 2 took 160 CPU-minutes (residue 47, convert16 68,
@@ -205,3 +207,108 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Cause: the deck still set its own Iref of 20 uA after the shared conditions, so the bias ran at 20 uA
   and the ratio divided by 20 uA.
 - Fix: the line removed; every bench takes Iref from the shared conditions (0.77-0.99 Iref).
+
+## Cell A's amplifier tail, again
+- Seen (residue runs under Gear integration, ss_hot): at the end of A's track its node NA still sat
+  about 0.1 V off VLOOP, and A's held current depended on the level before (76-81 uA held for 88.5 uA
+  tracked at the top of the span).
+- Cause: with a 0.25 uA tail the integral path's time constant (CF over the pair's gm) is about 0.4 us,
+  against a 45 ns phase.
+- Fix: tail 8 units (15 uA), time constant about 5 ns: at ss_hot A's tracked current then follows the
+  input with slopes 0.997-1.000 (scratch decks of the residue bench). A 30 uA tail was tried after the
+  fixes below and made ss_hot worse (region gains 1.93-1.96), so 15 uA stands.
+
+## Cell A's held current moved with B's node (attempt 4 at the residue gain)
+- Seen (residue runs with senses at MA's drain and between the cells): when A's node NA stepped from
+  VLOOP (track) to B's node (hold: 0.45 V at ss_cold to 0.98 V at ff_hot), MA's drain dA rose by
+  10-21 mV and the held current by 0.5-2.4 uA, more at the top of the span: A's transfer about
+  +0.75 % at tt, +1.6 % at ff_hot. A DC deck of MA and MAC alone gave the same: a longer cascode
+  (160/2 or 320/4 um) or a wider memory only cut the step by a third.
+- Cause: MA sits near its Vdsat at 90 uA (dA 0.19 V at ff_hot), so its output conductance is high, and
+  a plain cascode's gain at the hot corners is only about 25-40.
+- Fix: a regulated cascode: a booster (PMOS pair, 15 uA tail) drives MAC's gate so that dA stays at
+  VDA (an Iref-derived current into rppd, 0.19-0.24 V); the half copies' cascodes share that gate.
+  With a 3.75 uA booster tail (earlier scratch runs) NA's step kicked VGC by 78 mV and the booster took
+  15-20 ns to recover; a capacitor on VGC or a 30 uA booster did not change the held current's level
+  dependence (next entry).
+
+## The comparators' half copies moved A's held gate
+- Seen (residue runs, ff_hot, regulated cascode): A's hold step still went from 0 to -0.9 uA over the
+  span; with the half copies' gates tied to ground (scratch) it fell to within +-0.06 uA.
+- Cause: in hold the comparators move CH and CL by 0.3-0.4 V; through the half copies' cascodes that
+  reaches their drains, and their gate-drain capacitance (near triode, large) moved the gate they shared
+  with MA by up to 1 mV.
+- Fix: the half copies have their own gate node gQ with its own switch (MA's switch size, half-size
+  dummy), closed with MA's: both sample the amplifier's output, and in hold the copies' kicks stay on
+  their own gate. The thresholds then read 1.29 % and 1.22 % of Iref at tt (tt run of `threshold`,
+  no mismatch).
+
+## Cell B's cascode follower slewed
+- Seen (residue runs, ff_hot): B's memory current was still moving 0.3-0.7 uA at the end of its track;
+  the cascode gate VCC was kicked 0.1 V when B's node stepped and came back at the follower's 3.75 uA.
+- Cause: the follower's sink slewed the three cascodes' gates (about 1 pF).
+- Fix: follower 16/2 um on 8 units (15 uA): B's tracked current then follows A's held one with region slopes
+  0.9986-1.0007 at ff_hot.
+
+## The residue gain moved with the simulator's tolerance
+- Seen (residue bench at tt, regulated cascode): region -1 read 1.921 at the sign-off's reltol of
+  1e-3 and 2.002 at 1e-4; in a scratch deck of the bench a region moved by 0.65 % (2.006 against
+  1.993). Runs at reltol 1e-4 and at chgtol 1e-17 agree within 0.05 %.
+- Cause: the loop's fast nodes (booster, amplifier, switch edges) at a 1e-3 relative tolerance leave
+  errors of the order of the 0.1 % figures the bench reads.
+- Fix: the residue deck sets reltol 1e-4 (about 1.6 times the CPU time of its runs).
+
+## The residue bench's levels and windows
+- Seen (residue bench, ff_hot): the d0 = 0 level at -0.18 of the span (-7.0 uA, 0.02 Iref inside the
+  -Iref/4 threshold) decided d0 = -1, so the region had no gain; at ss_hot the gm's current was still
+  drifting 0.24 uA between the bench's x0 window (0.38-0.46 of the clock) and the opening of A's gate
+  switch (0.51), which the bench counted as A's error.
+- Cause: the d0 = 0 levels sat closer to the thresholds than the thresholds' own 3-sigma limit (Iref/8);
+  the window was placed early while the sense currents alternated (entry above).
+- Fix: d0 = 0 levels at +-0.12 of the span (0.13-0.16 Iref inside); x0 and x1 read over the last 6 ns
+  before A's gate switch opens (0.44-0.50 of the clock), the samples cell A takes.
+
+## Open: region -1 at ss_cold and ss_hot after attempt 4
+- Seen (sign-off run of this issue's last commit; README): the residue gain is met at tt and ff_hot
+  and in regions 0 and +1 everywhere, and missed in region -1 at ss_cold (2.02) and ss_hot (1.97).
+- Cause (residue runs with senses): the first level (-0.95 of the span) follows the largest step of
+  the bench at the smallest current (about 31-38 uA in MA): at ss_hot MA's current is still rising
+  about 0.1 uA in the last 5 ns before A's gate switch opens (with the gm's current still drifting);
+  at ss_cold B rings after its track starts and its held current differs from A's by 0.2 % at the
+  next level. Not fixed: settling at the low end of the span (MA's and MB's gm at 30 uA) is the next
+  lever.
+
+## The tester bench stopped at ff_hot
+- Seen (sign-off run): `levels 0 and 1: decisions differ (d0 = -1 and +0)` at ff_hot, so the row had no
+  value there; elsewhere the loop's own gain read 0.3-0.5 % below the residue bench's.
+- Cause: the gain level at -0.18 of the span sits 0.02 Iref inside the -Iref/4 threshold at ff_hot, as in
+  the residue bench; the loop's x0 and x1 were read early in phase 1 (0.30-0.46 of the clock) while the
+  gm's current still moved; the deck ran at reltol 1e-3 (entry above).
+- Fix: gain levels -0.12, +0.12, +0.6, +0.9 of the span (at least 0.13 Iref from a threshold at every
+  corner), reads over the last 6 ns of phase 1, reltol 1e-4, and one frame a level (two frames agreed
+  within 3 nA). The row then reads +0.20/+0.09 % at tt and -0.01/-0.02 % at ss_cold, and misses at
+  ss_hot and ff_hot (next entry).
+
+## Open: cell A's settling with the loop's capacitance at S
+- Seen (tester frames, sign-off run): at ss_hot and ff_hot the residue cell A holds in test mode
+  differs from the loop's x1 by an amount that follows the step from x0 to x1 (-2 to -4 % of it), while
+  A's reading of x0 is a constant offset; in a scratch step deck (cell A alone, bias block, 1 pF at S)
+  a 1 uA step at 33 uA is still 4-5 % off after 45 ns at ss_hot and ff_hot, and full-span steps
+  ring for 40 ns. Without the 1 pF the same deck settles to 0.1 % in 30 ns.
+- Cause (by estimate from the device sizes, not simulated apart): cell A's loop is a PI loop: the
+  capacitive fast path gives k.gm of MA (about 0.3 mS at 33 uA) against the capacitance at S (about
+  1 pF of switches, the copies' node, the gm's output and MAC's drain), and the amplifier's integral
+  corner (15 uA tail, 1 pF) is only about twice below that loop's bandwidth. Slower
+  tails (4-6 units), a larger fast-path capacitor with the same or twice the tail (2 pF, 4 pF), and a
+  shorter mirror in the amplifier were tried in the step deck: none settled better at 1 pF.
+- Fix: none yet (pending: residue_gain in region -1 at ss_cold and ss_hot, tester_gain at ss_hot and
+  ff_hot). The levers left: less capacitance at S, a larger fast-path gain at the low end of the span.
+
+## CPU time of the sign-off with the tighter tolerance
+- Seen: with the residue and tester decks at reltol 1e-4 the sign-off took 159 CPU-minutes on 8 cores
+  (28 min 53 s wall), against 125 before; the rest of CI (set-up and tests) added 9 in the last
+  clean-clone run.
+- Cause: the tighter tolerance and the regulated cascode's fast nodes.
+- Fix: one frame a gain level in the tester bench (two frames at 1e-4 took 7.8 CPU-minutes at ss_hot,
+  about twice one frame's); the whole of CI has to stay within 180 CPU-minutes (.ci/run prints it).
+
