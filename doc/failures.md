@@ -300,7 +300,10 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   1 pF of switches, the copies' node, the gm's output and MAC's drain), and the amplifier's integral
   corner (15 uA tail, 1 pF) is only about twice below that loop's bandwidth. Slower
   tails (4-6 units), a larger fast-path capacitor with the same or twice the tail (2 pF, 4 pF), and a
-  shorter mirror in the amplifier were tried in the step deck: none settled better at 1 pF.
+  shorter mirror in the amplifier were tried in the step deck: none settled better at 1 pF. A 3 kOhm
+  rppd in series with the fast-path capacitor settled the step deck's 1 uA steps to 0.2-0.9 % at 45 ns
+  (1 pF at S), but in the residue bench's decks (scratch, reltol 1e-4) it made the gains worse: 2.025-
+  2.036 at ss_hot, 2.032 in region -1 at ss_cold, A's hold step -0.8 to -1.7 uA at ff_hot; dropped.
 - Fix: none yet (pending: residue_gain in region -1 at ss_cold and ss_hot, tester_gain at ss_hot and
   ff_hot). The levers left: less capacitance at S, a larger fast-path gain at the low end of the span.
 
@@ -311,4 +314,12 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Cause: the tighter tolerance and the regulated cascode's fast nodes.
 - Fix: one frame a gain level in the tester bench (two frames at 1e-4 took 7.8 CPU-minutes at ss_hot,
   about twice one frame's); the whole of CI has to stay within 180 CPU-minutes (.ci/run prints it).
+
+## Open: the loop is still settling 0.4-1 us after the operating point
+- Seen (residue bench, scratch change of its idle clocks from 10 to 4 to save CPU time): the region
+  gains moved by up to 0.85 % (tt region +1 1.996 to 2.005; ff_hot region -1 2.013 to 2.016, then
+  outside the limit). A reltol of 3e-4 instead of 1e-4 moved tt region 0 by 1.2 % and saved no time.
+- Cause: a node of the loop or its bias still moves in the first microsecond after the operating
+  point; not traced.
+- Fix: none; the bench keeps 10 idle clocks and reltol 1e-4.
 
