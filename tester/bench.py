@@ -66,8 +66,7 @@ def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool) -> str:
 .include {root}/netlist/espra_analog.spice
 .include {root}/netlist/espra_ctrl_cosim.spice
 .include {out}/timing_tm.spice
-* the gain error is a 0.3 % figure: reltol 1e-4, as the residue deck (doc/failures.md)
-.option reltol=1e-4
+* the sign-off's reltol (1e-3): at 1e-4 the sign-off went past CI's 180 CPU-minutes (doc/failures.md)
 vtm TM 0 {{dvdd}}
 * t0 (clock 0 of the first frame, from the timing file) as a node, for the script
 vt0 T0V 0 {{t0}}

@@ -65,7 +65,7 @@ that failed stands in `signoff/pending`.
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
 | levels_16 | <= 1.5 LSB | 0.60 | 0.93 | 0.60 | 1.40 | met |
 | avdd_power | <= 1.0 mW (tt) | 0.676 mW | (0.585) | (0.593) | (0.826) | met |
-| tester_gain (two level pairs) | +-0.3 % | +0.20, +0.09 | -0.01, -0.02 | -1.23, +0.39 | -0.78, -0.55 | pending |
+| tester_gain (two level pairs) | +-0.3 % | +0.20, +0.09 | -0.01, -0.02 | -1.23, +0.39 | -0.78, -0.55 | pending (tester deck at reltol 1e-4 in this run; at 1e-3 since) |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 0.73 | - | - | - | stretch, met |

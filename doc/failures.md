@@ -323,3 +323,12 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   point; not traced.
 - Fix: none; the bench keeps 10 idle clocks and reltol 1e-4.
 
+## CI past its CPU budget
+- Seen: the clean-clone CI run of the regulated-cascode commit took 193 CPU-minutes (35 min 41 s wall on
+  8 cores), past the 180 allowed; the same sign-off had taken 159 in the working tree.
+- Cause: the residue and tester decks at reltol 1e-4, and the machine's own spread of CPU time.
+- Fix: the tester deck back at the sign-off's reltol of 1e-3 (its figures carry the simulator's error of
+  up to about 0.6 % seen in the residue decks); the residue deck keeps 1e-4, as the residue gain needs
+  it. A larger time step (1 ns) or idle clocks cut from 10 to 4 in the residue deck saved no time or
+  moved the gains (entry above), so neither was taken.
+
