@@ -56,6 +56,11 @@ sign-off; budget 180 CPU-minutes, so about 90 minutes on two cores). Verdict of 
 because `signoff/pending` still held `levels_16`, which the run met; the row is gone, and every row
 that failed stands in `signoff/pending`.
 
+The clean-clone CI run of the last design commit (`.ci/run`, empty HOME, tester deck back at the
+sign-off's reltol 1e-3): SIGNOFF OPEN, 23 min 0 s wall and 150 CPU-minutes for the whole of CI (a run
+before that change took 193, past the budget); its tester_gain reads tt +0.36/-0.14 %, ss_cold
+-0.19/-0.30 %, ss_hot -1.21/+0.05 %, ff_hot -0.60/-0.54 %; the other rows as in the table.
+
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.002, 2.002, 1.996 | 2.021, 1.998, 1.994 | 1.968, 1.987, 1.999 | 2.013, 1.990, 2.002 | pending (region -1 at ss_cold, ss_hot) |
@@ -65,7 +70,7 @@ that failed stands in `signoff/pending`.
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
 | levels_16 | <= 1.5 LSB | 0.60 | 0.93 | 0.60 | 1.40 | met |
 | avdd_power | <= 1.0 mW (tt) | 0.676 mW | (0.585) | (0.593) | (0.826) | met |
-| tester_gain (two level pairs) | +-0.3 % | +0.20, +0.09 | -0.01, -0.02 | -1.23, +0.39 | -0.78, -0.55 | pending (tester deck at reltol 1e-4 in this run; at 1e-3 since) |
+| tester_gain (two level pairs) | +-0.3 % | +0.20, +0.09 | -0.01, -0.02 | -1.23, +0.39 | -0.78, -0.55 | pending (tester deck at reltol 1e-4 in this run; at 1e-3 since: CI run below) |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 0.73 | - | - | - | stretch, met |
