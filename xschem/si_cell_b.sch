@@ -67,12 +67,12 @@ C {lab_pin.sym} 1740 200 0 0 {name=l30 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1780 230 0 0 {name=l31 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l32 sig_type=std_logic lab=AVSS}
 T {follower bias, 8 units = 15 uA: with 3.75 uA VCC slewed for 30 ns after B's node stepped, and MB was still moving 0.3-0.7 uA at the end of its track at ff_hot (doc/failures.md)} 1870 180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MK l=2u w=3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MK l=0.5u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l33 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 180 400 0 0 {name=l34 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 220 430 0 0 {name=l35 sig_type=std_logic lab=nK}
 C {lab_pin.sym} 220 400 0 0 {name=l36 sig_type=std_logic lab=AVSS}
-T {2 J sink cascodes (64 unit cascodes)} 310 380 0 0 0.18 0.18 {}
+T {2 J sink cascode, one device at the units' current per square (48 um2 of gate): with 64 unit cascodes (384 um2 of gate on nK) the tester read -1.21 % at ss_hot and -0.60 % at ff_hot, with this device -0.42 % and -0.28 % (scratch tester runs; the slow source node nK is the likely cause, not traced apart); nK within 11 mV of the units' level at ss_cold, ss_hot, ff_hot (scratch DC deck)} 310 380 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MKS l=4u w=3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 370 0 0 {name=l37 sig_type=std_logic lab=nK}
 C {lab_pin.sym} 700 400 0 0 {name=l38 sig_type=std_logic lab=VBN}

@@ -11,10 +11,11 @@ residue step and routes cell A's held sample, then its residue, to an analog tes
 production tester can measure the residue gain and both thresholds.
 
 State: revision 2 of the residue loop (the plan's revision 2): every block is transistors, and every
-whole-circuit bench simulates at every corner; the residue gain is met at tt and ff_hot and missed in
-one decision region at ss_cold (2.021) and ss_hot (1.968) against the specification's 1.986-2.014,
-the tester's gain at ss_hot and ff_hot (see the results and `signoff/pending`); the front end's
-ratiometric span, the noise in the loop, the layout and the behavioural model come next.
+whole-circuit bench simulates at every corner. The residue gain is met at tt and ff_hot and missed in
+one decision region at ss_cold (2.032) and ss_hot (1.965) against the specification's 1.986-2.014; the
+tester's gain is met at three corners and missed at ss_hot (-0.42 %); the 16-level run is met at tt,
+ss_cold and ss_hot and missed at ff_hot (1.8 LSB); see the results and `signoff/pending`. The front
+end's ratiometric span, the noise in the loop, the layout and the behavioural model come next.
 
 ## Block diagram
 
@@ -41,7 +42,8 @@ while A is routed, else to the dump, so its drain never leaves VLOOP. The compar
 sample the amplifier's output on a gate of their own, so their swings never reach the memory's held
 gate. Cell B (`xschem/si_cell_b.sch`): a
 PMOS diode-connected memory carrying A's J_A + x, with two copies of its size, every one under a
-cascode whose gate follows B's gate through an NMOS follower. Leaves are xschem schematics in
+cascode whose gate follows B's gate through an NMOS follower; the copies less a 2 J sink (64 NMOS
+units under one wide cascode) put 2x on S. Leaves are xschem schematics in
 `xschem/` (drawn from the device lists in `xschem/src/`, each device with the reason for its size);
 the levels above are hand-written SPICE in `netlist/` (`espra_core.spice` states the sign convention,
 the potentials and the sense sources; `espra_analog.spice` is the analog top). The controller is
@@ -50,37 +52,33 @@ the potentials and the sense sources; `espra_analog.spice` is the analog top). T
 ## Results
 
 Figures from the sign-off run of this issue's last design commit (`signoff run signoff/espra.toml`,
-schematic netlists, all corners; its report build/signoff/espra/report.json): 28 min 53 s wall and
-159 CPU-minutes (user + sys) on 8 cores. `.ci/run` prints both times for its own run (tests and
-sign-off; budget 180 CPU-minutes, so about 90 minutes on two cores). Verdict of that run: SIGNOFF FAIL,
-because `signoff/pending` still held `levels_16`, which the run met; the row is gone, and every row
-that failed stands in `signoff/pending`.
-
-The clean-clone CI run of the last design commit (`.ci/run`, empty HOME, tester deck back at the
-sign-off's reltol 1e-3): SIGNOFF OPEN, 23 min 0 s wall and 150 CPU-minutes for the whole of CI (a run
-before that change took 193, past the budget); its tester_gain reads tt +0.36/-0.14 %, ss_cold
--0.19/-0.30 %, ss_hot -1.21/+0.05 %, ff_hot -0.60/-0.54 %; the other rows as in the table.
+working tree, schematic netlists, all corners; its report build/signoff/espra/report.json): 21 min 20 s
+of spec checks on 8 cores. Its verdict was SIGNOFF FAIL because `levels_16`, which it missed at ff_hot,
+was not yet in `signoff/pending`; the row is there now, and every row that failed stands in
+`signoff/pending`. `.ci/run` prints the wall and CPU time of its own run (tests and sign-off; budget
+180 CPU-minutes, so about 90 minutes on two cores); the clean-clone CI run of this commit is named in
+the issue's closing note.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.002, 2.002, 1.996 | 2.021, 1.998, 1.994 | 1.968, 1.987, 1.999 | 2.013, 1.990, 2.002 | pending (region -1 at ss_cold, ss_hot) |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.984 .. 2.016, 2 samples outside, 1 region without a value | - | - | - | pending (next issue) |
+| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.002, 2.005, 2.001 | 2.032, 2.002, 1.995 | 1.965, 1.987, 1.998 | 2.003, 1.988, 2.002 | pending (region -1 at ss_cold, ss_hot) |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.983 .. 2.017, 4 values outside, 1 region without a value | - | - | - | pending (next issue) |
 | threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | 11.84 % | - | - | - | met |
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | 9.24 % | - | - | - | met |
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
-| levels_16 | <= 1.5 LSB | 0.60 | 0.93 | 0.60 | 1.40 | met |
-| avdd_power | <= 1.0 mW (tt) | 0.676 mW | (0.585) | (0.593) | (0.826) | met |
-| tester_gain (two level pairs) | +-0.3 % | +0.20, +0.09 | -0.01, -0.02 | -1.23, +0.39 | -0.78, -0.55 | pending (tester deck at reltol 1e-4 in this run; at 1e-3 since: CI run below) |
+| levels_16 | <= 1.5 LSB | 0.8 | 0.6 | 0.6 | 1.8 | met at tt (this issue's goal); pending at ff_hot |
+| avdd_power | <= 1.0 mW (tt) | 0.678 mW | (0.592) | (0.592) | (0.821) | met |
+| tester_gain (two level pairs) | +-0.3 % | -0.05, -0.15 | -0.14, -0.09 | -0.42, -0.27 | -0.19, -0.28 | pending (ss_hot) |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
-| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.73 | - | - | - | stretch, met |
+| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.8 | - | - | - | stretch, met |
 | sndr_stretch (stretch) | >= 48 dB | not built | | | | stretch |
 | si_noise_a (own row, estimate) | <= 14 nA rms | 118 | 171 | 140 | 1018 | pending (bench unfit for the cell) |
-| si_noise_b (own row, estimate) | <= 14 nA rms | 59.1 | 59.1 | 57.7 | 58.2 | pending |
+| si_noise_b (own row, estimate) | <= 14 nA rms | 59.1 | 58.5 | 57.7 | 58.2 | pending |
 
 The tester's bisection of both thresholds on RAW, on the transistors at tt in one transient (same
-run): +Iref/4 at +3.00 % and -Iref/4 at +3.01 % of Iref in the pin's terms, beside the threshold
-bench's +1.29 % and +1.22 % in the loop's terms (`signoff sim signoff/espra.toml threshold --corner
+run): +Iref/4 at +3.01 % and -Iref/4 at +3.01 % of Iref in the pin's terms, beside the threshold
+bench's +1.29 % and +1.21 % in the loop's terms (`signoff sim signoff/espra.toml threshold --corner
 tt --samples 0`; pending row `tester-threshold-terms`). Power at the
 other corners is printed in brackets: the row is judged at tt only.
 

@@ -332,3 +332,68 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   it. A larger time step (1 ns) or idle clocks cut from 10 to 4 in the residue deck saved no time or
   moved the gains (entry above), so neither was taken.
 
+
+## Attempt 5 at the residue gain, and the tester's gain: cell A's loop after a full-span step
+- Seen (scratch decks of the residue bench, reltol 1e-4, MA's drain current sensed, four corners): at
+  ss_hot the first level (-0.95 of the span, after the idle clocks at zero) is tracked while S dips
+  about 65 mV below VLOOP and recovers over about 40 ns; in the last 6 ns of phase 1 MA's current still
+  moves 0.45 uA, and the gm's own current into S differs by 0.22 uA from the same level tracked without
+  the step. With the gm on S through the idle clocks (the same input tracked before, no step), region
+  -1 reads 1.993 at ss_hot against 1.971: the miss there is the settling after the full-span step. At
+  ss_cold the same change leaves region -1 at 2.026: there cell A's hold step at the lowest level (MA at
+  32 uA) is +0.01 uA against +0.12 to +0.17 uA at the other levels (the gate switch's charge, most
+  likely: trials below). In clock 1 (tracking
+  the residue) the copies' and references' current moved by about 2 uA while S dipped by 50 mV and
+  came back with it, a conductance that the sources' DC output resistance (about 1.7 MOhm at CP,
+  scratch AC deck of cell B) does not explain.
+- Cause: cell A's loop leaves S far from VLOOP after a large step (the capacitive fast path's gain,
+  k.gm of MA, is about 0.3 mS at the low end of the span: 22 uA moves S by about 70 mV), and every
+  source on S follows S's slow recovery; at ss_cold the held gate moves by 1-2 mV in the first 10 ns of
+  hold and settles 0 to 0.15 mV off its tracked value depending on the level.
+- Tried (residue decks at the four corners, region gains for d0 = -1, 0, +1; the same decks without a
+  change read 1.971/1.987/1.999 ss_hot, 2.021/1.997/1.996 ss_cold, 2.001/1.997/1.997 tt and
+  2.014/1.989/2.003 ff_hot; adding the 0 V sense source alone had moved tt region 0 by 0.25 %, a
+  measure of the decks' spread):
+  - amplifier tail 16 units (faster integral path): 2.076/1.989/1.948 ss_hot, 1.940/1.960/1.961 ff_hot;
+    A rings in clock 1.
+  - fast-path capacitor 18/18 um (half the capacitance): 1.961/1.972/1.955 ss_hot; 37/37 um (twice):
+    2.190/2.183/2.128 ss_hot (the slower integral path leaves S off at the end of the phase).
+  - the amplifier's input switches MAI, MAV 16 um instead of 4 (less lag between NA and the fast-path
+    capacitor): 1.965/1.985/2.001 ss_hot, 2.016/2.001/1.995 ss_cold, 2.000/1.999/1.999 tt,
+    2.014/1.990/2.003 ff_hot, within the decks' spread; with a 12-unit tail as well 1.943/1.969/1.978
+    ss_hot. The tester (scratch `signoff sim ... tester` runs, sign-off reltol): -1.44/+0.23 % ss_hot,
+    -0.62/-0.61 % ff_hot; with the 12-unit tail -1.17/-0.55 % and -1.47/-0.96 %. Dropped.
+  - the 2 J sink's cascode as one 96/0.5 um device (16 fingers) instead of 64 unit cascodes (384 um2
+    of gate on its source node): residue 1.966/1.987/1.998 ss_hot, 2.032/2.002/1.993 ss_cold,
+    2.001/2.005/2.001 tt, 2.003/1.989/2.002 ff_hot; tester -0.42/-0.27 % ss_hot (against -1.21/+0.05 %
+    in the same runs without the change) and -0.28/-0.19 % ff_hot (against -0.60/-0.54 %). Taken.
+  - J_A's cascodes as one 48/0.5 um device as well: residue 1.972/1.996/1.999 ss_hot, 2.029/2.002/
+    1.994 ss_cold; tester -0.61/+1.25 % ss_hot, -0.32/-0.23 % ff_hot. Dropped.
+  - the 2 J sink's current source as one 192/4 um device of 6 um fingers: the sink moved by about
+    17 uA (6 um fingers against the units' 3 um: the kit's narrow-width effect is the likely cause, as
+    with the dump's diode above). Dropped.
+  - the 2 J sink's cascode as one 96/1 um device of 3 um fingers (the units' width and squares): the
+    loop's offset grew to +1.7 to +3.2 uA, and the 16-level run at ff_hot stopped with a time step too
+    small (scratch `signoff sim ... convert16 --corner ff_hot`). Dropped.
+  - cell A's gate-switch dummies (MSGD, MSGQD) 0.7 um or 1.4 um instead of 1 um, aimed at the hold
+    step's level dependence at ss_cold: A's hold step became -1.3 to -1.9 uA or +1.8 to +3.0 uA over the
+    levels (against +0.01 to +0.17 uA), and the region gains moved by 1.5-2.4 % (1.958-1.971 or 2.032-2.048
+    at tt). The half-size dummy stays; the hold step's residual level dependence is most likely the gate switch's
+    charge split between the amplifier's output (with the fast-path capacitor) and the gate.
+- Fix: the 2 J sink's cascode as one device (cell B's leaf). Sign-off run with it (README): tester
+  -0.05/-0.15 % tt, -0.14/-0.09 % ss_cold, -0.42/-0.27 % ss_hot, -0.19/-0.28 % ff_hot; residue gain
+  2.002/2.005/2.001 tt, 2.032/2.002/1.995 ss_cold, 1.965/1.987/1.998 ss_hot, 2.003/1.988/2.002 ff_hot.
+  Left: region -1 at ss_hot (the full-span step's settling in cell A's loop) and at ss_cold (A's hold
+  step at the lowest level), the tester's gain at ss_hot, and the 16-level run at ff_hot (next entry).
+
+## The 16-level run at ff_hot after the 2 J sink's change
+- Seen (sign-off run): levels_16 at ff_hot 1.8 LSB (1.40 before the change above); codes 2 ... 230, the
+  lower half's steps 15.43 codes on average against 15.00 in the upper half; tt, ss_cold, ss_hot 0.8,
+  0.6, 0.6 LSB. The same deck without the change (scratch `signoff sim ... convert16 --corner ff_hot`
+  of the previous commit) reads codes 7 ... 236 with the same bend (steps 15.43 against 15.14).
+- Cause: the bend was there before; the change moved every code down by about 5 (the loop's offset at
+  ff_hot went from about +0.7 to -0.5 uA, region 0 of the residue bench), and the bend's largest
+  distance from the end-point line, in whole codes, from 1.4 to 1.8. An offset alone shifts the codes
+  without bending them: the bend is in the region gains of the eight cycles (not traced further).
+- Fix: none yet; the row is pending at ff_hot (met at tt, as this issue asks; every corner is the front
+  end's issue).

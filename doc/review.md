@@ -31,10 +31,10 @@ mismatch) are marked so.
 | R11 A's output stack hung on B's Vsg | the same, with the plan's 50 mV saturation margin | built: A's memory sits under a regulated cascode (a booster holds its drain at VDA, 0.19-0.24 V) inside the amplifier's loop, so B's node may sit anywhere from 0.45 to 1.0 V: from track to hold A's held current moves by 0.1-0.4 uA, injection included, and from level to level within 0.25 uA of that at ff_hot, the first level after the idle clocks excepted (scratch decks of the residue bench, reltol 1e-4, doc/failures.md); the 50 mV margin is not met at the hot corners (MA's Vds 0.20-0.24 V against a Vdsat near 0.2 V at 90 uA; pending `headroom`) |
 | R12 bare gate switches inject signal-dependent charge | `residue_gain` at every corner, `levels_16` | built: half-size dummies on the opposite phase (cell A NMOS, cell B transmission gate); cell A's gate switch moves the held current by 0.1-0.2 uA, the same at every level within 0.08 uA (scratch decks of the residue bench at tt and ff_hot); the comparators' half copies have their own gate and switch, so their kicks stay off MA's gate |
 | R13 noise budgeted per cell; the loop samples every neighbour | `input_noise` in the loop, the model's `sndr` | not built yet (next issue); `si_noise` estimates for the new cells are in the README |
-| R14 the tester compared two signal chains | `tester_gain` at every corner | built: test mode reads cell A twice (clock 1 x0, clock 3 the residue); the tester bench runs at every corner, and its bisection of both thresholds on RAW runs at tt in one transient |
+| R14 the tester compared two signal chains | `tester_gain` at every corner | built: test mode reads cell A twice (clock 1 x0, clock 3 the residue); the tester bench runs at every corner, and its bisection of both thresholds on RAW runs at tt in one transient; `tester_gain` met at tt, ss_cold and ff_hot, missed at ss_hot (-0.42 %, sign-off run; pending, three attempts in doc/failures.md) |
 | R15 the span moved with the rppd corner | `full_scale` at every corner, `span_margin` | not built yet (next issue: VREF); `full_scale` met with the fixed span |
 | R16 sign-off time budgeted on 8 cores | `.ci/run` prints the sign-off run's CPU time | built: `.ci/run` prints wall and CPU time of the sign-off run and of the whole of CI |
-| R17 without a cascode A's gain moves with supply and corner | `residue_gain` at every corner, `span_margin` | built: regulated cascode in A's loop, J_A steered so its drain stays at VLOOP; residue gain met at tt and ff_hot, missed in region -1 at ss_cold and ss_hot (sign-off run; pending, four attempts in doc/failures.md) |
+| R17 without a cascode A's gain moves with supply and corner | `residue_gain` at every corner, `span_margin` | built: regulated cascode in A's loop, J_A steered so its drain stays at VLOOP; residue gain met at tt and ff_hot, missed in region -1 at ss_cold and ss_hot (sign-off run; pending, five attempts in doc/failures.md: at ss_hot the settling after the full-span step, at ss_cold A's hold step at the lowest level) |
 | R18 S's potential and the gm's input range | `gm` over the span at every corner (`full_scale`), `levels_16` | S set by design (VLOOP per corner in the core's header); the gm keeps the fixed span (next issue) |
 | R19 no room for A's tracking delay | the model's `sndr` | not built yet (the model's issue); the gm still tracks a continuous input in clock 0 |
 | R20 per-cell noise rows out of reach | `input_noise` | rows `si_noise_a`, `si_noise_b` stay pending with their figures; `input_noise` comes with the next issue |
