@@ -72,7 +72,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l33 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 180 400 0 0 {name=l34 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 220 430 0 0 {name=l35 sig_type=std_logic lab=nK}
 C {lab_pin.sym} 220 400 0 0 {name=l36 sig_type=std_logic lab=AVSS}
-T {2 J sink cascode, one device at the units' current per square (48 um2 of gate): with 64 unit cascodes (384 um2 of gate on nK) the tester read -1.21 % at ss_hot and -0.60 % at ff_hot, with this device -0.42 % and -0.28 % (scratch tester runs; the slow source node nK is the likely cause, not traced apart); nK within 11 mV of the units' level at ss_cold, ss_hot, ff_hot (scratch DC deck)} 310 380 0 0 0.18 0.18 {}
+T {2 J sink cascode, one device at the units' current per square (48 um2 of gate): seen from S at 14-40 MHz the copy node (B tracking 60 uA, ss_hot) shows 0.32 pF and 7-9 uS against 0.50 pF and 9-16 uS with 64 unit cascodes (384 um2 of gate on nK), and the tester read -0.42 % at ss_hot instead of -1.21 %; nK moves by -18 mV (ss_cold) to +9 mV (ff_hot) and the sink by -1.3 to +1.2 uA against the units' (scratch AC and DC decks of cell B; doc/failures.md)} 310 380 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MKS l=4u w=3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 370 0 0 {name=l37 sig_type=std_logic lab=nK}
 C {lab_pin.sym} 700 400 0 0 {name=l38 sig_type=std_logic lab=VBN}

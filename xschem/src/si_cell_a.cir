@@ -16,6 +16,22 @@
 # the amplifier's input to its output: with the gate switch closed it couples NA to the gate (a diode
 # connection through a floating capacitor, k = CF/(CF + Cgate) = 0.7); the amplifier's current restores
 # NA to VLOOP (integral path, time constant CF/gm of the pair, about 5 ns with the 15 uA tail).
+# The amplifier's loop in track (return ratio at MP1's gate, Middlebrook's double injection in a scratch AC
+# deck of cell A with the bias block, an ideal input current at S and 0.2 pF or 1 pF on S, to bracket the
+# loop's node, which is not measured whole: cell B's copy node alone shows 0.32 pF seen from S, its leaf):
+# crossover, then phase margin at x = -30, 0, +30 uA (MA at 30, 60, 90 uA), each for 0.2 pF / 1 pF on S:
+#   tt      17.8 / 16.8 MHz, 59 / 50, 68 / 62, 72 / 67 deg
+#   ss_cold 18.8 / 18.8 MHz, 62 / 52, 70 / 63, 73 / 67 deg
+#   ss_hot  12.6 / 11.9-12.6 MHz, 60 / 52, 69 / 61, 72 / 66 deg
+#   ff_hot  13.3-15.8 / 11.9-15.8 MHz, 62 / 56, 66 / 60, 69 / 61 deg
+# The margin is least at the low end of the span. A crossover of 12-19 MHz is a time constant of 8-13 ns,
+# so 0.1 % takes about 60-90 ns against the 45 ns phase: the slow return of S to VLOOP after a full-span
+# step is this loop's bandwidth (doc/failures.md). A break at MA's gate or drain gives no usable margin
+# (its phase starts at +90 deg): the fast-path capacitor with the amplifier forms a local loop inside it.
+# Trade in the same deck (x = -30 uA, tt, 0.2 pF / 1 pF): a 16-unit tail crosses at 26.6 / 23.7 MHz with
+# 46 / 37 deg, a 37 um fast-path capacitor at 8.9 / 8.4 MHz with 70 / 66 deg, an 18 um one at 33.5 / 26.6
+# MHz with 37 / 29 deg; a 0.5 um mirror adds 3-4 deg, wider gate or input switches at most 2: the margin at
+# the low end of the span (k.gm of MA near 30 uA) sets the bandwidth.
 # The comparators' half copies have their own gate node gQ, switched to AO with MA's gate and held apart
 # from it: in hold the comparators swing CH and CL by 0.3-0.4 V, and through the half copies' drains and
 # gate-drain capacitance that moved MA's held gate by up to 1 mV (0.4-0.9 uA at ff_hot) while they shared

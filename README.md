@@ -56,8 +56,10 @@ working tree, schematic netlists, all corners; its report build/signoff/espra/re
 of spec checks on 8 cores. Its verdict was SIGNOFF FAIL because `levels_16`, which it missed at ff_hot,
 was not yet in `signoff/pending`; the row is there now, and every row that failed stands in
 `signoff/pending`. `.ci/run` prints the wall and CPU time of its own run (tests and sign-off; budget
-180 CPU-minutes, so about 90 minutes on two cores); the clean-clone CI run of this commit is named in
-the issue's closing note.
+180 CPU-minutes, so about 90 minutes on two cores). The clean-clone CI run of the design commit
+(7dae5db, `.ci/run` with an empty HOME): SIGNOFF OPEN, 55 tests passed, the sign-off 22 min 23 s wall
+and 142 CPU-minutes, the whole of CI 22 min 33 s and 142 CPU-minutes on 8 cores; its figures equal the
+table's. The commit after it adds comments and notes only (cell A's loop gain, cell B's sink).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|

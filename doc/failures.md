@@ -344,11 +344,12 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   32 uA) is +0.01 uA against +0.12 to +0.17 uA at the other levels (the gate switch's charge, most
   likely: trials below). In clock 1 (tracking
   the residue) the copies' and references' current moved by about 2 uA while S dipped by 50 mV and
-  came back with it, a conductance that the sources' DC output resistance (about 1.7 MOhm at CP,
-  scratch AC deck of cell B) does not explain.
+  came back with it (not traced apart: the sources' output admittance at tens of MHz, the 2 J sink's
+  cascode among them, below).
 - Cause: cell A's loop leaves S far from VLOOP after a large step (the capacitive fast path's gain,
-  k.gm of MA, is about 0.3 mS at the low end of the span: 22 uA moves S by about 70 mV), and every
-  source on S follows S's slow recovery; at ss_cold the held gate moves by 1-2 mV in the first 10 ns of
+  k.gm of MA, is about 0.3 mS at the low end of the span: 22 uA moves S by about 70 mV), the
+  amplifier's loop that brings S back crosses over at only 12-19 MHz (8-13 ns; phase margin 50-73
+  degrees, scratch AC deck in cell A's header), and every source on S follows S's slow recovery; at ss_cold the held gate moves by 1-2 mV in the first 10 ns of
   hold and settles 0 to 0.15 mV off its tracked value depending on the level.
 - Tried (residue decks at the four corners, region gains for d0 = -1, 0, +1; the same decks without a
   change read 1.971/1.987/1.999 ss_hot, 2.021/1.997/1.996 ss_cold, 2.001/1.997/1.997 tt and
@@ -363,8 +364,16 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
     2.014/1.990/2.003 ff_hot, within the decks' spread; with a 12-unit tail as well 1.943/1.969/1.978
     ss_hot. The tester (scratch `signoff sim ... tester` runs, sign-off reltol): -1.44/+0.23 % ss_hot,
     -0.62/-0.61 % ff_hot; with the 12-unit tail -1.17/-0.55 % and -1.47/-0.96 %. Dropped.
+  - the amplifier's loop gain (return ratio at its input, scratch AC deck of cell A; cell A's header):
+    crossover 12-19 MHz and phase margin 50-73 degrees over corners, signal and 0.2-1 pF on S; a faster
+    tail buys bandwidth with margin (16 units: 24-27 MHz at 37-46 degrees at the low end, tt) and a larger
+    fast-path capacitor margin with bandwidth (37 um: 8-9 MHz at 66-70 degrees): no pair of the two gives
+    both at MA's 30 uA, which matches the residue decks' trials above.
   - the 2 J sink's cascode as one 96/0.5 um device (16 fingers) instead of 64 unit cascodes (384 um2
-    of gate on its source node): residue 1.966/1.987/1.998 ss_hot, 2.032/2.002/1.993 ss_cold,
+    of gate on its source node). Seen from S at 14-40 MHz, the copy node (B tracking 60 uA, scratch AC
+    deck of cell B at ss_hot) then shows 0.32 pF and 7-9 uS instead of 0.50 pF and 9-16 uS; the sink's
+    current moves by -1.3 uA (ss_cold) to +1.2 uA (ff_hot) against the units' (nK 18 mV lower at
+    ss_cold). Residue 1.966/1.987/1.998 ss_hot, 2.032/2.002/1.993 ss_cold,
     2.001/2.005/2.001 tt, 2.003/1.989/2.002 ff_hot; tester -0.42/-0.27 % ss_hot (against -1.21/+0.05 %
     in the same runs without the change) and -0.28/-0.19 % ff_hot (against -0.60/-0.54 %). Taken.
   - J_A's cascodes as one 48/0.5 um device as well: residue 1.972/1.996/1.999 ss_hot, 2.029/2.002/
