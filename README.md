@@ -59,7 +59,9 @@ was not yet in `signoff/pending`; the row is there now, and every row that faile
 180 CPU-minutes, so about 90 minutes on two cores). The clean-clone CI run of the design commit
 (7dae5db, `.ci/run` with an empty HOME): SIGNOFF OPEN, 55 tests passed, the sign-off 22 min 23 s wall
 and 142 CPU-minutes, the whole of CI 22 min 33 s and 142 CPU-minutes on 8 cores; its figures equal the
-table's. The commit after it adds comments and notes only (cell A's loop gain, cell B's sink).
+table's. The commit after it (19e7b5d) adds comments and notes only (cell A's loop gain, cell B's
+sink); its clean-clone CI run: SIGNOFF OPEN, 55 tests passed, the whole of CI 23 min 8 s wall and 148
+CPU-minutes, the same figures.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|

@@ -342,15 +342,16 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   -1 reads 1.993 at ss_hot against 1.971: the miss there is the settling after the full-span step. At
   ss_cold the same change leaves region -1 at 2.026: there cell A's hold step at the lowest level (MA at
   32 uA) is +0.01 uA against +0.12 to +0.17 uA at the other levels (the gate switch's charge, most
-  likely: trials below). In clock 1 (tracking
-  the residue) the copies' and references' current moved by about 2 uA while S dipped by 50 mV and
+  likely: trials below). In clock 1 (tracking the residue) the copies' and
+  references' current moved by about 2 uA while S dipped by 50 mV and
   came back with it (not traced apart: the sources' output admittance at tens of MHz, the 2 J sink's
   cascode among them, below).
 - Cause: cell A's loop leaves S far from VLOOP after a large step (the capacitive fast path's gain,
   k.gm of MA, is about 0.3 mS at the low end of the span: 22 uA moves S by about 70 mV), the
   amplifier's loop that brings S back crosses over at only 12-19 MHz (8-13 ns; phase margin 50-73
-  degrees, scratch AC deck in cell A's header), and every source on S follows S's slow recovery; at ss_cold the held gate moves by 1-2 mV in the first 10 ns of
-  hold and settles 0 to 0.15 mV off its tracked value depending on the level.
+  degrees, scratch AC deck in cell A's header), and every source on S follows S's slow recovery; at
+  ss_cold the held gate moves by 1-2 mV in the first 10 ns of hold and settles 0 to 0.15 mV off its
+  tracked value depending on the level.
 - Tried (residue decks at the four corners, region gains for d0 = -1, 0, +1; the same decks without a
   change read 1.971/1.987/1.999 ss_hot, 2.021/1.997/1.996 ss_cold, 2.001/1.997/1.997 tt and
   2.014/1.989/2.003 ff_hot; adding the 0 V sense source alone had moved tt region 0 by 0.25 %, a
@@ -386,9 +387,10 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
     small (scratch `signoff sim ... convert16 --corner ff_hot`). Dropped.
   - cell A's gate-switch dummies (MSGD, MSGQD) 0.7 um or 1.4 um instead of 1 um, aimed at the hold
     step's level dependence at ss_cold: A's hold step became -1.3 to -1.9 uA or +1.8 to +3.0 uA over the
-    levels (against +0.01 to +0.17 uA), and the region gains moved by 1.5-2.4 % (1.958-1.971 or 2.032-2.048
-    at tt). The half-size dummy stays; the hold step's residual level dependence is most likely the gate switch's
-    charge split between the amplifier's output (with the fast-path capacitor) and the gate.
+    levels (against +0.01 to +0.17 uA), and the region gains moved by 1.5-2.4 % (1.958-1.971 or
+    2.032-2.048 at tt). The half-size dummy stays; the hold step's residual level dependence is most
+    likely the gate switch's charge split between the amplifier's output (with the fast-path capacitor)
+    and the gate.
 - Fix: the 2 J sink's cascode as one device (cell B's leaf). Sign-off run with it (README): tester
   -0.05/-0.15 % tt, -0.14/-0.09 % ss_cold, -0.42/-0.27 % ss_hot, -0.19/-0.28 % ff_hot; residue gain
   2.002/2.005/2.001 tt, 2.032/2.002/1.995 ss_cold, 1.965/1.987/1.998 ss_hot, 2.003/1.988/2.002 ff_hot.
