@@ -81,13 +81,13 @@ C {lab_pin.sym} 700 400 0 0 {name=l36 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 740 430 0 0 {name=l37 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 740 400 0 0 {name=l38 sig_type=std_logic lab=AVSS}
 T {booster mirror output: VGC 0.3-0.55 V over the corners and signal} 830 380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 400 0 0 {name=MJA l=2u w=3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 400 0 0 {name=MJA l=2u w=3u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 430 0 0 {name=l39 sig_type=std_logic lab=pJ}
 C {lab_pin.sym} 1220 400 0 0 {name=l40 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1260 370 0 0 {name=l41 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1260 400 0 0 {name=l42 sig_type=std_logic lab=AVDD}
-T {J_A = 32 units x 1.875 uA = 60 uA = 2 Iref: A's current never falls below 30 uA} 1350 380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MJAC l=1u w=3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+T {J_A = 36 units x 1.875 uA = 67.5 uA = 2.25 Iref: A's current never falls below 1.25 Iref (design review R22)} 1350 380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MJAC l=1u w=3u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 430 0 0 {name=l43 sig_type=std_logic lab=nJ}
 C {lab_pin.sym} 1740 400 0 0 {name=l44 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1780 370 0 0 {name=l45 sig_type=std_logic lab=pJ}
@@ -277,25 +277,25 @@ C {lab_pin.sym} 1220 2000 0 0 {name=l166 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 1260 2030 0 0 {name=l167 sig_type=std_logic lab=dQL}
 C {lab_pin.sym} 1260 2000 0 0 {name=l168 sig_type=std_logic lab=AVSS}
 T {half of MAC on VGC} 1350 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2000 0 0 {name=MRH l=2u w=3u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2000 0 0 {name=MRH l=2u w=3u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 2030 0 0 {name=l169 sig_type=std_logic lab=pRH}
 C {lab_pin.sym} 1740 2000 0 0 {name=l170 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1780 1970 0 0 {name=l171 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1780 2000 0 0 {name=l172 sig_type=std_logic lab=AVDD}
-T {high reference J_A/2 + Iref/8 = 18 units = 33.75 uA: CH falls when x > +Iref/4} 1870 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=MRHC l=1u w=3u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
+T {high reference J_A/2 + Iref/8 = 20 units = 37.5 uA: CH falls when x > +Iref/4} 1870 1980 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=MRHC l=1u w=3u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2230 0 0 {name=l173 sig_type=std_logic lab=CH}
 C {lab_pin.sym} 180 2200 0 0 {name=l174 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 220 2170 0 0 {name=l175 sig_type=std_logic lab=pRH}
 C {lab_pin.sym} 220 2200 0 0 {name=l176 sig_type=std_logic lab=AVDD}
 T {unit cascodes} 310 2180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2200 0 0 {name=MRL l=2u w=3u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2200 0 0 {name=MRL l=2u w=3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 2230 0 0 {name=l177 sig_type=std_logic lab=pRL}
 C {lab_pin.sym} 700 2200 0 0 {name=l178 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 740 2170 0 0 {name=l179 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 740 2200 0 0 {name=l180 sig_type=std_logic lab=AVDD}
-T {low reference J_A/2 - Iref/8 = 14 units = 26.25 uA: CL rises when x < -Iref/4} 830 2180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2200 0 0 {name=MRLC l=1u w=3u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
+T {low reference J_A/2 - Iref/8 = 16 units = 30 uA: CL rises when x < -Iref/4} 830 2180 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2200 0 0 {name=MRLC l=1u w=3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 2230 0 0 {name=l181 sig_type=std_logic lab=CL}
 C {lab_pin.sym} 1220 2200 0 0 {name=l182 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1260 2170 0 0 {name=l183 sig_type=std_logic lab=pRL}

@@ -75,8 +75,8 @@ MBP2 VGC dA btl AVDD pmos w=8u l=0.5u ng=2 ; booster input at dA (output side): 
 MBN1 b1 b1 AVSS AVSS nmos w=4u l=1u ; booster mirror diode
 MBN2 VGC b1 AVSS AVSS nmos w=4u l=1u ; booster mirror output: VGC 0.3-0.55 V over the corners and signal
 # --- J_A, steered
-MJA pJ VBP AVDD AVDD pmos w=3u l=2u m=32 ; J_A = 32 units x 1.875 uA = 60 uA = 2 Iref: A's current never falls below 30 uA
-MJAC nJ VBPC pJ AVDD pmos w=3u l=1u m=32 ; unit cascodes: nJ sits at VLOOP in every phase (S, ATEST or the dump)
+MJA pJ VBP AVDD AVDD pmos w=3u l=2u m=36 ; J_A = 36 units x 1.875 uA = 67.5 uA = 2.25 Iref: A's current never falls below 1.25 Iref (design review R22)
+MJAC nJ VBPC pJ AVDD pmos w=3u l=1u m=36 ; unit cascodes: nJ sits at VLOOP in every phase (S, ATEST or the dump)
 MSJ S TA nJ AVSS nmos w=32u l=0.13u ng=4 ; J_A into S while A tracks; wide: carries 60 uA with Vgs 0.64 V at ss_cold
 MSJR nJ RA ATEST AVSS nmos w=16u l=0.13u ng=2 ; J_A to ATEST while A is routed: the pin then carries the net x
 MSJD nJ jdm DUMP AVSS nmos w=32u l=0.13u ng=4 ; J_A to the dump otherwise
@@ -115,9 +115,9 @@ MQH dQH gQ AVSS AVSS nmos w=20u l=1u ng=4 ; half copy of MA for the high compara
 MQHC CH VGC dQH AVSS nmos w=80u l=0.5u ng=8 ; half of MAC on VGC: dQH near dA's potential
 MQL dQL gQ AVSS AVSS nmos w=20u l=1u ng=4 ; half copy of MA for the low comparator, gate gQ
 MQLC CL VGC dQL AVSS nmos w=80u l=0.5u ng=8 ; half of MAC on VGC
-MRH pRH VBP AVDD AVDD pmos w=3u l=2u m=18 ; high reference J_A/2 + Iref/8 = 18 units = 33.75 uA: CH falls when x > +Iref/4
-MRHC CH VBPC pRH AVDD pmos w=3u l=1u m=18 ; unit cascodes
-MRL pRL VBP AVDD AVDD pmos w=3u l=2u m=14 ; low reference J_A/2 - Iref/8 = 14 units = 26.25 uA: CL rises when x < -Iref/4
-MRLC CL VBPC pRL AVDD pmos w=3u l=1u m=14 ; unit cascodes
+MRH pRH VBP AVDD AVDD pmos w=3u l=2u m=20 ; high reference J_A/2 + Iref/8 = 20 units = 37.5 uA: CH falls when x > +Iref/4
+MRHC CH VBPC pRH AVDD pmos w=3u l=1u m=20 ; unit cascodes
+MRL pRL VBP AVDD AVDD pmos w=3u l=2u m=16 ; low reference J_A/2 - Iref/8 = 16 units = 30 uA: CL rises when x < -Iref/4
+MRLC CL VBPC pRL AVDD pmos w=3u l=1u m=16 ; unit cascodes
 C1 S AVSS 20f ; wire load of the summing node S
 C2 NA AVSS 10f ; wire load of NA to cell B
