@@ -6,8 +6,8 @@
 .param vinn=0.25 vfs=0.22
 
 * --- bench sources (shared by every bench) ---
-* dvdd and fclk come from the corner (defaults here for runs by hand; the corner's .param wins).
-.param dvdd=1.2 fclk=10e6
+* vdd, dvdd and fclk come from the corner alone (signoff's header): nothing here redefines them, as a
+* later .param would win in a command bench's own deck (design review R24).
 .param tclk={1/fclk}
 * Iref from the bench: 30 uA with 1 MOhm || 2 pF source impedance. Every bench starts from the
 * operating point with Iref on (the bias has started); the bias leaf's start-up from the Iref edge is

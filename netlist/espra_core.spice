@@ -17,6 +17,7 @@
 *   vsense_in   gm output into S          vsense_cp   the copies (2x) into S
 *   vsense_ref  the references into S     vsense_a    S into cell A (the tracked current, x)
 *   vsense_at   the ATEST route: current out of the core through ATEST is i(vsense_at)
+*   vsense_b    cell B's input: the current B delivers to A's NA (J_A + held x while B tracks)
 *
 * Ports: supplies, IN (gm output), ATEST, DUMP, VLOOP, bias lines, switch drives from clkgen, DP DN.
 .subckt espra_core AVDD AVSS IN ATEST DUMP VLOOP VBN VBNC VBP VBPC SPK
@@ -26,8 +27,9 @@ vsense_cp  CPS S 0
 vsense_ref RS S 0
 vsense_a   S SA 0
 vsense_at  ATA ATEST 0
+vsense_b   NBI NA 0
 xa AVDD AVSS SA NA ATA DUMP VLOOP TAG TA RA ADMP SPK VBP VBPC CH CL si_cell_a
-xb AVDD AVSS NA CPS DUMP TBG TB BDMP FB FBB VBN VBNC si_cell_b
+xb AVDD AVSS NBI CPS DUMP TBG TB BDMP FB FBB VBN VBNC si_cell_b
 xr AVDD AVSS RS DUMP RP RPB RN RNB VBN VBNC VBP VBPC iref_steer
 xch AVDD AVSS CH DP DPB comparator
 xcl AVDD AVSS CL DNB DN comparator

@@ -1,29 +1,33 @@
 """The `tester` bench: the production test procedure run on the transistors.
 
 signoff runs this once for each corner and sample (`python3 -m tester.bench`), with the
-corner's models in $SIGNOFF_HEADER and the leaves' netlists in $SIGNOFF_NETLIST. It writes
-one ngspice deck in $SIGNOFF_DIR that holds the analog block and the controller in test mode
-(TM = 1) and runs ONE transient, frame by frame: the deck's script stops it in clock 4 of
-each frame (`stop when time`), reads RAW, sets the next frame's input (`alter` of a dc
-source) and resumes.
-  - Gain frames, every corner: four input levels, one frame each. Each frame gives the
-    test pin's two readings of cell A (clock 1: held x0, clock 3: held residue; currents
-    out of ATEST, held at VLOOP) with RAW, written as a record file (tm_records.txt), and
-    the loop's own x0 (current into S in clock 0's phase 1, vsense_in) and x1 (the copies'
-    and references' current into S in clock 2's phase 1, vsense_cp + vsense_ref).
-  - Threshold frames, at tt only: the bisection of both thresholds on RAW
+corner's models and parameters in $SIGNOFF_HEADER (vdd, dvdd and fclk from there alone) and
+the leaves' netlists in $SIGNOFF_NETLIST. It writes ngspice decks in $SIGNOFF_DIR that hold
+the analog block and the controller in test mode (TM = 1); each runs ONE transient, frame by
+frame: the deck's script stops it in clock 4 of each frame (`stop when time`), reads RAW,
+sets the next frame's input (`alter` of a dc source) and resumes.
+  - Gain run, every corner, at RELTOL_GAIN: four input levels, one frame each. Each frame
+    gives the test pin's two readings of cell A (clock 1: held x0, clock 3: held residue;
+    currents out of ATEST, held at VLOOP) with RAW, written as a record file
+    (tm_records.txt), and the loop's own x0 (current into S in clock 0's phase 1,
+    vsense_in) and x1 (the copies' and references' current into S in clock 2's phase 1,
+    vsense_cp + vsense_ref).
+  - Bisection run, at tt only, at RELTOL_BISECT: the bisection of both thresholds on RAW
     (tester.espra_tester.bisect_both, 2 + 2*BISECT_STEPS frames), run by the deck's
     script; the frames are written as tm_bisect.txt and the procedure is replayed on
     them, which checks that the script took the procedure's inputs, frame by frame.
-Prints, for each pair of gain levels with the same d0, tester_gain, loop_gain and
-gain_error_pct (the row's figure); at tt, high_ua, low_ua, high_error_pct, low_error_pct
-(the threshold bench's names: each threshold as the held current x0 and its error in % of
-the Iref delivered, read at the sense source vsense_iref) and iref_ua.
-Exits non-zero when the simulation or the procedure fails.
+Prints dvdd_v (the DVDD the gain run ran, read from its deck) and reltol; for each pair of
+gain levels with the same d0, tester_gain, loop_gain and gain_error_pct (the row's figure);
+at tt, high_ua, low_ua, high_error_pct, low_error_pct (the threshold bench's names: each
+threshold as the held current x0 at the pin and its error in % of the Iref delivered, read
+at the sense source vsense_iref) and iref_ua.
+`--reltol R` sets the gain run's tolerance (the tolerance study runs it by hand).
+Exits non-zero when a simulation or the procedure fails.
 """
 
 from __future__ import annotations
 
+import argparse
 import os
 import re
 import subprocess
@@ -47,14 +51,21 @@ STOP = 4                    # the script stops each frame in clock 4 (idle) to s
 # bracket of 1.2*vfs/128, about 0.9 % of Iref, and the threshold is read at its middle.
 BRACKET = 0.6
 BISECT_STEPS = 7
+# Tolerances: the gain frames run at RELTOL_GAIN, chosen so that gain_error_pct moves by less
+# than 0.1 % against a run at a tenth of it (doc/failures.md); the bisection's frames (tt, a
+# threshold to 1 % of Iref) at the sign-off's 1e-3, in a run of their own.
+RELTOL_GAIN = 1e-4
+RELTOL_BISECT = 1e-3
 FIELDS = ("f", "lvl", "rp", "rn", "held", "res", "x0", "x1")
 
 
-def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool) -> str:
+def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool, reltol: float) -> str:
+    """One run's deck: the gain frames (bisect False) or the bisection's frames (bisect True)."""
     timing = (root / "benches/timing.spice").read_text().replace("$ROOT", str(root))
     (out / "timing_tm.spice").write_text(timing)
-    ng = len(LEVELS) * FRAMES
+    ng = 0 if bisect else len(LEVELS) * FRAMES
     nb = 2 + 2 * BISECT_STEPS if bisect else 0
+    first = -BRACKET if bisect else LEVELS[0]
     # one element a line: compose would read "-0.18 -0.18" as a subtraction
     glv = "\n".join(f"let glv[{i}] = {v:g}"
                      for i, v in enumerate(v for v in LEVELS for _ in range(FRAMES)))
@@ -66,12 +77,13 @@ def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool) -> str:
 .include {root}/netlist/espra_analog.spice
 .include {root}/netlist/espra_ctrl_cosim.spice
 .include {out}/timing_tm.spice
-* the sign-off's reltol (1e-3): at 1e-4 the sign-off went past CI's 180 CPU-minutes (doc/failures.md)
+* this run's tolerance (gain frames: RELTOL_GAIN; bisection frames: RELTOL_BISECT)
+.option reltol={reltol:g}
 vtm TM 0 {{dvdd}}
 * t0 (clock 0 of the first frame, from the timing file) as a node, for the script
 vt0 T0V 0 {{t0}}
 * the input in units of the span end vfs: a dc source that the script alters in clock {STOP}
-vlev LEV 0 dc {LEVELS[0]:g}
+vlev LEV 0 dc {first:g}
 bvin VINS 0 v = vinn + vfs*v(LEV)
 rvin VINS VINR 100
 cvin VINR 0 10p
@@ -86,13 +98,15 @@ tran 0.5n 1m
 let tc = v(TCLKV)[0]
 let t0 = v(T0V)[0]
 let half = v(DVDD)[0]/2
+let dvddv = v(DVDD)[0]
+echo "dvdd = $&dvddv"
 let ng = {ng}
 let nfr = {ng + nb}
 let glv = vector(ng + 1)*0
 {glv}
 let lvl = vector(nfr)*0
 let dd = vector(nfr)*0
-let lvl[0] = glv[0]
+let lvl[0] = {first:g}
 * bisection state: on and off inputs of the high (raw_p) and low (raw_n) searches
 let bb = {BRACKET:g}
 let hon = 0
@@ -259,33 +273,47 @@ def replay_bisection(data: dict[int, tp.LevelData], vfs: float, iref: float,
     return result
 
 
-def main() -> int:
+def run_deck(root: Path, header: str, netlist: str, out: Path, bisect: bool,
+             reltol: float) -> tuple[float, float, list[dict]]:
+    """Write and run one deck; returns (dvdd, iref, frames). Raises TesterError on a failure."""
+    name = "tester_bisect" if bisect else "tester_gain"
+    path = out / f"{name}.spice"
+    path.write_text(deck(root, header, netlist, out, bisect, reltol))
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=out, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (out / f"{name}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"(?m)^Error", log):
+        raise tp.TesterError(f"ngspice failed; see {name}.log")
+    m = re.search(r"(?m)^dvdd\s*=\s*(\S+)", run.stdout)
+    if not m:
+        raise tp.TesterError(f"no dvdd in the deck's output; see {name}.log")
+    iref, frames = parse_frames(run.stdout)
+    want = 2 + 2 * BISECT_STEPS if bisect else len(LEVELS) * FRAMES
+    if len(frames) != want:
+        raise tp.TesterError(f"{len(frames)} frames read, {want} expected; see {name}.log")
+    return float(m[1]), iref, frames
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--reltol", type=float, default=RELTOL_GAIN,
+                    help=f"tolerance of the gain frames' run (default {RELTOL_GAIN:g})")
+    args = ap.parse_args(argv)
     root = Path.cwd()
     out = Path(os.environ.get("SIGNOFF_DIR", "build/tester_bench"))
     out.mkdir(parents=True, exist_ok=True)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", os.environ.get("SIGNOFF_VDD", "1.2")))
     bisect = os.environ.get("SIGNOFF_CORNER") == "tt"
     vfs = float(re.search(r"vfs=([0-9.eE+-]+)", (root / "benches/conditions.spice").read_text())[1])
-    path = out / "tester.spice"
-    path.write_text(deck(root, header, netlist, out, bisect))
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=out, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (out / "tester.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?m)^Error", log):
-        print("tester bench: ngspice failed; see tester.log", file=sys.stderr)
-        return 1
-    ng = len(LEVELS) * FRAMES
-    nb = 2 + 2 * BISECT_STEPS if bisect else 0
     try:
-        iref, frames = parse_frames(run.stdout)
+        dvdd, iref, frames = run_deck(root, header, netlist, out, False, args.reltol)
     except tp.TesterError as exc:
-        print(f"tester bench: {exc}; see tester.log", file=sys.stderr)
+        print(f"tester bench: {exc}", file=sys.stderr)
         return 1
-    if len(frames) != ng + nb:
-        print(f"tester bench: {len(frames)} frames read, {ng + nb} expected", file=sys.stderr)
-        return 1
-    for i, fr in enumerate(frames[:ng]):
+    # the DVDD the deck ran (the corner's, from the header): the records' logic threshold
+    print(f"dvdd_v = {dvdd:.4f}")
+    print(f"reltol = {args.reltol:g}")
+    for i, fr in enumerate(frames):
         if abs(fr["lvl"] - LEVELS[i // FRAMES]) > 1e-9:
             print(f"tester bench: frame {i} ran at level {fr['lvl']:g}, not "
                   f"{LEVELS[i // FRAMES]:g}", file=sys.stderr)
@@ -293,10 +321,10 @@ def main() -> int:
     note = "# written by tester/bench.py from one transistor-level run"
     rec = out / "tm_records.txt"
     rec.write_text("\n".join([tp.HEADER, note] + record_lines(
-        frames[:ng], vfs, dvdd / 2, lambda i: divmod(i, FRAMES))) + "\n")
+        frames, vfs, dvdd / 2, lambda i: divmod(i, FRAMES))) + "\n")
     data = tp.read_records(rec, levels=list(range(len(LEVELS))))
     loop: dict[int, list] = {}
-    for i, fr in enumerate(frames[:ng]):
+    for i, fr in enumerate(frames):
         loop.setdefault(i // FRAMES, []).append((fr["x0"], fr["x1"]))
     for a, b in PAIRS:
         g_test = tp.gain_from_levels(data[a], data[b], iref=iref)
@@ -306,16 +334,21 @@ def main() -> int:
         print(f"loop_gain = {g_loop:.6f}")
         print(f"gain_error_pct = {100 * (g_test / g_loop - 1):.4f}")
     if bisect:
-        bis = out / "tm_bisect.txt"
-        bis.write_text("\n".join([tp.HEADER, note + ": the bisection's frames, a level each"]
-                                 + record_lines(frames[ng:], vfs, dvdd / 2,
-                                                lambda i: (i, 0))) + "\n")
-        high, low = replay_bisection(tp.read_records(bis), vfs, iref)
+        try:
+            dvdd_b, iref_b, frames_b = run_deck(root, header, netlist, out, True, RELTOL_BISECT)
+            bis = out / "tm_bisect.txt"
+            bis.write_text("\n".join([tp.HEADER, note + ": the bisection's frames, a level each"]
+                                     + record_lines(frames_b, vfs, dvdd_b / 2,
+                                                    lambda i: (i, 0))) + "\n")
+            high, low = replay_bisection(tp.read_records(bis), vfs, iref_b)
+        except tp.TesterError as exc:
+            print(f"tester bench: bisection: {exc}", file=sys.stderr)
+            return 1
         print(f"high_ua = {high.x0 * 1e6:.4f}")
         print(f"low_ua = {low.x0 * 1e6:.4f}")
         print(f"high_error_pct = {high.error_pct:.4f}")
         print(f"low_error_pct = {low.error_pct:.4f}")
-        print(f"iref_ua = {iref * 1e6:.4f}")
+        print(f"iref_ua = {iref_b * 1e6:.4f}")
     return 0
 
 
