@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all setup netlists schematics cosim test convert16 signoff clean
+.PHONY: all setup netlists schematics cosim test convert16 signoff blocks clean
 
 all: netlists cosim
 
@@ -21,6 +21,30 @@ build/xschem/%.spice: xschem/%.sch
 # redraw the schematics from their device lists
 schematics:
 	$(PYTHON) tools/spice2sch.py xschem/src/*.cir
+
+# --- block decks (benches/blocks/, outside CI): each deck at each corner, from build/blocks/CORNER/,
+# where corner.spice names the corner's section of benches/blocks/corners.lib and .spiceinit is the
+# kit's own (PDK=ihp-sg13g2); each log is build/blocks/CORNER/DECK.log. A deck without
+# `.include corner.spice` runs once, at tt. make blocks CORNERS=tt DECKS=cell_a_step runs a part.
+CORNERS ?= tt ss_cold ss_hot ff_hot
+DECKS ?= $(basename $(notdir $(wildcard benches/blocks/*.spice)))
+blocks: netlists
+	@set -e; for c in $(CORNERS); do \
+	  mkdir -p build/blocks/$$c; \
+	  echo ".lib $(CURDIR)/benches/blocks/corners.lib $$c" > build/blocks/$$c/corner.spice; \
+	  { cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; echo "set num_threads=1"; } \
+	    > build/blocks/$$c/.spiceinit; \
+	done; \
+	for d in $(DECKS); do \
+	  for c in $(CORNERS); do \
+	    if ! grep -q '^.include corner.spice' benches/blocks/$$d.spice && [ $$c != tt ]; then continue; fi; \
+	    echo "block deck $$d at $$c"; \
+	    ( cd build/blocks/$$c && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 \
+	      ngspice -b $(CURDIR)/benches/blocks/$$d.spice > $$d.log 2>&1 ) \
+	      || { echo "block deck $$d failed at $$c: build/blocks/$$c/$$d.log"; exit 1; }; \
+	    grep -E '^[a-z_0-9]+ *= ' build/blocks/$$c/$$d.log || true; \
+	  done; \
+	done
 
 # --- controller as a d_cosim library, built with ngspice's vlnggen (Verilator) ---
 # vlnggen names its output after the first argument ending in ".v" (a .sv
