@@ -15,17 +15,21 @@
 .pin VBPC out
 .pin VLOOP out
 .pin DUMP inout
-MIN IREF VBN AVSS AVSS nmos w=60u l=4u ng=20 ; input: 20 units carry Iref + I_b, so VBN gives Iref/16 a unit; Vds = pin = the units' Vds
+MIN IREF VBNP AVSS AVSS nmos w=60u l=4u ng=20 ; input: 20 units carry Iref + I_b, so VBN gives Iref/16 a unit; Vds = pin = the units' Vds
+VLPFVF VBN VBNP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the input FVF's loop at MIN's gate
 MCG VBN VCG IREF AVSS nmos w=12u l=2u ng=4 ; FVF common gate at I_b = 4 cascode units: pin = VCG - Vgs = I*R_CG, VBN low impedance
-MIBP pIB VBP AVDD AVDD pmos w=12u l=2u ng=4 ; I_b = 4 PMOS units (MIN then needs 20 units for 16 + 4)
+MIBP pIB VBPI AVDD AVDD pmos w=12u l=2u ng=4 ; I_b = 4 PMOS units (MIN then needs 20 units for 16 + 4)
+VLPIB VBP VBPI 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the self-bias loop (I_b from VBP into VBN) at MIBP's gate
 MIBC VBN VBPC pIB AVDD pmos w=12u l=1u ng=4 ; unit cascodes
 MSU IREF SU VBN AVSS nmos w=1u l=1u ; start-up: while the bias is off, the pin's charge turns VBN on
 MSUP SU AVSS AVDD AVDD pmos w=0.3u l=5u ; weak pull-up: start-up on while VBNC is low
-MSUN SU VBNC AVSS AVSS nmos w=2u l=0.5u ; start-up off once VBNC is up
+MSUN SU VBNCS AVSS AVSS nmos w=2u l=0.5u ; start-up off once VBNC is up
+VLPSU VBNC VBNCS 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the start-up loop at MSUN's gate
 MSU2 VBP SU AVSS AVSS nmos w=1u l=4u ; pulls VBP down to start the PMOS side; long, so its off-leakage stays out of VBP at ff_hot
 MPD1 nPD VBN AVSS AVSS nmos w=3u l=4u m=17 ; 17 NMOS units sink 16 PMOS units + MQA's 1 unit
 MPD1C Q VBNC nPD AVSS nmos w=3u l=2u m=17 ; unit cascodes; drain Q at VLOOP, as the cells' and the steering's drains
-MPD2 pPD VBP AVDD AVDD pmos w=3u l=2u m=16 ; 16 PMOS units: VBP set so that they match 16 NMOS units at the same drain potential
+MPD2 pPD VBPQ AVDD AVDD pmos w=3u l=2u m=16 ; 16 PMOS units: VBP set so that they match 16 NMOS units at the same drain potential
+VLPQ VBP VBPQ 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: VBP's loop (MQA holds Q) at MPD2's gate
 MPD2C Q VBPC pPD AVDD pmos w=3u l=1u m=16 ; unit cascodes, drain Q
 MPU pPU VBP AVDD AVDD pmos w=3u l=2u ; 1 unit pulls VBP up; MQA passes it into Q
 MPUC VBP VBPC pPU AVDD pmos w=3u l=1u ; unit cascode
@@ -60,10 +64,12 @@ MD1P X VBPD AVDD AVDD pmos w=3u l=2u m=4 ; I1 + I_ls = 4 units into X
 RDF X GN AVSS w=0.5u l=212u b=0 ; level shift I_ls x 108 kOhm = 0.4 V: X sits 0.4 V above MDN's gate, so MD1 stays saturated
 MCDF GN X GN GN pmos w=5u l=2.3u ; about 100 fF across RDF (accumulation): GN follows X at once
 MDFN GN VBND AVSS AVSS nmos w=3u l=4u m=2 ; I_ls = 2 units through RDF
-MDN DUMP GN AVSS AVSS nmos w=20u l=0.2u ng=4 ; sink: 120 uA within the +-60 mV at every corner
+MDN DUMP GNP AVSS AVSS nmos w=20u l=0.2u ng=4 ; sink: 120 uA within the +-60 mV at every corner
+VLPDN GN GNP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the dump's sink loop at MDN's gate
 MD3 Z VGD DUMP AVSS nmos w=4u l=2u ; source loop sense: 2 units at DUMP = VLOOP against MD3P's 3: MDP off at rest, takes over 20-40 mV lower
 MD3P Z VBPD AVDD AVDD pmos w=3u l=2u m=3 ; 3 units into Z
-MDP DUMP Z AVDD AVDD pmos w=80u l=0.25u ng=8 ; source: up to 130 uA; L = 0.25 um keeps its off-leakage small at ff_hot
+MDP DUMP ZP AVDD AVDD pmos w=80u l=0.25u ng=8 ; source: up to 130 uA; L = 0.25 um keeps its off-leakage small at ff_hot
+VLPDP Z ZP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the dump's source loop at MDP's gate
 MCCX DUMP X DUMP DUMP pmos w=5u l=4.6u ; about 200 fF DUMP to X (accumulation): a step on DUMP moves X at once, damps the sink loop
 MCCZ DUMP Z DUMP DUMP pmos w=5u l=2.3u ; about 100 fF DUMP to Z: damps the source loop
 MCDD AVDD DUMP AVDD AVDD pmos w=10u l=6u m=2 ; DUMP decoupling, about 1 pF

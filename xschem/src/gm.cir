@@ -28,7 +28,8 @@ RIN VINP X AVSS w=2u l=68.1u ; R = 8.8k: 25 uA (0.83 Iref) at 0.22 V (tt), 28 uA
 # --- standing sink at X (18 units, I0 = 33.75 uA > 28 uA, the span current at ss_cold)
 MNX X VBN AVSS AVSS nmos w=3u l=4u m=18 ; 18 NMOS units (Iref/16 each) = 33.75 uA: M1 keeps >= 5 uA at +VFS, so G1's log swing stays small (nonlinearity 0.03 % at ff_hot); no cascode: X is a virtual ground at 0.25 V, about the Vds units have under their cascode
 # --- M1: regulated common gate from Y into X
-M1 Y G1 X AVSS nmos w=8u l=0.5u ng=2 ; weak-moderate inversion at 4-41 uA: saturated with 0.1 V to S at ff_hot; G1 stays in 0.44-0.76 V, inside the folded cascode's range
+M1 Y G1P X AVSS nmos w=8u l=0.5u ng=2 ; weak-moderate inversion at 4-41 uA: saturated with 0.1 V to S at ff_hot; G1 stays in 0.44-0.76 V, inside the folded cascode's range
+VLPGM G1 G1P 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: amplifier's loop at M1's gate
 # --- standing source at Y (18 units, matched to the sink at X)
 MPY py VBP AVDD AVDD pmos w=3u l=2u m=18 ; 18 PMOS units = 33.75 uA, cancels the sink at X at the output
 MPYC Y VBPC py AVDD pmos w=3u l=1u m=18 ; unit cascode: 0.03 % of full scale over OUT +-80 mV at tt

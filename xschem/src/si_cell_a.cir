@@ -64,7 +64,8 @@
 .pin CL inout
 # --- memory and cascode
 MA dA gA AVSS AVSS nmos w=40u l=1u ng=8 ; memory: 5 um fingers at 0.75-2.25 uA/um, Vgs 0.16-0.41 V over corners and signal, so its gate switch works at 1.08 V; 40 um2
-MAC NA VGC dA AVSS nmos w=160u l=0.5u ng=16 ; regulated cascode: 10 um fingers in weak inversion, Vds 0.15 V at ff_hot in track; its gate VGC comes from the booster, which holds dA at VDA
+MAC NA VGCP dA AVSS nmos w=160u l=0.5u ng=16 ; regulated cascode: 10 um fingers in weak inversion, Vds 0.15 V at ff_hot in track; its gate VGC comes from the booster, which holds dA at VDA
+VLPBST VGC VGCP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: booster's loop at MAC's gate
 # --- regulated cascode: booster holds MA's drain dA at VDA in track and in hold, whatever NA meets
 MDA pDA VBP AVDD AVDD pmos w=3u l=2u m=2 ; 2 units = 3.75 uA into RDA
 MDAC VDA VBPC pDA AVDD pmos w=3u l=1u m=2 ; unit cascodes
@@ -86,7 +87,8 @@ MJNNA jdm TA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by TA
 MJNNB jdm RA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by RA
 # --- amplifier: PMOS pair at VLOOP, NMOS mirror; NA on the mirror's diode side (non-inverting to the gate)
 MT tl VBP AVDD AVDD pmos w=3u l=2u m=8 ; tail 8 units = 15 uA: the integral path (CF/gm of the pair, about 5 ns) settles NA within the 45 ns phase at ss_hot; a 0.25 uA tail left NA 0.1 V off VLOOP there (doc/failures.md)
-MP1 m1 AI tl AVDD pmos w=10u l=0.5u ng=2 ; input (NA while tracking): weak inversion, Vsg near 0.45 V leaves the tail 0.2 V at 1.08 V
+MP1 m1 AIP tl AVDD pmos w=10u l=0.5u ng=2 ; input (NA while tracking): weak inversion, Vsg near 0.45 V leaves the tail 0.2 V at 1.08 V
+VLPAMP AI AIP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: amplifier's loop at MP1's gate
 MP2 AO VLOOP tl AVDD pmos w=10u l=0.5u ng=2 ; reference input at VLOOP
 MN1 m1 m1 AVSS AVSS nmos w=2u l=2u ; mirror diode
 MN2 AO m1 AVSS AVSS nmos w=2u l=2u ; mirror output: AO swings 0.1-0.5 V (A's gate range)

@@ -33,7 +33,8 @@
 .pin VBN in
 .pin VBNC in
 MB dB gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; memory: 8 fingers of 10 um, 0.4-1.1 uA/um; WL = 96 um2 for the ratio's matching, L = 1.2 um for tau about 6 ns at 30 uA, ss_hot
-MBC NB VCC dB AVDD pmos w=80u l=0.5u ng=8 ; cascode: dB = VCC + Vsg(MBC); wide for a low Vdsat inside the diode loop
+MBC NBP VCC dB AVDD pmos w=80u l=0.5u ng=8 ; cascode: dB = VCC + Vsg(MBC); wide for a low Vdsat inside the diode loop
+VLPB NBP NB 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: B's diode loop (memory, follower, cascode) at MBC's drain
 MC1 dC1 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 1, a separate device of MB's size (own mismatch draw)
 MC1C CP VCC dC1 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC: the copy's drain at MB's drain potential
 MC2 dC2 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 2
