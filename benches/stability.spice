@@ -1,0 +1,236 @@
+ESPRA stability: return ratio of every feedback loop, double injection at its break
+* ------------------------------------------------------------------------------------------------
+* stability.spice -- phase margin of each loop with its real loads
+* ------------------------------------------------------------------------------------------------
+* Each loop is broken at a loop probe drawn in its leaf (a 0 V source VLP*, y side to x side, no DC).
+* Middlebrook's double injection: voltage (the probe's AC) gives Tv = -v(y)/v(x), current (an AC
+* source here into the x node, by its flattened name) gives Ti = -i_y/i_x; T = (Tv Ti - 1)/(Tv + Ti + 2).
+* Checked exact against an opened two-pole loop (design notes). Leaves: bias, gm and the core; the
+* clock generator is left out, its switch drives come from sources at the rails (its latches would
+* have no DC state with the clock held).
+* Signal ends: lo = x of -Iref into S (refp, MA at its least current, gm at -vfs), hi = +Iref (refn,
+* MA at its most, gm at +vfs). Phase 1 of a feedback clock: A tracks S; B holds J_A (its gate tied
+* at DC to a replica B carrying J_A, through 1 TH, so the copies' net into S is near 0); the gm's
+* current goes to the dump. Phase 2: B tracks A's held J_A + x (A's gates tied at DC to their phase-1
+* values). The dump's loops also at 120 uA drawn out and pushed in (its signal range).
+* Prints pm_LOOP_END (deg) and fc_LOOP_END_mhz at each crossover, the least margin, and t0_LOOP_END
+* (the return ratio at 10 Hz) for a loop whose |T| stays below 1; phase_margin_deg = the least margin.
+.include conditions.spice
+.include ../netlist/espra_core.spice
+
+vdd AVDD 0 {vdd}
+* --- controls set by the control block: phase (1: A tracks, 0: B tracks), signal end (-1/+1)
+vph PH 0 1
+vsg SGN 0 -1
+bvinp VINP 0 v = {vinn} + {vfs}*v(SGN)
+vvinn VINN 0 {vinn}
+* --- switch drives at the rails (as clkgen's in that phase)
+bta TA 0 v = v(AVDD)*v(PH)
+btag TAG 0 v = v(AVDD)*v(PH)
+bspk SPK 0 v = v(AVDD)*(1 - v(PH))
+btb TB 0 v = v(AVDD)*(1 - v(PH))
+btbg TBG 0 v = v(AVDD)*(1 - v(PH))
+bbdmp BDMP 0 v = v(AVDD)*v(PH)
+bfb FB 0 v = v(AVDD)*v(PH)
+bfbb FBB 0 v = v(AVDD)*(1 - v(PH))
+brp RP 0 v = v(AVDD)*v(PH)*(v(SGN) < 0 ? 1 : 0)
+brpb RPB 0 v = v(AVDD) - v(RP)
+brn RN 0 v = v(AVDD)*v(PH)*(v(SGN) > 0 ? 1 : 0)
+brnb RNB 0 v = v(AVDD) - v(RN)
+vra RA 0 0
+vadmp ADMP 0 0
+vsmp SMP 0 0
+vsmpb SMPB 0 {vdd}
+* --- the blocks
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xgm AVDD 0 VINP VINN GMO DUMP SMP SMPB VBN VBNC VBP VBPC gm
+xcore AVDD 0 GMO ATEST DUMP VLOOP VBN VBNC VBP VBPC SPK TAG TA RA ADMP TBG TB BDMP FB FBB RP RPB RN RNB
++ DP DN espra_core
+* the tester's side of ATEST, held at VLOOP
+eat ATEST 0 VLOOP 0 1
+* the dump's signal range: current drawn out of DUMP (0, +-120 uA)
+idmp DUMP 0 dc 0
+* --- replica B (own copies of the bias lines and VLOOP, so it loads nothing) tracking J_A
+ebn RBN 0 VBN 0 1
+ebnc RBNC 0 VBNC 0 1
+erl RVL 0 VLOOP 0 1
+irep NAR 0 dc 67.5u
+xbr AVDD 0 NAR RVL RVL AVDD AVDD 0 AVDD 0 RBN RBNC si_cell_b
+* --- held gates tied at DC (1 TH: open above a few Hz), each through a switch resistor
+lhb xcore.xb.gb hb1 1e12
+rhb hb1 xbr.gb 1
+vha HAV 0 0.3
+lha xcore.xa.ga ha1 1e12
+rha ha1 HAV 1e15
+lhq xcore.xa.gq hq1 1e12
+rhq hq1 HAV 1e15
+* --- current injectors at each break's x side
+ij_a_amp 0 xcore.xa.aip dc 0 ac 0
+ij_a_boost 0 xcore.xa.vgcp dc 0 ac 0
+ij_gm_amp 0 xgm.g1p dc 0 ac 0
+ij_bias_fvf 0 xbias.vbnp dc 0 ac 0
+ij_bias_q 0 xbias.vbpq dc 0 ac 0
+ij_bias_ib 0 xbias.vbpi dc 0 ac 0
+ij_bias_su 0 xbias.vbncs dc 0 ac 0
+ij_dump_sink 0 xbias.gnp dc 0 ac 0
+ij_dump_src 0 xbias.zp dc 0 ac 0
+ij_b_diode 0 xcore.xb.nb dc 0 ac 0
+* --- first guesses for every operating point (ac solves one per run): the node voltages of the
+* first state (phase 1, lo end) at tt. Without them the bias leaf's self-biased loops send Newton
+* through gmin stepping (about 1200 iterations, 2.5 s at tt, against 15-100); a guess only: each
+* operating point is solved in full, at every corner and state.
+.nodeset v(dump)=0.4107 v(gmo)=0.3990 v(ha1)=0.2916 v(hb1)=0.7013 v(hq1)=0.2916 v(iref)=0.1779
++ v(nar)=0.6742 v(vbn)=0.3227 v(vbnc)=0.4962 v(vbp)=0.6914 v(vbpc)=0.4176 v(vloop)=0.4013
++ v(xbias.a)=0.3728 v(xbias.gn)=0.4031 v(xbias.gnp)=0.4031 v(xbias.ncg)=0.1825 v(xbias.ncn)=0.1824 v(xbias.ndd)=0.1890
++ v(xbias.npd)=0.1804 v(xbias.pcp)=0.9276 v(xbias.pib)=0.9212 v(xbias.plp)=0.9217 v(xbias.ppd)=0.9216 v(xbias.ppu)=0.9242
++ v(xbias.q)=0.3902 v(xbias.su)=0.0080 v(xbias.t)=0.3532 v(xbias.vbncs)=0.4962 v(xbias.vbnd)=0.3228 v(xbias.vbnp)=0.3227
++ v(xbias.vbpd)=0.6928 v(xbias.vbpi)=0.6914 v(xbias.vbpq)=0.6914 v(xbias.vcg)=0.4963 v(xbias.vg)=0.7580 v(xbias.vgd)=0.7579
++ v(xbias.vgq)=0.7578 v(xbias.x)=0.8425 v(xbias.z)=1.1263 v(xbias.zp)=1.1263 v(xbr.cp)=0.4013 v(xbr.db)=0.8793
++ v(xbr.dc1)=0.8744 v(xbr.dc2)=0.8744 v(xbr.gb)=0.7013 v(xbr.nb)=0.7013 v(xbr.nbp)=0.7013 v(xbr.nk)=0.1748
++ v(xbr.tbgb)=0.0000 v(xbr.tbn)=0.0000 v(xbr.vcc)=0.3727 v(xcore.ata)=0.4013 v(xcore.ch)=0.6097 v(xcore.cl)=0.5856
++ v(xcore.cps)=0.3990 v(xcore.na)=0.3971 v(xcore.rs)=0.3990 v(xcore.s)=0.3990 v(xcore.sa)=0.3990 v(xcore.xa.ai)=0.3971
++ v(xcore.xa.aip)=0.3971 v(xcore.xa.ao)=0.2916 v(xcore.xa.b1)=0.3301 v(xcore.xa.btl)=0.7490 v(xcore.xa.da)=0.2170 v(xcore.xa.dqh)=0.2263
++ v(xcore.xa.dql)=0.2254 v(xcore.xa.ga)=0.2916 v(xcore.xa.gq)=0.2916 v(xcore.xa.jdm)=0.0000 v(xcore.xa.m1)=0.4403 v(xcore.xa.nj)=0.4023
++ v(xcore.xa.njs)=1.2000 v(xcore.xa.pda)=0.9208 v(xcore.xa.pj)=0.9217 v(xcore.xa.prh)=0.9232 v(xcore.xa.prl)=0.9230 v(xcore.xa.tab)=0.0000
++ v(xcore.xa.tagb)=0.0000 v(xcore.xa.tl)=0.8887 v(xcore.xa.vda)=0.2243 v(xcore.xa.vgc)=0.4644 v(xcore.xa.vgcp)=0.4644 v(xcore.xb.cp)=0.3990
++ v(xcore.xb.db)=0.8747 v(xcore.xb.dc1)=0.8744 v(xcore.xb.dc2)=0.8744 v(xcore.xb.gb)=0.7013 v(xcore.xb.nb)=0.4253 v(xcore.xb.nbp)=0.4253
++ v(xcore.xb.nk)=0.1747 v(xcore.xb.tbgb)=1.2000 v(xcore.xb.tbn)=1.2000 v(xcore.xb.vcc)=0.3727 v(xcore.xch.y)=0.0488 v(xcore.xch.z)=1.2000
++ v(xcore.xcl.y)=0.0690 v(xcore.xcl.z)=1.2000 v(xgm.d)=0.7534 v(xgm.fa)=0.1650 v(xgm.fb)=0.1641 v(xgm.g1)=0.7171
++ v(xgm.g1p)=0.7171 v(xgm.py)=0.9216 v(xgm.t)=0.7898 v(xgm.x)=0.2501 v(xgm.y)=0.3998
+
+.control
+set num_threads=1
+* loops: name, probe, y node, x node (phase 1 loops first, then B's)
+set lname = ( a_amp a_boost gm_amp bias_fvf bias_q bias_ib bias_su dump_sink dump_src b_diode )
+set lprobe = ( v.xcore.xa.vlpamp v.xcore.xa.vlpbst v.xgm.vlpgm v.xbias.vlpfvf v.xbias.vlpq v.xbias.vlpib v.xbias.vlpsu v.xbias.vlpdn v.xbias.vlpdp v.xcore.xb.vlpb )
+set ly = ( xcore.xa.ai xcore.xa.vgc xgm.g1 vbn vbp vbp vbnc xbias.gn xbias.z xcore.xb.nbp )
+set lx = ( xcore.xa.aip xcore.xa.vgcp xgm.g1p xbias.vbnp xbias.vbpq xbias.vbpi xbias.vbncs xbias.gnp xbias.zp xcore.xb.nb )
+* runs: end, phase, dump current, first and last loop; the dump's loops also at 120 uA drawn out
+* (its source loop on) and pushed in (its sink loop on), at the ends where the steered currents add
+set rend = ( lo lo hi hi lo hi )
+set rsgn = ( -1 -1 1 1 -1 1 )
+set rph = ( 1 0 1 0 1 1 )
+set ridm = ( 0 0 0 0 120u -120u )
+set rtag = ( lo lo hi hi lo_out120 hi_in120 )
+set rfirst = ( 1 10 1 10 8 8 )
+set rlast = ( 9 10 9 10 9 9 )
+set nruns = 6
+set pmmin = 1000
+set nloops = 0
+let r = 1
+while r le $nruns
+  set tag = $rtag[$&r]
+  set sg = $rsgn[$&r]
+  alter vsg dc = $sg
+  set id = $ridm[$&r]
+  alter idmp dc = $id
+  if $rph[$&r] gt 0.5
+    * phase 1: B's gate tied to the replica, A's gates free
+    alter vph dc = 1
+    alter rhb = 1
+    alter rha = 1e15
+    alter rhq = 1e15
+    if $ridm[$&r] eq 0
+      * trim the replica's current so that the copies' net into S is near 0 (x = -d Iref)
+      alter irep dc = 67.5e-6
+      op
+      set irns = 67.5e-6
+      repeat 2
+        let xcp = i(v.xcore.vsense_cp)
+        let irn = $irns - xcp/2
+        set irns = "$&irn"
+        alter irep dc = $irns
+        op
+      end
+      if $sg gt 0
+        set irhi = $irns
+      else
+        set irlo = $irns
+      end
+    else
+      * the dump's runs: the replica's current of that end
+      if $sg gt 0
+        set irns = $irhi
+      else
+        set irns = $irlo
+      end
+      alter irep dc = $irns
+      op
+    end
+    let xs = (i(v.xcore.vsense_cp) + i(v.xcore.vsense_ref))*1e6
+    let vga = v(xcore.xa.ga)
+    let vgq = v(xcore.xa.gq)
+    let vs = v(xcore.s) - v(vloop)
+    let vs = vs*1e3
+    echo "x_ua_{$tag} = $&xs"
+    echo "s_vloop_mv_{$tag} = $&vs"
+    alter vha dc = $&vga
+  else
+    * phase 2: A's gates tied at their phase-1 values, B free
+    alter vph dc = 0
+    alter rhb = 1e15
+    alter rha = 1
+    alter rhq = 1
+  end
+  let k = $rfirst[$&r]
+  while k le $rlast[$&r]
+    set nm = $lname[$&k]
+    set pr = $lprobe[$&k]
+    set ny = $ly[$&k]
+    set nx = $lx[$&k]
+    alter $pr acmag = 1
+    ac dec 20 10 10g
+    set pv = $curplot
+    let tv = -v($ny)/v($nx)
+    alter $pr acmag = 0
+    set ij = ij_{$nm}
+    alter $ij acmag = 1
+    ac dec 20 10 10g
+    alter $ij acmag = 0
+    let ip = i($pr)
+    let ti = -ip/(ip + 1)
+    let tv = {$pv}.tv
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let mag = abs(t)
+    let ph = 180/pi*cph(t)
+    let n = length(mag)
+    let up = mag ge 1
+    let cr = abs(up[1,n-1] - up[0,n-2])
+    let ncr = mean(cr)*length(cr)
+    let off = 360*floor(ph[0]/360 + 0.5)
+    if ncr lt 0.5
+      let t0 = real(t[0])
+      echo "t0_{$nm}_{$tag} = $&t0"
+    else
+      let pmw = 1e3
+      let c = 1
+      while c le ncr
+        meas ac fcx when mag=1 cross=$&c
+        meas ac phx find ph at=fcx
+        let pmc = 180 + phx - off
+        if pmc lt pmw
+          let pmw = pmc
+          let fcw = fcx/1e6
+        end
+        let c = c + 1
+      end
+      echo "pm_{$nm}_{$tag} = $&pmw"
+      echo "fc_{$nm}_{$tag}_mhz = $&fcw"
+      if pmw lt $pmmin
+        set pmmin = "$&pmw"
+      end
+      let nl = $nloops + 1
+      set nloops = "$&nl"
+    end
+    destroy $pv
+    destroy $curplot
+    let k = k + 1
+  end
+  let r = r + 1
+end
+echo "loops_with_crossover = $nloops"
+if $nloops gt 0
+  echo "phase_margin_deg = $pmmin"
+end
+.endc
+.end
