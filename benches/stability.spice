@@ -5,14 +5,14 @@ ESPRA stability: return ratio of every feedback loop, double injection at its br
 * Each loop is broken at a loop probe drawn in its leaf (a 0 V source VLP*, y side to x side, no DC).
 * Middlebrook's double injection: voltage (the probe's AC) gives Tv = -v(y)/v(x), current (an AC
 * source here into the x node, by its flattened name) gives Ti = -i_y/i_x; T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Checked exact against an opened two-pole loop (design notes). Leaves: bias, gm and the core; the
+* benches/blocks/loop_check.spice checks the formula on a two-pole loop of known T. Leaves: bias, gm and the core; the
 * clock generator is left out, its switch drives come from sources at the rails (its latches would
 * have no DC state with the clock held).
 * Signal ends: lo = x of -Iref into S (refp, MA at its least current, gm at -vfs), hi = +Iref (refn,
 * MA at its most, gm at +vfs). Phase 1 of a feedback clock: A tracks S; B holds J_A (its gate tied
 * at DC to a replica B carrying J_A, through 1 TH, so the copies' net into S is near 0); the gm's
 * current goes to the dump. Phase 2: B tracks A's held J_A + x (A's gates tied at DC to their phase-1
-* values). The dump's loops also at 120 uA drawn out and pushed in (its signal range).
+* values). The dump's loops also at 120 uA drawn out (lo end) and pushed in (hi end), its signal range.
 * Prints pm_LOOP_END (deg) and fc_LOOP_END_mhz at each crossover, the least margin, and t0_LOOP_END
 * (the return ratio at 10 Hz) for a loop whose |T| stays below 1; phase_margin_deg = the least margin.
 .include conditions.spice
@@ -75,6 +75,11 @@ ij_bias_su 0 xbias.vbncs dc 0 ac 0
 ij_dump_sink 0 xbias.gnp dc 0 ac 0
 ij_dump_src 0 xbias.zp dc 0 ac 0
 ij_b_diode 0 xcore.xb.nb dc 0 ac 0
+* --- every node 10 TOhm to ground: no node is left floating at DC between two capacitors or behind a
+* held gate's 1 POhm, which sent some operating points through gmin and source stepping into ngspice's
+* transient op (its held gates open, x off by 3.5 uA at tt); 10 TOhm is 1e6 times any loop node's
+* resistance, so it changes no return ratio
+.option rshunt=1e13
 * --- first guesses for every operating point (ac solves one per run): the node voltages of the
 * first state (phase 1, lo end) at tt. Without them the bias leaf's self-biased loops send Newton
 * through gmin stepping (about 1200 iterations, 2.5 s at tt, against 15-100); a guess only: each
@@ -116,6 +121,7 @@ set rfirst = ( 1 10 1 10 8 8 )
 set rlast = ( 9 10 9 10 9 9 )
 set nruns = 6
 set pmmin = 1000
+set opbad = 0
 set nloops = 0
 let r = 1
 while r le $nruns
@@ -135,13 +141,11 @@ while r le $nruns
       alter irep dc = 67.5e-6
       op
       set irns = 67.5e-6
-      repeat 2
-        let xcp = i(v.xcore.vsense_cp)
-        let irn = $irns - xcp/2
-        set irns = "$&irn"
-        alter irep dc = $irns
-        op
-      end
+      let xcp = i(v.xcore.vsense_cp)
+      let irn = $irns - xcp/2
+      set irns = "$&irn"
+      alter irep dc = $irns
+      op
       if $sg gt 0
         set irhi = $irns
       else
@@ -163,6 +167,12 @@ while r le $nruns
     let vs = v(xcore.s) - v(vloop)
     let vs = vs*1e3
     echo "x_ua_{$tag} = $&xs"
+    * guard: x must sit at the end of the span (-d Iref); an operating point that fell back to
+    * ngspice's transient op (held gates open) lands elsewhere
+    let xerr = abs(abs(xs) - 30)
+    if xerr gt 1.5
+      set opbad = 1
+    end
     echo "s_vloop_mv_{$tag} = $&vs"
     alter vha dc = $&vga
   else
@@ -229,8 +239,12 @@ while r le $nruns
   let r = r + 1
 end
 echo "loops_with_crossover = $nloops"
-if $nloops gt 0
-  echo "phase_margin_deg = $pmmin"
+if $opbad gt 0
+  echo "stability: x off the span's end in some run (operating point not converged): no figure"
+else
+  if $nloops gt 0
+    echo "phase_margin_deg = $pmmin"
+  end
 end
 .endc
 .end

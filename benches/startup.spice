@@ -44,6 +44,8 @@ let tend = time[n-1]
 set tmax = 0
 set lines = ( vbn vbnc vbp vbpc vloop dump )
 set dmax = 0
+* the last point at or before 5 us, for the drift over the last 1 us
+let i5 = floor(mean(time le 5e-6)*n + 0.5) - 1
 foreach w $lines
   let vf = v($w)[n-1]
   let out = abs(v($w) - vf) gt 0.01*abs(vf)
@@ -54,7 +56,7 @@ foreach w $lines
   else
     let tl = tend*1e6
   end
-  meas tran vb1 find v($w) at=5e-6
+  let vb1 = v($w)[i5]
   let dr = 100*abs(vf - vb1)/abs(vf)
   echo "final_{$w} = $&vf"
   if $w eq dump
