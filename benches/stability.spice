@@ -75,33 +75,14 @@ ij_bias_su 0 xbias.vbncs dc 0 ac 0
 ij_dump_sink 0 xbias.gnp dc 0 ac 0
 ij_dump_src 0 xbias.zp dc 0 ac 0
 ij_b_diode 0 xcore.xb.nb dc 0 ac 0
-* --- every node 10 TOhm to ground: no node is left floating at DC between two capacitors or behind a
-* held gate's 1 POhm, which sent some operating points through gmin and source stepping into ngspice's
-* transient op (its held gates open, x off by 3.5 uA at tt); 10 TOhm is 1e6 times any loop node's
-* resistance, so it changes no return ratio
-.option rshunt=1e13
-* --- first guesses for every operating point (ac solves one per run): the node voltages of the
-* first state (phase 1, lo end) at tt. Without them the bias leaf's self-biased loops send Newton
-* through gmin stepping (about 1200 iterations, 2.5 s at tt, against 15-100); a guess only: each
-* operating point is solved in full, at every corner and state.
-.nodeset v(dump)=0.4107 v(gmo)=0.3990 v(ha1)=0.2916 v(hb1)=0.7013 v(hq1)=0.2916 v(iref)=0.1779
-+ v(nar)=0.6742 v(vbn)=0.3227 v(vbnc)=0.4962 v(vbp)=0.6914 v(vbpc)=0.4176 v(vloop)=0.4013
-+ v(xbias.a)=0.3728 v(xbias.gn)=0.4031 v(xbias.gnp)=0.4031 v(xbias.ncg)=0.1825 v(xbias.ncn)=0.1824 v(xbias.ndd)=0.1890
-+ v(xbias.npd)=0.1804 v(xbias.pcp)=0.9276 v(xbias.pib)=0.9212 v(xbias.plp)=0.9217 v(xbias.ppd)=0.9216 v(xbias.ppu)=0.9242
-+ v(xbias.q)=0.3902 v(xbias.su)=0.0080 v(xbias.t)=0.3532 v(xbias.vbncs)=0.4962 v(xbias.vbnd)=0.3228 v(xbias.vbnp)=0.3227
-+ v(xbias.vbpd)=0.6928 v(xbias.vbpi)=0.6914 v(xbias.vbpq)=0.6914 v(xbias.vcg)=0.4963 v(xbias.vg)=0.7580 v(xbias.vgd)=0.7579
-+ v(xbias.vgq)=0.7578 v(xbias.x)=0.8425 v(xbias.z)=1.1263 v(xbias.zp)=1.1263 v(xbr.cp)=0.4013 v(xbr.db)=0.8793
-+ v(xbr.dc1)=0.8744 v(xbr.dc2)=0.8744 v(xbr.gb)=0.7013 v(xbr.nb)=0.7013 v(xbr.nbp)=0.7013 v(xbr.nk)=0.1748
-+ v(xbr.tbgb)=0.0000 v(xbr.tbn)=0.0000 v(xbr.vcc)=0.3727 v(xcore.ata)=0.4013 v(xcore.ch)=0.6097 v(xcore.cl)=0.5856
-+ v(xcore.cps)=0.3990 v(xcore.na)=0.3971 v(xcore.rs)=0.3990 v(xcore.s)=0.3990 v(xcore.sa)=0.3990 v(xcore.xa.ai)=0.3971
-+ v(xcore.xa.aip)=0.3971 v(xcore.xa.ao)=0.2916 v(xcore.xa.b1)=0.3301 v(xcore.xa.btl)=0.7490 v(xcore.xa.da)=0.2170 v(xcore.xa.dqh)=0.2263
-+ v(xcore.xa.dql)=0.2254 v(xcore.xa.ga)=0.2916 v(xcore.xa.gq)=0.2916 v(xcore.xa.jdm)=0.0000 v(xcore.xa.m1)=0.4403 v(xcore.xa.nj)=0.4023
-+ v(xcore.xa.njs)=1.2000 v(xcore.xa.pda)=0.9208 v(xcore.xa.pj)=0.9217 v(xcore.xa.prh)=0.9232 v(xcore.xa.prl)=0.9230 v(xcore.xa.tab)=0.0000
-+ v(xcore.xa.tagb)=0.0000 v(xcore.xa.tl)=0.8887 v(xcore.xa.vda)=0.2243 v(xcore.xa.vgc)=0.4644 v(xcore.xa.vgcp)=0.4644 v(xcore.xb.cp)=0.3990
-+ v(xcore.xb.db)=0.8747 v(xcore.xb.dc1)=0.8744 v(xcore.xb.dc2)=0.8744 v(xcore.xb.gb)=0.7013 v(xcore.xb.nb)=0.4253 v(xcore.xb.nbp)=0.4253
-+ v(xcore.xb.nk)=0.1747 v(xcore.xb.tbgb)=1.2000 v(xcore.xb.tbn)=1.2000 v(xcore.xb.vcc)=0.3727 v(xcore.xch.y)=0.0488 v(xcore.xch.z)=1.2000
-+ v(xcore.xcl.y)=0.0690 v(xcore.xcl.z)=1.2000 v(xgm.d)=0.7534 v(xgm.fa)=0.1650 v(xgm.fb)=0.1641 v(xgm.g1)=0.7171
-+ v(xgm.g1p)=0.7171 v(xgm.py)=0.9216 v(xgm.t)=0.7898 v(xgm.x)=0.2501 v(xgm.y)=0.3998
+* --- operating points: every analysis here solves its own (ac too). Newton from the first guess
+* fails on this circuit (the bias leaf's self-biased loops), and where it failed its end point seeded
+* the gmin stepping, so that a few states' operating points also failed gmin and source stepping and
+* fell back to ngspice's transient op, with the held gates open (x off the span's end by up to 37 uA,
+* at tt). noopiter starts each from gmin stepping at once: the same path for a state whatever ran
+* before it. rshunt: 10 TOhm from every node to ground (1e6 times any loop node's resistance), so
+* that no node floats at DC. The guard on x below voids the figure if a state still lands elsewhere.
+.option noopiter rshunt=1e13
 
 .control
 set num_threads=1

@@ -70,8 +70,8 @@ MD3 Z VGD DUMP AVSS nmos w=4u l=2u ; source loop sense: 2 units at DUMP = VLOOP 
 MD3P Z VBPD AVDD AVDD pmos w=3u l=2u m=3 ; 3 units into Z
 MDP DUMP ZP AVDD AVDD pmos w=80u l=0.25u ng=8 ; source: up to 130 uA; L = 0.25 um keeps its off-leakage small at ff_hot
 VLPDP Z ZP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the dump's source loop at MDP's gate
-MCCX DUMP X DUMP DUMP pmos w=10u l=6.9u ; about 600 fF DUMP to X (accumulation): a step on DUMP moves X at once; its zero, near the sink loop's crossover, gives the loop its phase margin
-MCCZ DUMP Z DUMP DUMP pmos w=10u l=9.2u ; about 800 fF DUMP to Z: the same zero for the source loop, which crosses over highest with the dump's current drawn out
+MCCX DUMP X DUMP DUMP pmos w=10u l=5.75u ; about 500 fF DUMP to X (accumulation): a step on DUMP moves X at once; its zero, near the sink loop's crossover, gives the loop its phase margin; larger slows X's recovery after the dump's large steps (X slews on MD1P's 4 units)
+MCCZ DUMP Z DUMP DUMP pmos w=10u l=6.9u ; about 600 fF DUMP to Z: the same zero for the source loop, which crosses over highest with the dump's current drawn out; larger slows Z's recovery (3 units)
 MCDD AVDD DUMP AVDD AVDD pmos w=10u l=6u m=2 ; DUMP decoupling, about 1 pF
 MDD VBPD VBPD AVDD AVDD pmos w=3u l=2u m=1 ; the dump's own PMOS diode: X's and Z's swings would kick VBP through MD1P, MD3P
 MDDN nDD VBND AVSS AVSS nmos w=3u l=4u m=1 ; 1 NMOS unit feeds it
