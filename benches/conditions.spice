@@ -11,7 +11,7 @@
 .param tclk={1/fclk}
 * Iref from the bench: 30 uA with 1 MOhm || 2 pF source impedance. Every bench starts from the
 * operating point with Iref on (the bias has started); the bias leaf's start-up from the Iref edge is
-* its own figure (within 2 us at every corner, in its header).
+* its own figure (benches/startup.spice, row bias_startup).
 * The current that the chip receives is read at the sense source vsense_iref (into IREF).
 .param irefdc=30u
 iiref 0 IREFSRC dc {irefdc}
