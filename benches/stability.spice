@@ -5,14 +5,15 @@ ESPRA stability: return ratio of every feedback loop, double injection at its br
 * Each loop is broken at a loop probe drawn in its leaf (a 0 V source VLP*, y side to x side, no DC).
 * Middlebrook's double injection: voltage (the probe's AC) gives Tv = -v(y)/v(x), current (an AC
 * source here into the x node, by its flattened name) gives Ti = -i_y/i_x; T = (Tv Ti - 1)/(Tv + Ti + 2).
-* benches/blocks/loop_check.spice checks the formula on a two-pole loop of known T. Leaves: bias, gm and the core; the
-* clock generator is left out, its switch drives come from sources at the rails (its latches would
-* have no DC state with the clock held).
+* benches/blocks/loop_check.spice checks the formula on a two-pole loop of known T. Leaves: bias, gm
+* and the core; the clock generator is left out, its switch drives come from sources at the rails
+* (its latches would have no DC state with the clock held).
 * Signal ends: lo = x of -Iref into S (refp, MA at its least current, gm at -vfs), hi = +Iref (refn,
 * MA at its most, gm at +vfs). Phase 1 of a feedback clock: A tracks S; B holds J_A (its gate tied
 * at DC to a replica B carrying J_A, through 1 TH, so the copies' net into S is near 0); the gm's
 * current goes to the dump. Phase 2: B tracks A's held J_A + x (A's gates tied at DC to their phase-1
-* values). The dump's loops also at 120 uA drawn out (lo end) and pushed in (hi end), its signal range.
+* values; A's booster then works into B's node): runs tagged END_p2. The dump's loops also at 120 uA
+* drawn out (lo end) and pushed in (hi end), its signal range.
 * Prints pm_LOOP_END (deg) and fc_LOOP_END_mhz at each crossover, the least margin, and t0_LOOP_END
 * (the return ratio at 10 Hz) for a loop whose |T| stays below 1; phase_margin_deg = the least margin.
 .include conditions.spice
@@ -86,20 +87,21 @@ ij_b_diode 0 xcore.xb.nb dc 0 ac 0
 
 .control
 set num_threads=1
-* loops: name, probe, y node, x node (phase 1 loops first, then B's)
-set lname = ( a_amp a_boost gm_amp bias_fvf bias_q bias_ib bias_su dump_sink dump_src b_diode )
-set lprobe = ( v.xcore.xa.vlpamp v.xcore.xa.vlpbst v.xgm.vlpgm v.xbias.vlpfvf v.xbias.vlpq v.xbias.vlpib v.xbias.vlpsu v.xbias.vlpdn v.xbias.vlpdp v.xcore.xb.vlpb )
-set ly = ( xcore.xa.ai xcore.xa.vgc xgm.g1 vbn vbp vbp vbnc xbias.gn xbias.z xcore.xb.nbp )
-set lx = ( xcore.xa.aip xcore.xa.vgcp xgm.g1p xbias.vbnp xbias.vbpq xbias.vbpi xbias.vbncs xbias.gnp xbias.zp xcore.xb.nb )
+* loops: name, probe, y node, x node (phase 1: 1-9; phase 2: A's booster, which holds dA in hold too,
+* and B's diode loop: 9-10; the dump's loops: 7-8)
+set lname = ( a_amp gm_amp bias_fvf bias_q bias_ib bias_su dump_sink dump_src a_boost b_diode )
+set lprobe = ( v.xcore.xa.vlpamp v.xgm.vlpgm v.xbias.vlpfvf v.xbias.vlpq v.xbias.vlpib v.xbias.vlpsu v.xbias.vlpdn v.xbias.vlpdp v.xcore.xa.vlpbst v.xcore.xb.vlpb )
+set ly = ( xcore.xa.ai xgm.g1 vbn vbp vbp vbnc xbias.gn xbias.z xcore.xa.vgc xcore.xb.nbp )
+set lx = ( xcore.xa.aip xgm.g1p xbias.vbnp xbias.vbpq xbias.vbpi xbias.vbncs xbias.gnp xbias.zp xcore.xa.vgcp xcore.xb.nb )
 * runs: end, phase, dump current, first and last loop; the dump's loops also at 120 uA drawn out
 * (its source loop on) and pushed in (its sink loop on), at the ends where the steered currents add
 set rend = ( lo lo hi hi lo hi )
 set rsgn = ( -1 -1 1 1 -1 1 )
 set rph = ( 1 0 1 0 1 1 )
 set ridm = ( 0 0 0 0 120u -120u )
-set rtag = ( lo lo hi hi lo_out120 hi_in120 )
-set rfirst = ( 1 10 1 10 8 8 )
-set rlast = ( 9 10 9 10 9 9 )
+set rtag = ( lo lo_p2 hi hi_p2 lo_out120 hi_in120 )
+set rfirst = ( 1 9 1 9 7 7 )
+set rlast = ( 9 10 9 10 8 8 )
 set nruns = 6
 set pmmin = 1000
 set opbad = 0
