@@ -4,8 +4,8 @@
 .title Units: NMOS w=3u l=4u (cascode w=3u l=2u, drain at VLOOP); PMOS w=3u l=2u (cascode w=3u l=1u). VBP from 16 PMOS units against 17 NMOS units, their drains held at VLOOP.
 .title VLOOP = Iref-derived current in rppd plus 0.34 of an NMOS Vgs (the Vgs part narrows the rppd corner spread) (scratch runs fin_tb_start, corners tt/ss_cold/ss_hot/ff_hot): VLOOP 0.401/0.380/0.438/0.374 V.
 .title DUMP: class AB, held at VLOOP by two common-gate loops (sink: FVF MD1-MDN; source: MD3-MDP), quiescent 15 uA at tt. Scratch runs fin_tb_bias_dc, fin_tb_dstep3, tt/ss_cold/ss_hot/ff_hot: DUMP - VLOOP idle +2/+9/+1/-7 mV;
-.title 120 uA drawn out -25/-28/-40/-23 mV, 120 uA pushed in +12/+20/+25/+6 mV; back inside +-60 mV within 15/20/19/8 ns of a 0 <-> 120 uA step, 20/36/30/12 ns after a 240 uA reversal.
-.title Same corners (fin_tb_start, fin_tb_su): IREF pin 0.178/0.160/0.194/0.157 V; unit / (Iref/16) 0.996/0.995/1.000/1.031; started (1 %) 1.30/1.18/1.29/0.90 us after the Iref edge; AVDD 94 uA at tt, dump idle.
+.title 120 uA drawn out -25/-28/-40/-23 mV, 120 uA pushed in +12/+20/+25/+6 mV; its response to 120 uA steps: benches/blocks/dump_step.spice.
+.title Same corners (fin_tb_start, fin_tb_su): IREF pin 0.178/0.160/0.194/0.157 V; unit / (Iref/16) 0.996/0.995/1.000/1.031; start-up: benches/startup.spice (bias_startup); AVDD 94 uA at tt, dump idle.
 .pin AVDD inout
 .pin AVSS inout
 .pin IREF inout
@@ -70,8 +70,8 @@ MD3 Z VGD DUMP AVSS nmos w=4u l=2u ; source loop sense: 2 units at DUMP = VLOOP 
 MD3P Z VBPD AVDD AVDD pmos w=3u l=2u m=3 ; 3 units into Z
 MDP DUMP ZP AVDD AVDD pmos w=80u l=0.25u ng=8 ; source: up to 130 uA; L = 0.25 um keeps its off-leakage small at ff_hot
 VLPDP Z ZP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the dump's source loop at MDP's gate
-MCCX DUMP X DUMP DUMP pmos w=5u l=4.6u ; about 200 fF DUMP to X (accumulation): a step on DUMP moves X at once, damps the sink loop
-MCCZ DUMP Z DUMP DUMP pmos w=5u l=2.3u ; about 100 fF DUMP to Z: damps the source loop
+MCCX DUMP X DUMP DUMP pmos w=10u l=5.75u ; about 500 fF DUMP to X (accumulation): a step on DUMP moves X at once; its zero, near the sink loop's crossover, gives the loop its phase margin; larger slows X's recovery after the dump's large steps (X slews on MD1P's 4 units)
+MCCZ DUMP Z DUMP DUMP pmos w=10u l=6.9u ; about 600 fF DUMP to Z: the same zero for the source loop, which crosses over highest with the dump's current drawn out; larger slows Z's recovery (3 units)
 MCDD AVDD DUMP AVDD AVDD pmos w=10u l=6u m=2 ; DUMP decoupling, about 1 pF
 MDD VBPD VBPD AVDD AVDD pmos w=3u l=2u m=1 ; the dump's own PMOS diode: X's and Z's swings would kick VBP through MD1P, MD3P
 MDDN nDD VBND AVSS AVSS nmos w=3u l=4u m=1 ; 1 NMOS unit feeds it
