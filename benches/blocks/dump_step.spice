@@ -6,8 +6,10 @@ ESPRA dump_step: the dump's potential after 120 uA steps
 * steps (0.2 ns edges) 0 -> 120 uA drawn out -> 0 -> 120 uA pushed in -> 0 -> drawn out -> pushed in,
 * 200 ns each. Prints, for each step K, the peak of DUMP - VLOOP in the 195 ns after it (pk_K_mv) and
 * the time after the step at which DUMP - VLOOP is back inside +-60 mV for good (ts_K_ns).
-* Run: signoff sim signoff/blocks.toml dump_step --corner CORNER --samples 0
+* Run: make blocks DECKS=dump_step (corner.spice and the kit's start-up in the folder it runs from).
+.include corner.spice
 .include ../conditions.spice
+.include ../../build/xschem/bias.spice
 
 vdd AVDD 0 {vdd}
 xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
