@@ -1,45 +1,186 @@
-Second review of the plan: cases and what became of them
-=========================================================
+==============================================================================================
+design_review.rst -- design review cases: severity, fix, covering test
+==============================================================================================
 
-Cases found by reading the plan and the specification (a second review, filed as an issue),
-each checked here with the shortest run that shows it. Where a case held for the plan, it is
-entered below in the project's words, with its state. Figures name the run that made them.
+1. Scope
+========
 
-Case 1: near-Nyquist SNDR at ss_hot, and a distortion term the model lacks
----------------------------------------------------------------------------
-Held for the plan, and worse in the first cut. The plan's noise split leaves no room once
-quantisation, the -55 dBc static error and cell A's signal-dependent tracking delay are
-counted. The first cut's ``si_noise`` bench (``signoff sim signoff/espra.toml si_noise
---corner tt``) estimates cell A at about 54 nA rms and cell B at about 74 nA rms, and the
-``gm`` bench the transconductor at about 28 nA rms, against 14, 14 and 11 nA: the standing
-bias sources (PMOS units at gm/I near 10, undegenerated) and the short tau (about 3 ns, chosen
-for settling) dominate. State: still open, listed (``espra:spec:si_noise_a``,
-``espra:spec:si_noise_b`` and ``review:case1`` in ``signoff/pending``). The model, when it
-is built, takes a signal-dependent tracking-delay term from a block run with a moving input.
+One table for every case that the reviews of the plan and of the design found: the plan's design
+review (findings R1 to R9), its review of the first cut and of revision 2 (R10 to R21), its
+review of the residue loop as built (R22 to R29), and the second review of the plan (cases 1 to
+4). Each row gives the failing case in short, its severity, the fix or the reason for none, and
+the test or run that covers it, with its state. Figures name the run that made them: "sign-off
+run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the residue loop
+(report build/signoff/espra/report.json; the README's results table has its figures per corner),
+"tt run" is ``signoff sim signoff/espra.toml BENCH --corner tt``, "block deck" a deck of
+``benches/blocks/`` run by ``make blocks`` (outside CI; the design notes give its figures).
 
-Case 2: cell B cannot settle with L >= 4 um copies
-----------------------------------------------------
-Held for the plan: with MB and two copies at L = 4 um the gate holds about 3 pF and tau_B is
-above 15 ns. The first cut sizes MB and its copies at L = 1 um (W = 10 um, gm/I about 6 at
-40 uA), and J_B = 40 uA so that B never carries less than 20 uA; the core run with ideal
-phase drives shows B's tracked current within 0.1 uA of A's held output over -16..+12 uA.
-The price is matching: the copies' ratio sigma grows as 1/sqrt(WL), so the mismatch row
-carries the risk. State: fixed for settling; the mismatch consequence stays with
-``residue_gain_mismatch``.
+2. Severity
+===========
 
-Case 3: the controller's outputs must beat phase 1
-----------------------------------------------------
-Held: the references for clock n are taken at the same CLK edge that starts phase 1, and the
-clock generator's latches close when phase 1 rises, so the controller's clock-to-output
-delay must be shorter than the CLK-to-phase-1 gap. In the transistor runs the controller
-runs as RTL through d_cosim with 0.1 ns + 0.2 ns of delay, inside the gap. Nothing constrains
-the routed controller yet. State: not built yet (the flow comes with the controller's
-issue), listed as ``review:case3``: the flow gets an output delay bound below the smallest
-CLK-to-phase-1 gap (AVDD and DVDD unequal included), and ``convert16`` gets the routed delay.
+- **high**: a row of the specification misses, or could not be judged, until the fix.
+- **medium**: a figure's margin, a budget or a test's power was at risk; no row missed by it alone.
+- **low**: the plan's or the project's record was wrong or missing; no figure moved.
 
-Case 4: mismatch offsets against the span's margin
-----------------------------------------------------
-Held: an offset between the copies' standing current (2 J_B) and the 2 J_B sink, or the gm's
-input offset, moves one end of the redundancy range, and no row samples it. State: not built
-yet, listed as ``review:case4``: a mismatch run at ss_cold of both span ends against the
-redundancy limits comes with the corners-and-mismatch issue.
+3. Cases
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 38 32
+
+   * - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run, state
+   * - R1 The loop path into S was not gated: copies, references and gm had nowhere to go
+     - high
+     - ``clkgen`` gates every enable into its phase; copies, references and gm are steered make
+       before break to the dump
+     - ``convert16`` (``levels_16``, levels alternating high and low codes); the controller's
+       smoke test checks each enable clock by clock and a reset in mid-conversion. Built
+   * - R2 Test mode could not be scheduled and its long holds drooped
+     - high
+     - the controller's test-mode frame (one-clock windows), gated tracking, the tester reads
+       each window synchronously
+     - ``tester_gain`` at every corner (the ``tester`` bench). Built; the frame's waveform plot
+       is not made yet (pending ``review:R2_plot``)
+   * - R3 The comparator thresholds had the wrong scale and no sign
+     - high
+     - references J_A/2 +- Iref/8 against half copies of A (x into S, dp = 1 when x > +Iref/4,
+       the core's header)
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples, 3 sigma, held terms)
+   * - R4 The full-scale margin left out the Iref that the source loses
+     - high
+     - common-gate Iref input held at 0.16-0.19 V; ``full_scale`` divides by the delivered Iref
+     - ``full_scale`` at every corner; ``bias_op`` block deck (the pin). Met
+   * - R5 The gain-2 mirror could not match on the planned node capacitance and power
+     - high
+     - the x2 group sized first (cell B, PMOS, about twice the first gate area, see R23)
+     - ``residue_gain_mismatch`` (30 samples), ``residue_gain`` at ss_hot, ``avdd_power``
+   * - R6 The per-cell noise budget was below what physics allows at 125 C
+     - medium
+     - none within this issue: the per-cell rows stay at the plan's 14 nA, out of reach by
+       analysis (R20); the in-loop noise row comes with the front end
+     - ``si_noise`` (own rows ``si_noise_a``, ``si_noise_b``, pending with their figures)
+   * - R7 The SNDR split left out the errors that the DNL budget allows
+     - medium
+     - the model lists each error's share (model's issue)
+     - ``dnl``, ``inl``, ``sndr``: not built yet (pending)
+   * - R8 The mismatch budgets sat on the limits
+     - medium
+     - half copies of A for the comparators (not quarter); the x2 group sized first (R23)
+     - the threshold rows and ``residue_gain_mismatch`` (30 samples)
+   * - R9 Sign-off time was not budgeted
+     - medium
+     - levels batched in one transient per bench; ``.ci/run`` prints wall and CPU time
+     - ``.ci/run``'s printed CPU minutes (README)
+   * - R10 Single switches on nodes near mid-supply barely conduct at 1.08 V
+     - high
+     - S, NA and the copies' node at VLOOP (0.37-0.44 V), NMOS switches there; transmission gates
+       on B's node (0.5-1.0 V)
+     - ``residue_gain`` and ``levels_16`` at every corner; ``switch_ron`` block deck. Built
+   * - R11 A's output stack hung on B's Vsg
+     - high
+     - A's memory under a regulated cascode (booster holds its drain at VDA)
+     - ``residue_gain`` at every corner; the 50 mV margin at the hot corners is pending
+       (``headroom``)
+   * - R12 Bare gate switches inject a signal-dependent charge
+     - high
+     - half-size dummies on the opposite phase; the comparators' half copies on their own gate
+     - ``residue_gain`` at every corner, ``levels_16``
+   * - R13 Noise budgeted per cell alone; the loop samples every neighbour
+     - medium
+     - the in-loop noise row (front end's issue)
+     - ``input_noise``: not built yet (pending)
+   * - R14 The tester row compared two signal chains
+     - high
+     - test mode reads cell A twice (clock 1 x0, clock 3 the residue); the bench compares with the
+       loop's own x1/x0 in the same frames
+     - ``tester_gain`` at every corner
+   * - R15 The span moved with the rppd corner
+     - medium
+     - VREF from the loop's units (front end's issue)
+     - ``full_scale`` (met with the fixed span), ``span_margin``: not built yet (pending)
+   * - R16 The sign-off time was budgeted on 8 cores; CI may get 2
+     - medium
+     - ``.ci/run`` prints the CPU minutes of the whole of CI; budget 180
+     - every clean-clone CI run (README)
+   * - R17 Without a cascode, A's gain moves with supply and corner
+     - high
+     - regulated cascode in A's loop; J_A steered so its drain stays at VLOOP
+     - ``residue_gain`` at every corner
+   * - R18 S's potential and the gm's input range
+     - medium
+     - S set by design at VLOOP; the gm's output range over S's real swing is R26's
+     - ``gm`` (``full_scale``), ``levels_16``
+   * - R19 The SNDR split had no room for A's tracking delay
+     - medium
+     - the model takes a tracking-delay term from a block run (model's issue)
+     - ``sndr``: not built yet (pending)
+   * - R20 The per-cell noise rows of the first plan cannot be met
+     - low
+     - none: out of reach by analysis; the rows stay pending with their figures
+     - ``si_noise_a``, ``si_noise_b`` (pending), ``input_noise`` (front end)
+   * - R21 The CPU budget did not close on R16's own figures
+     - medium
+     - benches short at their source: residue from the operating point, two clocks a level;
+       threshold one clock a level; block figures outside CI
+     - ``.ci/run``'s CPU minutes (README)
+   * - R22 Cell A cannot settle after a full-span step at the low end of the span
+     - high
+     - @R22
+     - ``residue_gain`` at every corner, ``loop_stability``, block deck ``cell_a_step``: @R22S
+   * - R23 The copy ratio's mismatch was closed with half the weak-inversion sensitivity
+     - high
+     - @R23
+     - ``residue_gain_mismatch`` (30 samples); block deck ``copy_sensitivity``: @R23S
+   * - R24 The tester bench ran DVDD at 1.2 V at every corner, at too coarse a tolerance
+     - high
+     - corner parameters from the signoff header alone (the shared conditions no longer define
+       vdd, dvdd or fclk); the bench prints ``dvdd_v``; its gain frames at reltol 1e-4, chosen by
+       the tolerance study (design failure notes, "The tester's tolerance")
+     - ``tester_gain`` at every corner: @R24S
+   * - R25 The thresholds were corrected by a hold shift from another frame
+     - high
+     - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
+       (``clkgen``'s drives, B tracking, one clock a level, the held current calibrated by a
+       feedback clock per threshold)
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): @R25S
+   * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
+     - high
+     - the gm's output device kept saturated over S's real range (front end's issue); R22 cuts
+       S's dip
+     - ``gm``, ``levels_16`` at every corner: @R26S
+   * - R27 Stability and start-up were not locked
+     - high
+     - rows ``loop_stability``, ``bias_startup``, ``levels_16_tt`` in the lock; the ``stability``
+       deck (double injection at each loop's probe) and the ``startup`` deck (from zero)
+     - ``loop_stability``, ``bias_startup``, ``levels_16_tt``: @R27S
+   * - R28 Figures that no committed run makes
+     - low
+     - leaves keep their banner and the reason beside each device; closing numbers and loop
+       figures in the design notes, each naming its block deck (``make blocks``); every fault not
+       built is listed
+     - this table names the block decks; ``signoff/pending`` lists the faults not built
+   * - R29 Offsets, the converter's gain and a long run, from a transfer at four corners
+     - high
+     - VREF from the loop's units, the loop's offset traced (front end's issue)
+     - ``span_margin`` (pending), ``levels_16`` at ff_hot: @R29S
+   * - Second review, case 1: near-Nyquist SNDR at ss_hot, and a distortion term the model lacks
+     - medium
+     - none yet: no in-loop noise figure and no model (next issues)
+     - ``review:case1`` (pending), ``sndr``, ``input_noise``
+   * - Second review, case 2: cell B cannot settle with L >= 4 um copies
+     - high
+     - MB and its copies at L = 1-1.2 um (PMOS), sized by settling first and matching second (R23)
+     - ``residue_gain`` at ss_hot; block deck ``cell_b_settle``
+   * - Second review, case 3: the controller's outputs must beat phase 1
+     - medium
+     - the flow's output-delay bound below the clock generator's latch window (1.99 ns at
+       ff_hot, its header), the routed delay in ``convert16`` (controller's issue)
+     - ``review:case3`` (pending)
+   * - Second review, case 4: mismatch offsets against the span's margin
+     - medium
+     - a mismatch run of both span ends at ss_cold (front end's issue)
+     - ``span_margin``: not built yet (pending)

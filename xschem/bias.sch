@@ -4,13 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {bias: drawn by tools/spice2sch.py from xschem/src/bias.cir; edit the device list and redraw.} -200 -440 0 0 0.4 0.4 {}
-T {IREF: flipped-voltage-follower input (MIN, MCG), pin = I*R_CG (rppd) <= 0.2 V} -200 -410 0 0 0.4 0.4 {}
-T {Units: NMOS w=3u l=4u (cascode w=3u l=2u, drain at VLOOP)} -200 -380 0 0 0.4 0.4 {}
-T {VLOOP = Iref-derived current in rppd plus 0.34 of an NMOS Vgs (the Vgs part narrows the rppd corner spread) (scratch runs fin_tb_start, corners tt/ss_cold/ss_hot/ff_hot): VLOOP 0.401/0.380/0.438/0.374 V.} -200 -350 0 0 0.4 0.4 {}
-T {DUMP: class AB, held at VLOOP by two common-gate loops (sink: FVF MD1-MDN} -200 -320 0 0 0.4 0.4 {}
-T {120 uA drawn out -25/-28/-40/-23 mV, 120 uA pushed in +12/+20/+25/+6 mV} -200 -290 0 0 0.4 0.4 {}
-T {Same corners (fin_tb_start, fin_tb_su): IREF pin 0.178/0.160/0.194/0.157 V} -200 -260 0 0 0.4 0.4 {}
+T {bias: drawn by tools/spice2sch.py from xschem/src/bias.cir; edit the device list and redraw.} -200 -380 0 0 0.4 0.4 {}
+T {IREF: flipped-voltage-follower input (MIN, MCG), pin = I*R_CG (rppd) <= 0.2 V} -200 -350 0 0 0.4 0.4 {}
+T {Units Iref/16: NMOS w=3u l=4u (cascode w=3u l=2u, drain at VLOOP)} -200 -320 0 0 0.4 0.4 {}
+T {VLOOP = Iref-derived current in rppd plus 0.34 of an NMOS Vgs (the Vgs part narrows the rppd corner spread).} -200 -290 0 0 0.4 0.4 {}
+T {DUMP: class AB, held at VLOOP by two common-gate loops (sink: FVF MD1-MDN} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=IREF}

@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: drawn by tools/spice2sch.py from xschem/src/comparator.cir; edit the device list and redraw.} -200 -380 0 0 0.4 0.4 {}
-T {Rectifying current switch: inverter I1 senses IN, followers MF1/MF2 return Y to IN, so IN stays near the inverter threshold.} -200 -350 0 0 0.4 0.4 {}
-T {OUT is high when current is drawn out of IN (the copy beats the reference)} -200 -320 0 0 0.4 0.4 {}
-T {Scratch runs fin_tb_cmp/fin_tb_cmp60 (30 fF / 60 fF at IN), tt/ss_cold/ss_hot/ff_hot: 75 nA drawn out after 7.5 uA pushed in decides in 18/27/14/11 ns (24/37/20/14 ns)} -200 -290 0 0 0.4 0.4 {}
-T {75 nA pushed in after 7.5 uA drawn out 11/24/10/4 ns (13/33/14/4 ns). Standing current 3.7 uA at tt} -200 -260 0 0 0.4 0.4 {}
+T {comparator: drawn by tools/spice2sch.py from xschem/src/comparator.cir; edit the device list and redraw.} -200 -320 0 0 0.4 0.4 {}
+T {Rectifying current switch: inverter I1 senses IN, followers MF1/MF2 return Y to IN, so IN stays near the inverter threshold.} -200 -290 0 0 0.4 0.4 {}
+T {OUT is high when current is drawn out of IN (the copy beats the reference)} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=IN}

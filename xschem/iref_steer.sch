@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {iref_steer: drawn by tools/spice2sch.py from xschem/src/iref_steer.cir; edit the device list and redraw.} -200 -380 0 0 0.4 0.4 {}
-T {16 NMOS units sink Iref from RS when RP is high} -200 -350 0 0 0.4 0.4 {}
-T {RS and DUMP sit at VLOOP} -200 -320 0 0 0.4 0.4 {}
-T {Scratch run fin_tb_steer (bias leaf, RS held at VLOOP), tt/ss_cold/ss_hot/ff_hot: |I_sink|/|I_source| - 1 = +0.024/+0.028/+0.048/-0.070 %} -200 -290 0 0 0.4 0.4 {}
-T {settled to 0.1 % of Iref 1.2/1.6/1.1/2.2 ns after the edge into RS, 0.33 ns into the dump. Headroom by the model's vdss (fin_tb_head): NMOS unit +25/+32/-3/-30 mV, cascode +79/+98/+44/+18 mV.} -200 -260 0 0 0.4 0.4 {}
+T {iref_steer: drawn by tools/spice2sch.py from xschem/src/iref_steer.cir; edit the device list and redraw.} -200 -320 0 0 0.4 0.4 {}
+T {16 NMOS units sink Iref from RS when RP is high} -200 -290 0 0 0.4 0.4 {}
+T {RS and DUMP sit at VLOOP} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=RS}

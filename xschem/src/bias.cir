@@ -1,11 +1,13 @@
-# Bias: every current from IREF (Iref = 30 uA, unit Iref/16 = 1.875 uA), the cascode lines, VLOOP and the class-AB dump.
+# ==============================================================================================
+# bias.cir -- bias: unit currents, cascode lines, VLOOP, class-AB dump
+# ==============================================================================================
+# Device list (tools/spice2sch.py draws xschem/bias.sch from it). Closing figures: the design
+# notes, with the block decks of benches/blocks/ that make them (make blocks).
 .cell bias
 .title IREF: flipped-voltage-follower input (MIN, MCG), pin = I*R_CG (rppd) <= 0.2 V; MIN's Vds equals every unit's Vds (VBNC made the same way).
-.title Units: NMOS w=3u l=4u (cascode w=3u l=2u, drain at VLOOP); PMOS w=3u l=2u (cascode w=3u l=1u). VBP from 16 PMOS units against 17 NMOS units, their drains held at VLOOP.
-.title VLOOP = Iref-derived current in rppd plus 0.34 of an NMOS Vgs (the Vgs part narrows the rppd corner spread) (scratch runs fin_tb_start, corners tt/ss_cold/ss_hot/ff_hot): VLOOP 0.401/0.380/0.438/0.374 V.
-.title DUMP: class AB, held at VLOOP by two common-gate loops (sink: FVF MD1-MDN; source: MD3-MDP), quiescent 15 uA at tt. Scratch runs fin_tb_bias_dc, fin_tb_dstep3, tt/ss_cold/ss_hot/ff_hot: DUMP - VLOOP idle +2/+9/+1/-7 mV;
-.title 120 uA drawn out -25/-28/-40/-23 mV, 120 uA pushed in +12/+20/+25/+6 mV; its response to 120 uA steps: benches/blocks/dump_step.spice.
-.title Same corners (fin_tb_start, fin_tb_su): IREF pin 0.178/0.160/0.194/0.157 V; unit / (Iref/16) 0.996/0.995/1.000/1.031; start-up: benches/startup.spice (bias_startup); AVDD 94 uA at tt, dump idle.
+.title Units Iref/16: NMOS w=3u l=4u (cascode w=3u l=2u, drain at VLOOP); PMOS w=3u l=2u (cascode w=3u l=1u). VBP from 16 PMOS units against 17 NMOS units, their drains held at VLOOP.
+.title VLOOP = Iref-derived current in rppd plus 0.34 of an NMOS Vgs (the Vgs part narrows the rppd corner spread).
+.title DUMP: class AB, held at VLOOP by two common-gate loops (sink: FVF MD1-MDN; source: MD3-MDP).
 .pin AVDD inout
 .pin AVSS inout
 .pin IREF inout

@@ -1,16 +1,14 @@
-# Clock generator: two non-overlapping phases from CLK, early copies, latched enables, switch drives.
+# ==============================================================================================
+# clkgen.cir -- clock generator: two phases, latched enables, switch drives
+# ==============================================================================================
+# Device list (tools/spice2sch.py draws xschem/clkgen.sch from it). Timing figures: the design
+# notes, block deck benches/blocks/clkgen_timing.spice (make blocks).
 .cell clkgen
 .title Clock generator: phi1 ~ CLK high, phi2 ~ CLK low, non-overlapping (cross-coupled NORs with gap delays DG1, DG2).
 .title phi1 and phi2 fall one early delay (DE1, DE2) after their NOR inputs; phi1e, phi2e (from p1, p2) fall that much earlier: TAG opens before TA, TBG before TB.
 .title Latches: SAMPLE, FBI, REFP, REFN, TRKA, ROUTEA transparent while phi2 is high, closed from phi2's fall (the latch window's end) until phi2 rises;
 .title TRKB transparent while phi1 is high. Drives: SMP, FB, RP, RN = enable AND phi1w (phi1w = NOT phi2, one stage after phi2: it rises only once the latches hold);
 .title SMPB, FBB, RPB, RNB = NOT(enable AND phi1): make before break by a gap each side. TAG, TA, RA on phi1e, phi1; TBG, TB on phi2e, phi2. SPK = NOT TA, BDMP = NOT TB, ADMP = NOT(TA OR TB OR RA).
-.title Figures (scratch bench clk_v2_CORNER_10M_500ps: CLK from 50 Ohm with 1 ns edges at DVDD levels, enables 0.5 ns after CLK rises, 60 fF on every output; times at 50 %):
-.title latch window CLK rise to phi2 fall: tt 2.11 ns, ss_cold 2.79 ns, ss_hot 3.29 ns, ff_hot 1.99 ns; smallest 1.99 ns at ff_hot: the bound for the controller's clock-to-output delay
-.title (at ff_hot, enables changing 1.85 ns after CLK are taken clean, at 2.00 ns one clock late: clk_v2_ff_hot_10M_1850ps, _2000ps). CLK rise to phi1 rise: tt 4.37, ss_cold 5.53, ss_hot 6.80, ff_hot 4.29 ns.
-.title Non-overlap phi1 fall to phi2 rise / phi2 fall to phi1 rise: tt 2.26/2.26, ss_cold 2.74/2.74, ss_hot 3.51/3.51, ff_hot 2.30/2.30 ns (budget >= 1.5 at ff, <= 4 at ss_hot).
-.title TAG before TA / TBG before TB (falling): tt 1.67/1.67, ss_cold 2.07/2.07, ss_hot 2.62/2.62, ff_hot 1.67/1.67 ns. Worst 10-90 % edge of all drives: tt 0.14, ss_cold 0.19, ss_hot 0.21, ff_hot 0.11 ns.
-.title AVDD current at tt, 10 MHz: 13.9 uA with the 60 fF loads. Clean (no runt, every drive as its enables ask) at all four corners at 10 MHz with enables 0.5 ns after CLK and at 15 MHz with enables 0.3 ns and 1.0 ns after CLK (clk_v2_CORNER_15M_300ps, _1000ps).
 .pin AVDD inout
 .pin AVSS inout
 .pin CLK in

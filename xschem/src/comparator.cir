@@ -1,9 +1,11 @@
-# Current comparator: rectifying current switch. The copy-minus-reference current at IN; Y swings a follower's Vgs either side of IN.
+# ==============================================================================================
+# comparator.cir -- current comparator: rectifying current switch
+# ==============================================================================================
+# Device list (tools/spice2sch.py draws xschem/comparator.sch from it). Closing figures: the design
+# notes, with the block decks of benches/blocks/ that make them (make blocks).
 .cell comparator
 .title Rectifying current switch: inverter I1 senses IN, followers MF1/MF2 return Y to IN, so IN stays near the inverter threshold.
 .title OUT is high when current is drawn out of IN (the copy beats the reference); OUTB is its complement.
-.title Scratch runs fin_tb_cmp/fin_tb_cmp60 (30 fF / 60 fF at IN), tt/ss_cold/ss_hot/ff_hot: 75 nA drawn out after 7.5 uA pushed in decides in 18/27/14/11 ns (24/37/20/14 ns);
-.title 75 nA pushed in after 7.5 uA drawn out 11/24/10/4 ns (13/33/14/4 ns). Standing current 3.7 uA at tt; IN rests at 0.41-0.60 V; static threshold +20..+28 nA at IN (fin_tb_cmpdc, ramp included).
 .pin AVDD inout
 .pin AVSS inout
 .pin IN inout

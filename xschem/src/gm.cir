@@ -1,14 +1,10 @@
-# gm: the input V-to-I transconductor of ESPRA (device list; tools/spice2sch.py draws xschem/gm.sch).
-#
-# Folded regulated common gate. RIN carries (VINP-VINN)/R into node X, which the amplifier
-# (PMOS pair, folded cascode) holds at VINN through the gate G1 of M1. X also feeds a standing
-# sink of 18 NMOS units (I0 = 33.75 uA), so M1 carries I0 - (VINP-VINN)/R from node Y into X.
-# A matched source of 18 PMOS units puts I0 into Y, so Y delivers +(VINP-VINN)/R: the current
-# into OUT is +Gm*(VINP-VINN) with no mirror in the signal path (a mirror of the X-node current
-# would invert the sign). The pair SMP/SMPB steers Y to OUT (sampling) or to DUMP.
-# Gm = 1/R: 25 uA at VINP-VINN = +0.22 V at tt, 27 C. VINP sees R = 8.8 kOhm (tt, +-10 % by
-# process) into a virtual ground at VINN = 0.25 V; VINN is a gate only. X is held low (0.25 V) so
-# that M1 keeps >= 0.1 V below the loop node S, which the bias block's VLOOP puts at 0.37-0.44 V.
+# ==============================================================================================
+# gm.cir -- input transconductor: folded regulated common gate
+# ==============================================================================================
+# Device list (tools/spice2sch.py draws xschem/gm.sch from it). Closing figures: the design
+# notes and the gm bench. RIN carries (VINP-VINN)/R into X, which the amplifier holds at VINN
+# through M1's gate; a standing sink of 18 NMOS units at X and a matched source of 18 PMOS units
+# at Y, so Y delivers +(VINP-VINN)/R to OUT (sampling) or DUMP, with no mirror in the signal path.
 .cell gm
 .title gm: VINP -> rppd -> X (held at VINN) ; I(OUT) = +(VINP-VINN)/R ; steered to OUT or DUMP
 .pin AVDD inout

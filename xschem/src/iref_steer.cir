@@ -1,9 +1,11 @@
-# The reference currents of the residue: -Iref (refp, d = +1) and +Iref (refn, d = -1) steered to S or the dump.
+# ==============================================================================================
+# iref_steer.cir -- reference currents -Iref and +Iref, steered
+# ==============================================================================================
+# Device list (tools/spice2sch.py draws xschem/iref_steer.sch from it). Closing figures: the design
+# notes, with the block decks of benches/blocks/ that make them (make blocks).
 .cell iref_steer
 .title 16 NMOS units sink Iref from RS when RP is high; 16 PMOS units push Iref into RS when RN is high; else each goes to DUMP (make before break).
-.title RS and DUMP sit at VLOOP; switches are NMOS (gate at AVDD) on both sides: a PMOS switch at 0.4-0.46 V barely conducts at ss_cold.
-.title Scratch run fin_tb_steer (bias leaf, RS held at VLOOP), tt/ss_cold/ss_hot/ff_hot: |I_sink|/|I_source| - 1 = +0.024/+0.028/+0.048/-0.070 %;
-.title settled to 0.1 % of Iref 1.2/1.6/1.1/2.2 ns after the edge into RS, 0.33 ns into the dump. Headroom by the model's vdss (fin_tb_head): NMOS unit +25/+32/-3/-30 mV, cascode +79/+98/+44/+18 mV.
+.title RS and DUMP sit at VLOOP; switches are NMOS (gate at AVDD) on both sides: a PMOS switch at 0.4-0.46 V barely conducts at 1.08 V.
 .pin AVDD inout
 .pin AVSS inout
 .pin RS inout

@@ -408,3 +408,52 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   without bending them: the bend is in the region gains of the eight cycles (not traced further).
 - Fix: none yet; the row is pending at ff_hot (met at tt, as this issue asks; every corner is the front
   end's issue).
+
+## The dump's loops below 45 degrees
+- Seen (`stability` deck at tt, before its fix): the dump's sink loop 38-40 degrees at 59-61 MHz,
+  its source loop 26 degrees at 64 MHz with 120 uA drawn out.
+- Cause: the dump node (about 1 pF of decoupling at about 4 kOhm) puts a pole near 30 MHz, below the
+  loops' crossover near 60 MHz; the 200 fF (DUMP to X) and 100 fF (DUMP to Z) capacitors put their
+  zeros too high to help. More capacitance on DUMP made the margins worse (runs of the deck).
+- Fix: 500 fF and 600 fF (MCCX, MCCZ in the bias leaf): 52.6-57.4 degrees least margin over the
+  corners. Price: X and Z slew back on their 4 and 3 units after the dump's large steps, so the dump
+  recovers within +-60 mV in 20 ns instead of 15 at tt after a 120 uA step, 30 ns instead of 19 after
+  a 240 uA reversal (block deck `dump_step`); 600/800 fF slowed it to 37 ns and was dropped.
+
+## The stability deck took a wrong operating point without an error
+- Seen: an operating point failed gmin and source stepping and fell back to ngspice's transient
+  operating point; the held gates (tied through 1 TOhm) are open in that run, so x came out 37 uA off
+  at tt, and the deck still printed a margin. The first version also took 6.3 CPU-minutes at tt.
+- Cause: direct Newton fails on this circuit and its end point seeds gmin stepping, so whether a state
+  converges depended on the runs before it.
+- Fix: `noopiter` (every operating point starts gmin stepping afresh: the same result in every
+  repeat), 10 TOhm node shunts, and a guard that withholds `phase_margin_deg` when x lands more than
+  1.5 uA from +-Iref. First guesses by nodeset were tried and dropped: their help changed from state
+  to state.
+
+## The tester's tolerance (design review R24)
+- Seen: the tester bench ran its frames at the sign-off's reltol 1e-3, which moves `gain_error_pct`
+  by about as much as the row's margin.
+- Study (tester bench by hand at ss_hot, `python3 -m tester.bench --reltol R` in a copy of the
+  sign-off's folder, the leaves of commit e81a8d8, before cell A's re-closing): `gain_error_pct`
+  -0.570 / +0.517 % at 1e-3, -0.681 / +0.613 % at 1e-4, -0.667 / +0.596 % at 1e-5 (the two level
+  pairs). 1e-3 moves the figure by 0.11 / 0.10 against 1e-4; 1e-4 by 0.014 / 0.017 against 1e-5.
+  CPU of the gain run: 7.8, 13.3 and 22 minutes (one ngspice each, the machine carrying four to six
+  other simulations).
+- Fix: the gain frames run at 1e-4 (`RELTOL_GAIN`), the bisection's frames (tt, a threshold to 1 % of
+  Iref) at the sign-off's 1e-3 in a run of their own; the bench prints `reltol` and `dvdd_v`. The
+  corner's vdd, dvdd and fclk come from the sign-off's header alone: the shared bench conditions no
+  longer define them (a later `.param` wins in ngspice).
+
+## The threshold bench in held terms cost 4.7 CPU-minutes a run
+- Seen: the first held-terms bench (two clocks a level: a sample clock, then a feedback clock whose
+  copies give the held current; ten idle clocks; six bisection steps a threshold) took 4.7
+  CPU-minutes at tt: 140 for the rows' 30 samples, most of the CI budget.
+- Cause: every level paid a feedback clock, and the clock generator and both cells cost about 8 s of
+  CPU a clock.
+- Fix: one clock a level; the held current of each level is cell B's input current at the end of
+  phase 2 (a sense source at B's input) less J_eff, which one calibration pair a threshold gives in
+  the same frame (its level, then a feedback clock: J_eff = B's input - copies / 2); four idle
+  clocks; five steps a threshold plus the calibration level as a sixth. 2.25 CPU-minutes at tt, the
+  same figures within 0.25 % of Iref (high +5.02 / +4.97 %, low +4.96 / +5.20 %, new / old deck).
+  The two calibrations agree within 5 nA.
