@@ -21,8 +21,8 @@
 * Corner: corner.spice in the folder ngspice runs from, one line `.lib <path>/corners.lib CORNER`;
 * the kit's .spiceinit with PDK=ihp-sg13g2.
 .include corner.spice
-* the gains move by about 0.1 % per sigma: the operating points converge far below that
-.option reltol=1e-6 abstol=1e-15 vntol=1e-10
+* the gains move by about 0.1 % per sigma: the operating points converge far below that (1 nA at 100 uA)
+.option reltol=1e-5 abstol=1e-14 vntol=1e-9
 .include ../../build/xschem/bias.spice
 .include ../../build/xschem/si_cell_b.spice
 
