@@ -32,12 +32,12 @@
 .pin FBB in
 .pin VBN in
 .pin VBNC in
-MB dB gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; memory: 8 fingers of 10 um, 0.4-1.1 uA/um; WL = 96 um2 for the ratio's matching, L = 1.2 um for tau about 6 ns at 30 uA, ss_hot
+MB dB gB AVDD AVDD pmos w=80u l=2.4u ng=8 ; memory: attempt, 192 um2 at L = 2.4 um for the ratio's matching (the kit's 2 nm sigma of L per device)
 MBC NBP VCC dB AVDD pmos w=80u l=0.5u ng=8 ; cascode: dB = VCC + Vsg(MBC); wide for a low Vdsat inside the diode loop
 VLPB NBP NB 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: B's diode loop (memory, follower, cascode) at MBC's drain
-MC1 dC1 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 1, a separate device of MB's size (own mismatch draw)
+MC1 dC1 gB AVDD AVDD pmos w=80u l=2.4u ng=8 ; copy 1, a separate device of MB's size (own mismatch draw)
 MC1C CP VCC dC1 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC: the copy's drain at MB's drain potential
-MC2 dC2 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 2
+MC2 dC2 gB AVDD AVDD pmos w=80u l=2.4u ng=8 ; copy 2
 MC2C CP VCC dC2 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC
 MF AVDD gB VCC AVSS nmos w=16u l=2u ng=2 ; follower: VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; 16 um at 15 uA keeps the 4 um follower's shift (same density); gate only on gB (no DC load)
 MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=8 ; follower bias, 8 units = 15 uA: with 3.75 uA VCC slewed for 30 ns after B's node stepped, and MB was still moving 0.3-0.7 uA at the end of its track at ff_hot (doc/failures.md)
