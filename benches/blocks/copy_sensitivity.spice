@@ -11,7 +11,8 @@
 *   (42.9, 54.0 | 63.6, 69.3 | 78.9, 90.0 uA to the sweep's grid): rm1, r0, rp1
 * Each of MB, MC1, MC2 is moved by one of the kit's mismatch parameters (sg13g2_moslv_mismatch.lib,
 * one draw per instance): delvto +1 mV (a 1 mV source in series with its gate), factuo +1 % (beta),
-* l +2 nm and w +4 nm (the kit's absolute sigmas of L and W). The change of each gain in % per unit
+* l +20 nm and w +400 nm, scaled to the kit's absolute sigmas of L and W (2 nm, 4 nm) as ten and a
+* hundred of them (the operating points' tolerance would swamp a 2 nm step). The change of each gain in % per unit
 * gives the sensitivities; predicted sigma of each gain (%) = sqrt(sum over devices and parameters of
 * (sens x sigma)^2), sigma(delvto) = 2.2 mV um / sqrt(WL), sigma(factuo) = 0.33 % um / sqrt(WL),
 * sigma(l) = 2 nm, sigma(w) = 4 nm.
@@ -119,11 +120,11 @@ foreach pn $pars
       alter $dv factuo = 1.01
     end
     if $isl = 0
-      let lnew = const.l0 + 2e-9
+      let lnew = const.l0 + 20e-9
       alter $dv l = $&lnew
     end
     if $isw = 0
-      let wnew = const.w0 + 4e-9
+      let wnew = const.w0 + 400e-9
       alter $dv w = $&wnew
     end
     dc ijb 36u 99u 0.3u
@@ -195,6 +196,7 @@ foreach pn $pars
         alter $dv factuo = 1
       end
       if $isl = 0
+        let const.sp = const.sp/10
         let const.var_l = const.var_l + const.sp^2
         if $ismb = 0
           let const.sl_mb = const.sp
@@ -203,6 +205,7 @@ foreach pn $pars
         alter $dv l = $&a
       end
       if $isw = 0
+        let const.sp = const.sp/100
         let const.var_w = const.var_w + const.sp^2
         let a = const.w0
         alter $dv w = $&a
