@@ -1,22 +1,10 @@
-# Cell B of the delay with the gain-2 copy group: PMOS memory MB, diode-connected in track; copies MC1, MC2.
-#
-# Closing (revision 2). B carries A's held J_A + x = 30-90 uA (no J sink of its own). PMOS for matching
-# (A_VT 2.2 mV um): MB and each copy are 80/1.2 um in 8 fingers of 10 um (the kit's PMOS Vsg rises
-# steeply in wider fingers); WL = 96 um2 each. Ratio sigma from the kit's figures at tt (gm/I about 11):
-# (gm/I)/2 x sqrt(1.5) x 2.2 mV um / sqrt(96 um2) = 0.15 %, plus beta 0.04 %: about 0.16 %. Not borne
-# out: the sign-off run's 30 samples at tt spread the residue gain's regions with sigmas of 0.50-0.73 %
-# (the mismatch row is the next issue's).
-# Settling: Cgate of three devices about 2.1 pF; gm at 30 uA, ss_hot, 0.36 mS: tau about 6 ns.
-# An amplifier-assisted B (node held at VLOOP) was tried and dropped: its amplifier could not move a 2 pF
-# gate within phase 2 (doc/failures.md). So B is a plain diode and its node sits at AVDD - Vsg_B:
-# 0.48-0.56 V at ss_cold, 0.52-0.64 V at ss_hot, 0.65-0.75 V at tt, 0.86-0.99 V at ff_hot; cell A's
-# regulated cascode takes that difference.
-# Every memory and copy has a cascode whose gate VCC follows B's gate through the NMOS follower MF
-# (VCC = gB - Vgs_f): the memory's and the copies' drains sit at one potential in track and in hold
-# (the copies' drains are then independent of S), and the cascode inside B's diode loop keeps room at
-# every corner (a fixed cascode bias cannot: at low current it left MB in triode at ff_hot). The
-# follower runs at 15 uA so that VCC follows B's gate within B's track (doc/failures.md).
-# Switches on B's node (0.5-1.0 V) are transmission gates: an NMOS alone barely conducts there at 1.08 V.
+# ==============================================================================================
+# si_cell_b.cir -- cell B: PMOS memory with the x2 copy group
+# ==============================================================================================
+# B carries A's held J_A + x (37.5-97.5 uA) as a plain diode; copies MC1, MC2 on its held gate give
+# 2 (J_A + x) into CP, less the 2 J sink. Cascodes on VCC = gB - Vgs(MF) keep the memory's and the
+# copies' drains at one potential. Closing figures (matching, settling) in the design notes, from
+# the block decks benches/blocks/copy_sensitivity.spice and cell_b_settle.spice.
 .cell si_cell_b
 .title Cell B: PMOS memory MB (diode in track through the gate switch), cascodes MBC, MC1C, MC2C on VCC = gB - Vgs(MF); copies MC1, MC2 less the 2 J sink put 2x on CP.
 .title Track (TBG, TB): B takes A's J_A + x at NB. Hold: NB to the dump (BDMP); CP to S (FB) or the dump (FBB).
@@ -32,13 +20,13 @@
 .pin FBB in
 .pin VBN in
 .pin VBNC in
-MB dB gB AVDD AVDD pmos w=80u l=2.4u ng=8 ; memory: attempt, 192 um2 at L = 2.4 um for the ratio's matching (the kit's 2 nm sigma of L per device)
-MBC NBP VCC dB AVDD pmos w=80u l=0.5u ng=8 ; cascode: dB = VCC + Vsg(MBC); wide for a low Vdsat inside the diode loop
+MB dB gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um is what settles in B's phase at 37.5 uA, ss_hot: 80/2.4 um left 2.1 % (cell_b_settle)
+MBC NBP VCC dB AVDD pmos w=40u l=0.3u ng=4 ; cascode: dB = VCC + Vsg(MBC); 40/0.3 um halves the load on dB against 80/0.5 um, whose coupling with the follower's lag rang B's loop (0.10 % left at the end of the track, ss_hot)
 VLPB NBP NB 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: B's diode loop (memory, follower, cascode) at MBC's drain
-MC1 dC1 gB AVDD AVDD pmos w=80u l=2.4u ng=8 ; copy 1, a separate device of MB's size (own mismatch draw)
-MC1C CP VCC dC1 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC: the copy's drain at MB's drain potential
-MC2 dC2 gB AVDD AVDD pmos w=80u l=2.4u ng=8 ; copy 2
-MC2C CP VCC dC2 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC
+MC1 dC1 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 1, a separate device of MB's size (own mismatch draw)
+MC1C CP VCC dC1 AVDD pmos w=40u l=0.3u ng=4 ; cascode as MBC: the copy's drain at MB's drain potential
+MC2 dC2 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 2
+MC2C CP VCC dC2 AVDD pmos w=40u l=0.3u ng=4 ; cascode as MBC
 MF AVDD gB VCC AVSS nmos w=16u l=2u ng=2 ; follower: VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; 16 um at 15 uA keeps the 4 um follower's shift (same density); gate only on gB (no DC load)
 MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=8 ; follower bias, 8 units = 15 uA: with 3.75 uA VCC slewed for 30 ns after B's node stepped, and MB was still moving 0.3-0.7 uA at the end of its track at ff_hot (doc/failures.md)
 MK CP VBNC nK AVSS nmos w=108u l=0.5u ng=18 ; 2 J sink cascode, one device at the units' current per square (48 um2 of gate): seen from S at 14-40 MHz the copy node (B tracking 60 uA, ss_hot) shows 0.32 pF and 7-9 uS against 0.50 pF and 9-16 uS with 64 unit cascodes (384 um2 of gate on nK), and the tester read -0.42 % at ss_hot instead of -1.21 %; nK moves by -18 mV (ss_cold) to +9 mV (ff_hot) and the sink by -1.3 to +1.2 uA against the units' (scratch AC and DC decks of cell B; doc/failures.md)
