@@ -24,13 +24,13 @@ C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=dB}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=gB}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
-T {memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um is what settles in B's phase at 37.5 uA, ss_hot: 80/2.4 um left 2.1 % (cell_b_settle)} 310 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MBC l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um: twice the area at 80/2.4 um left 2.1 % of the step at the end of B's track (37.5 uA, ss_hot; cell_b_settle)} 310 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MBC l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l5 sig_type=std_logic lab=NBP}
 C {lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 740 -30 0 0 {name=l7 sig_type=std_logic lab=dB}
 C {lab_pin.sym} 740 0 0 0 {name=l8 sig_type=std_logic lab=AVDD}
-T {cascode: dB = VCC + Vsg(MBC); 40/0.3 um halves the load on dB against 80/0.5 um, whose coupling with the follower's lag rang B's loop (0.10 % left at the end of the track, ss_hot)} 830 -20 0 0 0.18 0.18 {}
+T {cascode: dB = VCC + Vsg(MBC); wide for a low Vdsat inside the diode loop} 830 -20 0 0 0.18 0.18 {}
 C {vsource.sym} 1240 0 0 0 {name=VLPB value=0 savecurrent=false}
 C {lab_pin.sym} 1240 -30 0 0 {name=l9 sig_type=std_logic lab=NBP}
 C {lab_pin.sym} 1240 30 0 0 {name=l10 sig_type=std_logic lab=NB}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 1740 0 0 0 {name=l12 sig_type=std_logic lab=gB}
 C {lab_pin.sym} 1780 -30 0 0 {name=l13 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=AVDD}
 T {copy 1, a separate device of MB's size (own mismatch draw)} 1870 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MC1C l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MC1C l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l15 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 180 200 0 0 {name=l16 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 220 170 0 0 {name=l17 sig_type=std_logic lab=dC1}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 700 200 0 0 {name=l20 sig_type=std_logic lab=gB}
 C {lab_pin.sym} 740 170 0 0 {name=l21 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 740 200 0 0 {name=l22 sig_type=std_logic lab=AVDD}
 T {copy 2} 830 180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 200 0 0 {name=MC2C l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 200 0 0 {name=MC2C l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 0 {name=l23 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1220 200 0 0 {name=l24 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1260 170 0 0 {name=l25 sig_type=std_logic lab=dC2}

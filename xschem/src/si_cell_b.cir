@@ -20,13 +20,13 @@
 .pin FBB in
 .pin VBN in
 .pin VBNC in
-MB dB gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um is what settles in B's phase at 37.5 uA, ss_hot: 80/2.4 um left 2.1 % (cell_b_settle)
-MBC NBP VCC dB AVDD pmos w=40u l=0.3u ng=4 ; cascode: dB = VCC + Vsg(MBC); 40/0.3 um halves the load on dB against 80/0.5 um, whose coupling with the follower's lag rang B's loop (0.10 % left at the end of the track, ss_hot)
+MB dB gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um: twice the area at 80/2.4 um left 2.1 % of the step at the end of B's track (37.5 uA, ss_hot; cell_b_settle)
+MBC NBP VCC dB AVDD pmos w=80u l=0.5u ng=8 ; cascode: dB = VCC + Vsg(MBC); wide for a low Vdsat inside the diode loop
 VLPB NBP NB 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: B's diode loop (memory, follower, cascode) at MBC's drain
 MC1 dC1 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 1, a separate device of MB's size (own mismatch draw)
-MC1C CP VCC dC1 AVDD pmos w=40u l=0.3u ng=4 ; cascode as MBC: the copy's drain at MB's drain potential
+MC1C CP VCC dC1 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC: the copy's drain at MB's drain potential
 MC2 dC2 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 2
-MC2C CP VCC dC2 AVDD pmos w=40u l=0.3u ng=4 ; cascode as MBC
+MC2C CP VCC dC2 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC
 MF AVDD gB VCC AVSS nmos w=16u l=2u ng=2 ; follower: VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; 16 um at 15 uA keeps the 4 um follower's shift (same density); gate only on gB (no DC load)
 MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=8 ; follower bias, 8 units = 15 uA: with 3.75 uA VCC slewed for 30 ns after B's node stepped, and MB was still moving 0.3-0.7 uA at the end of its track at ff_hot (doc/failures.md)
 MK CP VBNC nK AVSS nmos w=108u l=0.5u ng=18 ; 2 J sink cascode, one device at the units' current per square (48 um2 of gate): seen from S at 14-40 MHz the copy node (B tracking 60 uA, ss_hot) shows 0.32 pF and 7-9 uS against 0.50 pF and 9-16 uS with 64 unit cascodes (384 um2 of gate on nK), and the tester read -0.42 % at ss_hot instead of -1.21 %; nK moves by -18 mV (ss_cold) to +9 mV (ff_hot) and the sink by -1.3 to +1.2 uA against the units' (scratch AC and DC decks of cell B; doc/failures.md)
