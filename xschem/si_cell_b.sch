@@ -24,7 +24,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=dB}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=gB}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
-T {memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um: twice the area at 80/2.4 um left 2.1 % of the step at the end of B's track (37.5 uA, ss_hot; cell_b_settle)} 310 -20 0 0 0.18 0.18 {}
+T {memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um: twice the area at 80/2.4 um left 2.1 % of the copies' current unsettled at the end of B's track (37.5 uA, ss_hot; cell_b_settle)} 310 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MBC l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l5 sig_type=std_logic lab=NBP}
 C {lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=VCC}

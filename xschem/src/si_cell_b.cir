@@ -20,7 +20,7 @@
 .pin FBB in
 .pin VBN in
 .pin VBNC in
-MB dB gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um: twice the area at 80/2.4 um left 2.1 % of the step at the end of B's track (37.5 uA, ss_hot; cell_b_settle)
+MB dB gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; memory: 8 fingers of 10 um (the kit's PMOS Vsg rises in wider ones); 96 um2 at L = 1.2 um: twice the area at 80/2.4 um left 2.1 % of the copies' current unsettled at the end of B's track (37.5 uA, ss_hot; cell_b_settle)
 MBC NBP VCC dB AVDD pmos w=80u l=0.5u ng=8 ; cascode: dB = VCC + Vsg(MBC); wide for a low Vdsat inside the diode loop
 VLPB NBP NB 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: B's diode loop (memory, follower, cascode) at MBC's drain
 MC1 dC1 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 1, a separate device of MB's size (own mismatch draw)
