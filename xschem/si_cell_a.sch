@@ -23,7 +23,7 @@ C {ipin.sym} -200 480 0 0 {name=p13 lab=VBP}
 C {ipin.sym} -200 520 0 0 {name=p14 lab=VBPC}
 C {iopin.sym} -200 560 0 0 {name=p15 lab=CH}
 C {iopin.sym} -200 600 0 0 {name=p16 lab=CL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MA l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=dA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=AVSS}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 700 1200 0 0 {name=l96 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 740 1230 0 0 {name=l97 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 740 1200 0 0 {name=l98 sig_type=std_logic lab=AVSS}
 T {mirror output: AO swings 0.1-0.5 V (A's gate range)} 830 1180 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 1200 0 0 {name=KF w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1240 1200 0 0 {name=KF w=28u l=28u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1240 1170 0 0 {name=l99 sig_type=std_logic lab=AI}
 C {lab_pin.sym} 1240 1230 0 0 {name=l100 sig_type=std_logic lab=AO}
 T {fast path, about 1 pF MIM: k = 0.7 of NA's movement reaches the gate at once} 1350 1180 0 0 0.18 0.18 {}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 180 2000 0 0 {name=l154 sig_type=std_logic lab=SPK}
 C {lab_pin.sym} 220 2030 0 0 {name=l155 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 220 2000 0 0 {name=l156 sig_type=std_logic lab=AVSS}
 T {S parked at the dump while A does not track} 310 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2000 0 0 {name=MQH l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2000 0 0 {name=MQH l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1970 0 0 {name=l157 sig_type=std_logic lab=dQH}
 C {lab_pin.sym} 700 2000 0 0 {name=l158 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 740 2030 0 0 {name=l159 sig_type=std_logic lab=AVSS}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1220 2000 0 0 {name=l162 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 1260 2030 0 0 {name=l163 sig_type=std_logic lab=dQH}
 C {lab_pin.sym} 1260 2000 0 0 {name=l164 sig_type=std_logic lab=AVSS}
 T {half of MAC on VGC: dQH near dA's potential} 1350 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2000 0 0 {name=MQL l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2000 0 0 {name=MQL l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1970 0 0 {name=l165 sig_type=std_logic lab=dQL}
 C {lab_pin.sym} 1740 2000 0 0 {name=l166 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 1780 2030 0 0 {name=l167 sig_type=std_logic lab=AVSS}

@@ -9,6 +9,8 @@
 * Prints, per end of the span:
 *   tau_p     1/(2 pi f_p), f_p where S's admittance turns from conductive to capacitive (the fast
 *             path's k.gm of MA against C_S); kgm_us and cs_pf there; gm_ma_us of MA; k = kgm/gm_MA
+*   ti_ns     the integral time CF/gm of the amplifier's input pair (cf_pf, gm_pair_us), and
+*             ti_over_taup, its ratio to tau_p
 *   fc_mhz, pm_deg   crossover and phase margin of the amplifier's loop, Middlebrook's double
 *             injection (voltage, then current) at the loop probe VLPAMP (MP1's gate)
 * Corner: corner.spice in the folder ngspice runs from, one line `.lib <path>/corners.lib CORNER`
@@ -60,6 +62,10 @@ foreach xv -30e-6 30e-6
   let idma = @n.xa.xma.nsg13_lv_nmos[ids]*1e6
   let vs = v(s)
   let vda = v(xa.da)
+  let gmp = @n.xa.xmp1.nsg13_lv_pmos[gm]
+  let cf = @c.xa.xkf.c1[capacitance]
+  set s_gmp = "$&gmp"
+  set s_cf = "$&cf"
   set s_gm = "$&gmma"
   set s_id = "$&idma"
   set s_vs = "$&vs"
@@ -139,6 +145,14 @@ foreach xv -30e-6 30e-6
   echo "k = $s_k1"
   echo "cs_pf = $s_cs"
   echo "tau_p_ns = $s_tau"
+  let ti = 1e9*$s_cf/$s_gmp
+  let tir = ti/$s_tau
+  let gp = 1e6*$s_gmp
+  let cfp = 1e12*$s_cf
+  echo "cf_pf = $&cfp"
+  echo "gm_pair_us = $&gp"
+  echo "ti_ns = $&ti"
+  echo "ti_over_taup = $&tir"
   echo "fc_mhz = $&fc"
   echo "pm_deg = $&pm"
   echo "t_phase_lowf_deg = $&ph0"
