@@ -8,13 +8,15 @@
 * start from the operating point), -Iref for 6 clocks, +Iref for 6 clocks; x changes at CLK's rise,
 * while S is still parked at the dump. Not on S here: the gm's output switch.
 * Prints:
-*   tau_p_ns, kgm_us, cs_pf   as cell_a_loop.spice, from an operating point in track at x = -Iref
 *   ma_err_pct_dn, _up   MA's current 6 ns before TAG falls, in the first clock after the step down
 *             (to -Iref) and up (to +Iref), against its value at the same point of the level's last
 *             clock, in % of the step between those two values
 *   s_err_mv_dn, _up     S at the same points against its value there in the level's last clock
 *   s_dip_mv   S's lowest point in the first track after the step down, against VLOOP
 *   ma_lo_ua, ma_hi_ua   MA's settled current at the two span ends
+* tau_p and the amplifier loop's margin come from cell_a_loop.spice (the same loads on S, DC drives):
+* an operating point in track with the clock generator's latches closed (CLK held high) has no unique
+* solution.
 * Corner: corner.spice in the folder ngspice runs from (make blocks writes it).
 .include corner.spice
 .option method=gear reltol=1e-4
@@ -26,7 +28,7 @@
 .include ../../build/xschem/comparator.spice
 
 * --- supplies, Iref as the benches' (30 uA, 1 MOhm || 2 pF)
-.param irefdc=30u jb=67.5u tclk={1/fclk} xs=30u trk=1
+.param irefdc=30u jb=67.5u tclk={1/fclk} xs=30u
 vtclk TCLKV 0 {tclk}
 vdd AVDD 0 {vdd}
 iiref 0 IREFSRC dc {irefdc}
@@ -35,13 +37,14 @@ ciref IREFSRC 0 2p
 vsense_iref IREFSRC IREF 0
 xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
 
-* --- clock as the benches' (starts low, 1 ns edges, 50 Ohm); vclkh holds it high for the track op (trk = 1)
-vclk CLKP 0 pulse(0 {dvdd} 0 1n 1n {tclk/2-1n} {tclk})
-vclkh CLKS CLKP dc {trk*dvdd}
+* --- clock as the benches' (starts low, 1 ns edges, 50 Ohm)
+vclk CLKS 0 pulse(0 {dvdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk CLKS CLK 50
 * enables: A tracks in every clock, no sample, fb, references or route
 vhi HI 0 {dvdd}
 vlo LO 0 0
+* the clock generator's cross-coupled phase pair can settle either way at DC (ss -40 C): as chip.spice
+.nodeset v(xclk.phi2)={vdd} v(xclk.phi1)=0
 xclk AVDD 0 CLK LO LO LO LO HI LO LO SMP SMPB FBX FBBX RP RPB RN RNB TAG TA SPK TBGX TBX RA ADMP BDMPX
 + clkgen
 
@@ -60,58 +63,13 @@ vsense_ref RS S 0
 vsense_a S SA 0
 vsense_at ATA ATEST 0
 
-* --- x into S: +Iref, at clock 12 -Iref, at clock 18 +Iref (1 ns edges from CLK's 50 % point);
-* ixd shifts x to -Iref for the operating point in track (trk = 1); iys is the AC test current
+* --- x into S: +Iref, at clock 12 -Iref, at clock 18 +Iref (1 ns edges from CLK's 50 % point)
 .param t1={12*tclk+0.5n} t2={18*tclk+0.5n}
 ix 0 S pwl(0 {xs} {t1} {xs} {t1+1n} {-xs} {t2} {-xs} {t2+1n} {xs})
-ixd 0 S dc {-2*trk*xs}
-iys 0 S dc 0 ac 0
 
 .control
 set num_threads=1
-* --- tau_p: operating point in track (CLK held high) at x = -Iref, S's admittance
-op
-let ta_v = v(ta)
-let tag_v = v(tag)
-let idma = @n.xa.xma.nsg13_lv_nmos[ids]*1e6
-let gmma = @n.xa.xma.nsg13_lv_nmos[gm]
-set s_gm = "$&gmma"
-echo "op_track_ta_v = $&ta_v"
-echo "op_track_tag_v = $&tag_v"
-echo "op_track_ma_ua = $&idma"
-alter iys acmag = 1
-ac dec 40 1meg 10g
-let ys = 1/v(s)
-let gr = real(ys)
-let gi = imag(ys)
-let fr = real(frequency)
-let np = length(fr)
-let fp = 0
-let kgm = 0
-let i = 1
-while i < np
-  let d0 = gi[i-1] - gr[i-1]
-  let d1 = gi[i] - gr[i]
-  if d0 lt 0
-    if d1 ge 0
-      let a = d0/(d0 - d1)
-      let fp = fr[i-1] + a*(fr[i] - fr[i-1])
-      let kgm = gr[i-1] + a*(gr[i] - gr[i-1])
-    end
-  end
-  let i = i + 1
-end
-let tau = 1e9/(2*pi*fp)
-let cs = 1e12*kgm/(2*pi*fp)
-let kg = kgm*1e6
-let k1 = kgm/$s_gm
-set s_tau = "$&tau"
-set s_kg = "$&kg"
-set s_cs = "$&cs"
-set s_k1 = "$&k1"
 * --- the clocked step
-alterparam trk=0
-reset
 save v(s) v(vloop) v(tag) v(avdd) v(tclkv) @n.xa.xma.nsg13_lv_nmos[ids]
 tran 0.2n 2.4u
 let ima = @n.xa.xma.nsg13_lv_nmos[ids]
@@ -150,10 +108,6 @@ let dip = 1000*(smin - vl)
 let lo = ib*1e6
 let hi = id*1e6
 let tag_w = tf_a - 12*tc
-echo "tau_p_ns = $s_tau"
-echo "kgm_us = $s_kg"
-echo "k = $s_k1"
-echo "cs_pf = $s_cs"
 echo "ma_err_pct_dn = $&e_dn"
 echo "ma_err_pct_up = $&e_up"
 echo "s_err_mv_dn = $&s_dn"
