@@ -6,7 +6,7 @@ S {}
 E {}
 T {si_cell_a: drawn by tools/spice2sch.py from xschem/src/si_cell_a.cir; edit the device list and redraw.} -200 -320 0 0 0.4 0.4 {}
 T {Cell A: NMOS memory MA under regulated cascode MAC (booster holds dA at VDA)} -200 -290 0 0 0.4 0.4 {}
-T {J_A = 32 PMOS units: into S (track), ATEST (route), else the dump. Two 1/2 copies of MA (own cascodes) judge (J_A + x)/2 against J_A/2 +- Iref/8 at CH, CL.} -200 -260 0 0 0.4 0.4 {}
+T {J_A = 36 PMOS units: into S (track), ATEST (route), else the dump. Two 1/2 copies of MA (own cascodes) judge (J_A + x)/2 against J_A/2 +- Iref/8 at CH, CL.} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=S}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=dA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=AVSS}
-T {memory: 5 um fingers at 0.75-2.25 uA/um, Vgs 0.16-0.41 V over corners and signal, so its gate switch works at 1.08 V; 40 um2} 310 -20 0 0 0.18 0.18 {}
+T {memory: 5 um fingers, 0.47-1.22 uA/um at 37.5-97.5 uA; L 0.5 um for gm per gate capacitance at the low end of the span (tau_p), 40 um2 of gate as before} 310 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MAC l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l5 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=VGCP}
@@ -54,7 +54,7 @@ T {unit cascodes} 310 180 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RDA w=0.5u l=118u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 170 0 0 {name=l19 sig_type=std_logic lab=VDA}
 C {lab_pin.sym} 720 230 0 0 {name=l20 sig_type=std_logic lab=AVSS}
-T {about 61 kOhm: VDA 0.19-0.24 V over the corners (0.19 at ss_cold, 0.24 at ss_hot), near MA's Vdsat at 90 uA} 830 180 0 0 0.18 0.18 {}
+T {about 61 kOhm: VDA 0.19-0.25 V over the corners (0.19 at ss_cold, 0.25 at ss_hot): MA's Vds} 830 180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 200 0 0 {name=MBT l=2u w=3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 0 {name=l21 sig_type=std_logic lab=btl}
 C {lab_pin.sym} 1220 200 0 0 {name=l22 sig_type=std_logic lab=VBP}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 740 570 0 0 {name=l49 sig_type=std_logic lab=S}
 C {lab_pin.sym} 700 600 0 0 {name=l50 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 740 630 0 0 {name=l51 sig_type=std_logic lab=nJ}
 C {lab_pin.sym} 740 600 0 0 {name=l52 sig_type=std_logic lab=AVSS}
-T {J_A into S while A tracks; wide: carries 60 uA with Vgs 0.64 V at ss_cold} 830 580 0 0 0.18 0.18 {}
+T {J_A into S while A tracks; wide: carries 67.5 uA with Vgs 0.64 V at ss_cold} 830 580 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 600 0 0 {name=MSJR l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 570 0 0 {name=l53 sig_type=std_logic lab=nJ}
 C {lab_pin.sym} 1220 600 0 0 {name=l54 sig_type=std_logic lab=RA}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 220 1030 0 0 {name=l77 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 180 1000 0 0 {name=l78 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 970 0 0 {name=l79 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 1000 0 0 {name=l80 sig_type=std_logic lab=AVDD}
-T {tail 8 units = 15 uA: the integral path (CF/gm of the pair, about 5 ns) settles NA within the 45 ns phase at ss_hot; a 0.25 uA tail left NA 0.1 V off VLOOP there (doc/failures.md)} 310 980 0 0 0.18 0.18 {}
+T {tail 8 units = 15 uA: integral time CF/gm of the pair 9-13 ns over the corners; 12 or 16 units rang and moved region +1 of the residue gain at ss_hot} 310 980 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=MP1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1030 0 0 {name=l81 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 700 1000 0 0 {name=l82 sig_type=std_logic lab=AIP}
@@ -176,7 +176,7 @@ T {mirror output: AO swings 0.1-0.5 V (A's gate range)} 830 1180 0 0 0.18 0.18 {
 C {sg13g2_pr/cap_cmim.sym} 1240 1200 0 0 {name=KF w=28u l=28u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1240 1170 0 0 {name=l99 sig_type=std_logic lab=AI}
 C {lab_pin.sym} 1240 1230 0 0 {name=l100 sig_type=std_logic lab=AO}
-T {fast path, about 1 pF MIM: k = 0.7 of NA's movement reaches the gate at once} 1350 1180 0 0 0.18 0.18 {}
+T {fast path, 1.06-1.30 pF MIM over the corners: about 0.7 of NA's movement reaches the gates of MA and its copies at once} 1350 1180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1200 0 0 {name=MAI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1170 0 0 {name=l101 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1740 1200 0 0 {name=l102 sig_type=std_logic lab=TA}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 740 1770 0 0 {name=l141 sig_type=std_logic lab=S}
 C {lab_pin.sym} 700 1800 0 0 {name=l142 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 740 1830 0 0 {name=l143 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 740 1800 0 0 {name=l144 sig_type=std_logic lab=AVSS}
-T {track: S to NA, 30-90 uA at Vgs 0.64 V (ss_cold), Ron about 0.2 kOhm} 830 1780 0 0 0.18 0.18 {}
+T {track: S to NA, 37.5-97.5 uA at Vgs 0.64 V (ss_cold), Ron about 0.2 kOhm} 830 1780 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1800 0 0 {name=MSR l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1770 0 0 {name=l145 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1220 1800 0 0 {name=l146 sig_type=std_logic lab=RA}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 740 1970 0 0 {name=l157 sig_type=std_logic lab=dQH}
 C {lab_pin.sym} 700 2000 0 0 {name=l158 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 740 2030 0 0 {name=l159 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 740 2000 0 0 {name=l160 sig_type=std_logic lab=AVSS}
-T {half copy of MA for the high comparator: (J_A + x)/2, 20 um2; gate gQ, its own held node} 830 1980 0 0 0.18 0.18 {}
+T {half copy of MA (same fingers and L) for the high comparator: (J_A + x)/2, 20 um2; gate gQ, its own held node} 830 1980 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2000 0 0 {name=MQHC l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1970 0 0 {name=l161 sig_type=std_logic lab=CH}
 C {lab_pin.sym} 1220 2000 0 0 {name=l162 sig_type=std_logic lab=VGC}

@@ -23,13 +23,13 @@
 .pin CH inout
 .pin CL inout
 # --- memory and cascode
-MA dA gA AVSS AVSS nmos w=80u l=0.5u ng=16 ; memory: 5 um fingers at 0.75-2.25 uA/um, Vgs 0.16-0.41 V over corners and signal, so its gate switch works at 1.08 V; 40 um2
+MA dA gA AVSS AVSS nmos w=80u l=0.5u ng=16 ; memory: 5 um fingers, 0.47-1.22 uA/um at 37.5-97.5 uA; L 0.5 um for gm per gate capacitance at the low end of the span (tau_p), 40 um2 of gate as before
 MAC NA VGCP dA AVSS nmos w=160u l=0.5u ng=16 ; regulated cascode: 10 um fingers in weak inversion, Vds 0.15 V at ff_hot in track; its gate VGC comes from the booster, which holds dA at VDA
 VLPBST VGC VGCP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: booster's loop at MAC's gate
 # --- regulated cascode: booster holds MA's drain dA at VDA in track and in hold, whatever NA meets
 MDA pDA VBP AVDD AVDD pmos w=3u l=2u m=2 ; 2 units = 3.75 uA into RDA
 MDAC VDA VBPC pDA AVDD pmos w=3u l=1u m=2 ; unit cascodes
-RDA VDA AVSS AVSS w=0.5u l=118u ; about 61 kOhm: VDA 0.19-0.24 V over the corners (0.19 at ss_cold, 0.24 at ss_hot), near MA's Vdsat at 90 uA
+RDA VDA AVSS AVSS w=0.5u l=118u ; about 61 kOhm: VDA 0.19-0.25 V over the corners (0.19 at ss_cold, 0.25 at ss_hot): MA's Vds
 MBT btl VBP AVDD AVDD pmos w=3u l=2u m=8 ; booster tail 8 units = 15 uA: VGC recovers within a few ns after NA steps to B's node
 MBP1 b1 VDA btl AVDD pmos w=8u l=0.5u ng=2 ; booster input at VDA (diode side): PMOS, as VDA and dA sit near 0.2 V
 MBP2 VGC dA btl AVDD pmos w=8u l=0.5u ng=2 ; booster input at dA (output side): dA up, VGC down
@@ -38,7 +38,7 @@ MBN2 VGC b1 AVSS AVSS nmos w=4u l=1u ; booster mirror output: VGC 0.3-0.55 V ove
 # --- J_A, steered
 MJA pJ VBP AVDD AVDD pmos w=3u l=2u m=36 ; J_A = 36 units x 1.875 uA = 67.5 uA = 2.25 Iref: A's current never falls below 1.25 Iref (design review R22)
 MJAC nJ VBPC pJ AVDD pmos w=3u l=1u m=36 ; unit cascodes: nJ sits at VLOOP in every phase (S, ATEST or the dump)
-MSJ S TA nJ AVSS nmos w=32u l=0.13u ng=4 ; J_A into S while A tracks; wide: carries 60 uA with Vgs 0.64 V at ss_cold
+MSJ S TA nJ AVSS nmos w=32u l=0.13u ng=4 ; J_A into S while A tracks; wide: carries 67.5 uA with Vgs 0.64 V at ss_cold
 MSJR nJ RA ATEST AVSS nmos w=16u l=0.13u ng=2 ; J_A to ATEST while A is routed: the pin then carries the net x
 MSJD nJ jdm DUMP AVSS nmos w=32u l=0.13u ng=4 ; J_A to the dump otherwise
 MJNPA jdm TA njs AVDD pmos w=2u l=0.13u ; jdm = NOT(TA OR RA), pull-up stack (input next to the output)
@@ -46,13 +46,13 @@ MJNPB njs RA AVDD AVDD pmos w=2u l=0.13u ; pull-up stack, top
 MJNNA jdm TA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by TA
 MJNNB jdm RA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by RA
 # --- amplifier: PMOS pair at VLOOP, NMOS mirror; NA on the mirror's diode side (non-inverting to the gate)
-MT tl VBP AVDD AVDD pmos w=3u l=2u m=8 ; tail 8 units = 15 uA: the integral path (CF/gm of the pair, about 5 ns) settles NA within the 45 ns phase at ss_hot; a 0.25 uA tail left NA 0.1 V off VLOOP there (doc/failures.md)
+MT tl VBP AVDD AVDD pmos w=3u l=2u m=8 ; tail 8 units = 15 uA: integral time CF/gm of the pair 9-13 ns over the corners; 12 or 16 units rang and moved region +1 of the residue gain at ss_hot
 MP1 m1 AIP tl AVDD pmos w=10u l=0.5u ng=2 ; input (NA while tracking): weak inversion, Vsg near 0.45 V leaves the tail 0.2 V at 1.08 V
 VLPAMP AI AIP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: amplifier's loop at MP1's gate
 MP2 AO VLOOP tl AVDD pmos w=10u l=0.5u ng=2 ; reference input at VLOOP
 MN1 m1 m1 AVSS AVSS nmos w=2u l=2u ; mirror diode
 MN2 AO m1 AVSS AVSS nmos w=2u l=2u ; mirror output: AO swings 0.1-0.5 V (A's gate range)
-KF AI AO w=28u l=28u ; fast path, about 1 pF MIM: k = 0.7 of NA's movement reaches the gate at once
+KF AI AO w=28u l=28u ; fast path, 1.06-1.30 pF MIM over the corners: about 0.7 of NA's movement reaches the gates of MA and its copies at once
 MAI NA TA AI AVSS nmos w=4u l=0.13u ; amplifier input on NA while tracking
 MAV VLOOP tab AI AVSS nmos w=4u l=0.13u ; amplifier input parked on VLOOP otherwise
 MITP tab TA AVDD AVDD pmos w=1u l=0.13u ; tab = NOT TA
@@ -65,12 +65,12 @@ MSGQD gQ tagb gQ AVSS nmos w=1u l=0.13u ; half-size dummy of MSGQ, opposite phas
 MIGP tagb TAG AVDD AVDD pmos w=1u l=0.13u ; tagb = NOT TAG, local so the dummy switches with the switch
 MIGN tagb TAG AVSS AVSS nmos w=0.5u l=0.13u ; tagb = NOT TAG, N side
 # --- signal switches
-MST S TA NA AVSS nmos w=32u l=0.13u ng=4 ; track: S to NA, 30-90 uA at Vgs 0.64 V (ss_cold), Ron about 0.2 kOhm
+MST S TA NA AVSS nmos w=32u l=0.13u ng=4 ; track: S to NA, 37.5-97.5 uA at Vgs 0.64 V (ss_cold), Ron about 0.2 kOhm
 MSR NA RA ATEST AVSS nmos w=16u l=0.13u ng=2 ; test mode: A's held current to ATEST (held at VLOOP by the tester)
 MSD NA ADMP DUMP AVSS nmos w=16u l=0.13u ng=2 ; idle: held current to the dump, so NA never floats
 MSP S SPK DUMP AVSS nmos w=8u l=0.13u ; S parked at the dump while A does not track
 # --- half copies of MA for the comparators, each under a half cascode; their drains at dA's potential
-MQH dQH gQ AVSS AVSS nmos w=40u l=0.5u ng=8 ; half copy of MA for the high comparator: (J_A + x)/2, 20 um2; gate gQ, its own held node
+MQH dQH gQ AVSS AVSS nmos w=40u l=0.5u ng=8 ; half copy of MA (same fingers and L) for the high comparator: (J_A + x)/2, 20 um2; gate gQ, its own held node
 MQHC CH VGC dQH AVSS nmos w=80u l=0.5u ng=8 ; half of MAC on VGC: dQH near dA's potential
 MQL dQL gQ AVSS AVSS nmos w=40u l=0.5u ng=8 ; half copy of MA for the low comparator, gate gQ
 MQLC CL VGC dQL AVSS nmos w=80u l=0.5u ng=8 ; half of MAC on VGC
