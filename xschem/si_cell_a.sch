@@ -201,25 +201,25 @@ C {lab_pin.sym} 1220 1400 0 0 {name=l114 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 1260 1430 0 0 {name=l115 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1260 1400 0 0 {name=l116 sig_type=std_logic lab=AVSS}
 T {tab = NOT TA, N side} 1350 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1400 0 0 {name=MSG l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1400 0 0 {name=MSG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1370 0 0 {name=l117 sig_type=std_logic lab=AO}
 C {lab_pin.sym} 1740 1400 0 0 {name=l118 sig_type=std_logic lab=TAG}
 C {lab_pin.sym} 1780 1430 0 0 {name=l119 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 1780 1400 0 0 {name=l120 sig_type=std_logic lab=AVSS}
-T {gate switch: small for little charge (2 um left region -1 of the residue gain at 2.015 at ss_cold); Ron a few kOhm against MA's 0.19 pF of gate} 1870 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MSGD l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate switch: small for little charge; 1.5 um (0.75 um dummy) moved region -1 of the residue gain at ss_cold inside its limit but region 0 at ss_hot out (2.020)} 1870 1380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MSGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l121 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 180 1600 0 0 {name=l122 sig_type=std_logic lab=tagb}
 C {lab_pin.sym} 220 1630 0 0 {name=l123 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 220 1600 0 0 {name=l124 sig_type=std_logic lab=AVSS}
 T {half-size dummy, shorted, on the opposite phase: takes back the channel charge} 310 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MSGQ l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MSGQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1570 0 0 {name=l125 sig_type=std_logic lab=AO}
 C {lab_pin.sym} 700 1600 0 0 {name=l126 sig_type=std_logic lab=TAG}
 C {lab_pin.sym} 740 1630 0 0 {name=l127 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 740 1600 0 0 {name=l128 sig_type=std_logic lab=AVSS}
 T {the half copies' own gate switch, MSG's size: gQ tracks AO with gA and is held apart from it, so the comparators' swings on CH, CL never reach MA's held gate} 830 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1600 0 0 {name=MSGQD l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1600 0 0 {name=MSGQD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1570 0 0 {name=l129 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 1220 1600 0 0 {name=l130 sig_type=std_logic lab=tagb}
 C {lab_pin.sym} 1260 1630 0 0 {name=l131 sig_type=std_logic lab=gQ}

@@ -58,10 +58,10 @@ MAV VLOOP tab AI AVSS nmos w=4u l=0.13u ; amplifier input parked on VLOOP otherw
 MITP tab TA AVDD AVDD pmos w=1u l=0.13u ; tab = NOT TA
 MITN tab TA AVSS AVSS nmos w=0.5u l=0.13u ; tab = NOT TA, N side
 # --- gate switch with half-size dummy on the opposite phase
-MSG AO TAG gA AVSS nmos w=1.5u l=0.13u ; gate switch: small for little charge (2 um left region -1 of the residue gain at 2.015 at ss_cold); Ron a few kOhm against MA's 0.19 pF of gate
-MSGD gA tagb gA AVSS nmos w=0.75u l=0.13u ; half-size dummy, shorted, on the opposite phase: takes back the channel charge
-MSGQ AO TAG gQ AVSS nmos w=1.5u l=0.13u ; the half copies' own gate switch, MSG's size: gQ tracks AO with gA and is held apart from it, so the comparators' swings on CH, CL never reach MA's held gate
-MSGQD gQ tagb gQ AVSS nmos w=0.75u l=0.13u ; half-size dummy of MSGQ, opposite phase
+MSG AO TAG gA AVSS nmos w=2u l=0.13u ; gate switch: small for little charge; 1.5 um (0.75 um dummy) moved region -1 of the residue gain at ss_cold inside its limit but region 0 at ss_hot out (2.020)
+MSGD gA tagb gA AVSS nmos w=1u l=0.13u ; half-size dummy, shorted, on the opposite phase: takes back the channel charge
+MSGQ AO TAG gQ AVSS nmos w=2u l=0.13u ; the half copies' own gate switch, MSG's size: gQ tracks AO with gA and is held apart from it, so the comparators' swings on CH, CL never reach MA's held gate
+MSGQD gQ tagb gQ AVSS nmos w=1u l=0.13u ; half-size dummy of MSGQ, opposite phase
 MIGP tagb TAG AVDD AVDD pmos w=1u l=0.13u ; tagb = NOT TAG, local so the dummy switches with the switch
 MIGN tagb TAG AVSS AVSS nmos w=0.5u l=0.13u ; tagb = NOT TAG, N side
 # --- signal switches
