@@ -23,12 +23,12 @@ C {ipin.sym} -200 480 0 0 {name=p13 lab=VBP}
 C {ipin.sym} -200 520 0 0 {name=p14 lab=VBPC}
 C {iopin.sym} -200 560 0 0 {name=p15 lab=CH}
 C {iopin.sym} -200 600 0 0 {name=p16 lab=CL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MA l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=dA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=AVSS}
-T {memory: 5 um fingers, 0.47-1.22 uA/um at 37.5-97.5 uA; L 0.5 um for gm per gate capacitance at the low end of the span (tau_p), 40 um2 of gate as before} 310 -20 0 0 0.18 0.18 {}
+T {memory: 5 um fingers at 0.94-2.44 uA/um (37.5-97.5 uA), 40 um2; L 0.5 um (80/0.5 um) cut tau_p but widened the copies' threshold spread (design notes)} 310 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MAC l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l5 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=VGCP}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 220 1030 0 0 {name=l77 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 180 1000 0 0 {name=l78 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 970 0 0 {name=l79 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 1000 0 0 {name=l80 sig_type=std_logic lab=AVDD}
-T {tail 8 units = 15 uA: integral time CF/gm of the pair 9-13 ns over the corners; 12 or 16 units rang and moved region +1 of the residue gain at ss_hot} 310 980 0 0 0.18 0.18 {}
+T {tail 8 units = 15 uA: the integral path, CF over the pair's gm; 12 or 16 units moved region +1 of the residue gain at ss_hot to 1.92 or 1.77 (MA at L = 0.5 um)} 310 980 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=MP1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1030 0 0 {name=l81 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 700 1000 0 0 {name=l82 sig_type=std_logic lab=AIP}
@@ -173,10 +173,10 @@ C {lab_pin.sym} 700 1200 0 0 {name=l96 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 740 1230 0 0 {name=l97 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 740 1200 0 0 {name=l98 sig_type=std_logic lab=AVSS}
 T {mirror output: AO swings 0.1-0.5 V (A's gate range)} 830 1180 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 1200 0 0 {name=KF w=28u l=28u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1240 1200 0 0 {name=KF w=26u l=26u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1240 1170 0 0 {name=l99 sig_type=std_logic lab=AI}
 C {lab_pin.sym} 1240 1230 0 0 {name=l100 sig_type=std_logic lab=AO}
-T {fast path, 1.06-1.30 pF MIM over the corners: about 0.7 of NA's movement reaches the gates of MA and its copies at once} 1350 1180 0 0 0.18 0.18 {}
+T {fast path, about 1 pF MIM: about 0.7 of NA's movement reaches the gates of MA and its copies at once} 1350 1180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1200 0 0 {name=MAI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1170 0 0 {name=l101 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1740 1200 0 0 {name=l102 sig_type=std_logic lab=TA}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1780 1370 0 0 {name=l117 sig_type=std_logic lab=AO}
 C {lab_pin.sym} 1740 1400 0 0 {name=l118 sig_type=std_logic lab=TAG}
 C {lab_pin.sym} 1780 1430 0 0 {name=l119 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 1780 1400 0 0 {name=l120 sig_type=std_logic lab=AVSS}
-T {gate switch: small for little charge; 1.5 um (0.75 um dummy) moved region -1 of the residue gain at ss_cold inside its limit but region 0 at ss_hot out (2.020)} 1870 1380 0 0 0.18 0.18 {}
+T {gate switch: small for little charge; 1.5 um (0.75 um dummy) moved region 0 of the residue gain at ss_hot to 2.020 (MA at L = 0.5 um)} 1870 1380 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MSGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l121 sig_type=std_logic lab=gA}
 C {lab_pin.sym} 180 1600 0 0 {name=l122 sig_type=std_logic lab=tagb}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 180 2000 0 0 {name=l154 sig_type=std_logic lab=SPK}
 C {lab_pin.sym} 220 2030 0 0 {name=l155 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 220 2000 0 0 {name=l156 sig_type=std_logic lab=AVSS}
 T {S parked at the dump while A does not track} 310 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2000 0 0 {name=MQH l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2000 0 0 {name=MQH l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1970 0 0 {name=l157 sig_type=std_logic lab=dQH}
 C {lab_pin.sym} 700 2000 0 0 {name=l158 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 740 2030 0 0 {name=l159 sig_type=std_logic lab=AVSS}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1220 2000 0 0 {name=l162 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 1260 2030 0 0 {name=l163 sig_type=std_logic lab=dQH}
 C {lab_pin.sym} 1260 2000 0 0 {name=l164 sig_type=std_logic lab=AVSS}
 T {half of MAC on VGC: dQH near dA's potential} 1350 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2000 0 0 {name=MQL l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2000 0 0 {name=MQL l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1970 0 0 {name=l165 sig_type=std_logic lab=dQL}
 C {lab_pin.sym} 1740 2000 0 0 {name=l166 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 1780 2030 0 0 {name=l167 sig_type=std_logic lab=AVSS}

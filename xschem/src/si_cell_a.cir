@@ -23,7 +23,7 @@
 .pin CH inout
 .pin CL inout
 # --- memory and cascode
-MA dA gA AVSS AVSS nmos w=80u l=0.5u ng=16 ; memory: 5 um fingers, 0.47-1.22 uA/um at 37.5-97.5 uA; L 0.5 um for gm per gate capacitance at the low end of the span (tau_p), 40 um2 of gate as before
+MA dA gA AVSS AVSS nmos w=40u l=1u ng=8 ; memory: 5 um fingers at 0.94-2.44 uA/um (37.5-97.5 uA), 40 um2; L 0.5 um (80/0.5 um) cut tau_p but widened the copies' threshold spread (design notes)
 MAC NA VGCP dA AVSS nmos w=160u l=0.5u ng=16 ; regulated cascode: 10 um fingers in weak inversion, Vds 0.15 V at ff_hot in track; its gate VGC comes from the booster, which holds dA at VDA
 VLPBST VGC VGCP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: booster's loop at MAC's gate
 # --- regulated cascode: booster holds MA's drain dA at VDA in track and in hold, whatever NA meets
@@ -46,19 +46,19 @@ MJNPB njs RA AVDD AVDD pmos w=2u l=0.13u ; pull-up stack, top
 MJNNA jdm TA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by TA
 MJNNB jdm RA AVSS AVSS nmos w=0.5u l=0.13u ; pull-down by RA
 # --- amplifier: PMOS pair at VLOOP, NMOS mirror; NA on the mirror's diode side (non-inverting to the gate)
-MT tl VBP AVDD AVDD pmos w=3u l=2u m=8 ; tail 8 units = 15 uA: integral time CF/gm of the pair 9-13 ns over the corners; 12 or 16 units rang and moved region +1 of the residue gain at ss_hot
+MT tl VBP AVDD AVDD pmos w=3u l=2u m=8 ; tail 8 units = 15 uA: the integral path, CF over the pair's gm; 12 or 16 units moved region +1 of the residue gain at ss_hot to 1.92 or 1.77 (MA at L = 0.5 um)
 MP1 m1 AIP tl AVDD pmos w=10u l=0.5u ng=2 ; input (NA while tracking): weak inversion, Vsg near 0.45 V leaves the tail 0.2 V at 1.08 V
 VLPAMP AI AIP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: amplifier's loop at MP1's gate
 MP2 AO VLOOP tl AVDD pmos w=10u l=0.5u ng=2 ; reference input at VLOOP
 MN1 m1 m1 AVSS AVSS nmos w=2u l=2u ; mirror diode
 MN2 AO m1 AVSS AVSS nmos w=2u l=2u ; mirror output: AO swings 0.1-0.5 V (A's gate range)
-KF AI AO w=28u l=28u ; fast path, 1.06-1.30 pF MIM over the corners: about 0.7 of NA's movement reaches the gates of MA and its copies at once
+KF AI AO w=26u l=26u ; fast path, about 1 pF MIM: about 0.7 of NA's movement reaches the gates of MA and its copies at once
 MAI NA TA AI AVSS nmos w=4u l=0.13u ; amplifier input on NA while tracking
 MAV VLOOP tab AI AVSS nmos w=4u l=0.13u ; amplifier input parked on VLOOP otherwise
 MITP tab TA AVDD AVDD pmos w=1u l=0.13u ; tab = NOT TA
 MITN tab TA AVSS AVSS nmos w=0.5u l=0.13u ; tab = NOT TA, N side
 # --- gate switch with half-size dummy on the opposite phase
-MSG AO TAG gA AVSS nmos w=2u l=0.13u ; gate switch: small for little charge; 1.5 um (0.75 um dummy) moved region -1 of the residue gain at ss_cold inside its limit but region 0 at ss_hot out (2.020)
+MSG AO TAG gA AVSS nmos w=2u l=0.13u ; gate switch: small for little charge; 1.5 um (0.75 um dummy) moved region 0 of the residue gain at ss_hot to 2.020 (MA at L = 0.5 um)
 MSGD gA tagb gA AVSS nmos w=1u l=0.13u ; half-size dummy, shorted, on the opposite phase: takes back the channel charge
 MSGQ AO TAG gQ AVSS nmos w=2u l=0.13u ; the half copies' own gate switch, MSG's size: gQ tracks AO with gA and is held apart from it, so the comparators' swings on CH, CL never reach MA's held gate
 MSGQD gQ tagb gQ AVSS nmos w=1u l=0.13u ; half-size dummy of MSGQ, opposite phase
@@ -70,9 +70,9 @@ MSR NA RA ATEST AVSS nmos w=16u l=0.13u ng=2 ; test mode: A's held current to AT
 MSD NA ADMP DUMP AVSS nmos w=16u l=0.13u ng=2 ; idle: held current to the dump, so NA never floats
 MSP S SPK DUMP AVSS nmos w=8u l=0.13u ; S parked at the dump while A does not track
 # --- half copies of MA for the comparators, each under a half cascode; their drains at dA's potential
-MQH dQH gQ AVSS AVSS nmos w=40u l=0.5u ng=8 ; half copy of MA (same fingers and L) for the high comparator: (J_A + x)/2, 20 um2; gate gQ, its own held node
+MQH dQH gQ AVSS AVSS nmos w=20u l=1u ng=4 ; half copy of MA (same fingers and L) for the high comparator: (J_A + x)/2, 20 um2; gate gQ, its own held node
 MQHC CH VGC dQH AVSS nmos w=80u l=0.5u ng=8 ; half of MAC on VGC: dQH near dA's potential
-MQL dQL gQ AVSS AVSS nmos w=40u l=0.5u ng=8 ; half copy of MA for the low comparator, gate gQ
+MQL dQL gQ AVSS AVSS nmos w=20u l=1u ng=4 ; half copy of MA for the low comparator, gate gQ
 MQLC CL VGC dQL AVSS nmos w=80u l=0.5u ng=8 ; half of MAC on VGC
 MRH pRH VBP AVDD AVDD pmos w=3u l=2u m=20 ; high reference J_A/2 + Iref/8 = 20 units = 37.5 uA: CH falls when x > +Iref/4
 MRHC CH VBPC pRH AVDD pmos w=3u l=1u m=20 ; unit cascodes
