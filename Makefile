@@ -88,24 +88,5 @@ test: setup
 signoff: setup
 	signoff run signoff/espra.toml
 
-# --- block decks (benches/blocks/, outside CI): each deck at each corner, one ngspice at a time, in
-# build/blocks/CORNER/ with its corner.spice (one line: the corner's section of corners.lib) and the
-# kit's .spiceinit; the deck's figures go to build/blocks/CORNER/DECK.log.
-#   make blocks BLOCKS="cell_a_step cell_a_loop" CORNERS="ss_hot ss_cold"
-BLOCKS ?= $(basename $(notdir $(wildcard benches/blocks/*.spice)))
-CORNERS ?= tt ss_cold ss_hot ff_hot
-blocks: netlists
-	@for c in $(CORNERS); do \
-	  d=build/blocks/$$c; mkdir -p $$d; \
-	  echo ".lib $(CURDIR)/benches/blocks/corners.lib $$c" > $$d/corner.spice; \
-	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$d/.spiceinit; \
-	  for b in $(BLOCKS); do \
-	    echo "== $$b $$c"; \
-	    ( cd $$d && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/benches/blocks/$$b.spice \
-	        > $$b.log 2>&1 ) || { tail -20 $$d/$$b.log; exit 1; }; \
-	    grep -E '^[a-z_0-9]+ = ' $$d/$$b.log; \
-	  done; \
-	done
-
 clean:
 	rm -rf build
