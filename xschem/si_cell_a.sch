@@ -219,12 +219,12 @@ C {lab_pin.sym} 700 1600 0 0 {name=l126 sig_type=std_logic lab=TAG}
 C {lab_pin.sym} 740 1630 0 0 {name=l127 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 740 1600 0 0 {name=l128 sig_type=std_logic lab=AVSS}
 T {the half copies' own gate switch, MSG's size: gQ tracks AO with gA and is held apart from it, so the comparators' swings on CH, CL never reach MA's held gate} 830 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1600 0 0 {name=MSGQD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1600 0 0 {name=MSGQD l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1570 0 0 {name=l129 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 1220 1600 0 0 {name=l130 sig_type=std_logic lab=tagb}
 C {lab_pin.sym} 1260 1630 0 0 {name=l131 sig_type=std_logic lab=gQ}
 C {lab_pin.sym} 1260 1600 0 0 {name=l132 sig_type=std_logic lab=AVSS}
-T {half-size dummy of MSGQ, opposite phase} 1350 1580 0 0 0.18 0.18 {}
+T {dummy of MSGQ on the opposite phase, 1.25 um (not half size): takes back the charge that MSGQ leaves on gQ, so the half copies hold what they tracked and both thresholds sit at +-Iref/4 in held terms at tt (design notes)} 1350 1580 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1600 0 0 {name=MIGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1630 0 0 {name=l133 sig_type=std_logic lab=tagb}
 C {lab_pin.sym} 1740 1600 0 0 {name=l134 sig_type=std_logic lab=TAG}

@@ -61,7 +61,7 @@ MITN tab TA AVSS AVSS nmos w=0.5u l=0.13u ; tab = NOT TA, N side
 MSG AO TAG gA AVSS nmos w=2u l=0.13u ; gate switch: small for little charge; 1.5 um (0.75 um dummy) moved region 0 of the residue gain at ss_hot to 2.020 (MA at L = 0.5 um)
 MSGD gA tagb gA AVSS nmos w=1u l=0.13u ; half-size dummy, shorted, on the opposite phase: takes back the channel charge
 MSGQ AO TAG gQ AVSS nmos w=2u l=0.13u ; the half copies' own gate switch, MSG's size: gQ tracks AO with gA and is held apart from it, so the comparators' swings on CH, CL never reach MA's held gate
-MSGQD gQ tagb gQ AVSS nmos w=1u l=0.13u ; half-size dummy of MSGQ, opposite phase
+MSGQD gQ tagb gQ AVSS nmos w=1.25u l=0.13u ; dummy of MSGQ on the opposite phase, 1.25 um (not half size): takes back the charge that MSGQ leaves on gQ, so the half copies hold what they tracked and both thresholds sit at +-Iref/4 in held terms at tt (design notes)
 MIGP tagb TAG AVDD AVDD pmos w=1u l=0.13u ; tagb = NOT TAG, local so the dummy switches with the switch
 MIGN tagb TAG AVSS AVSS nmos w=0.5u l=0.13u ; tagb = NOT TAG, N side
 # --- signal switches
