@@ -119,4 +119,32 @@ The smallest latch window, 1.99 ns at ff_hot, bounds the controller's clock-to-o
 
 ## 8. Cell B and the copy group
 
-@CELLB
+MB, MC1, MC2: PMOS 80/1.2 um (96 um2 each), B carries A's held J_A + x = 37.5-97.5 uA.
+
+The x2 ratio's matching, block deck `copy_sensitivity` (B tracking an ideal sink; each of the
+kit's mismatch parameters moved on MB, MC1, MC2 in turn; regions -1 / 0 / +1 at the residue
+bench's tt levels):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| gm/I of MB at 37.5 / 67.5 / 97.5 uA (1/V) | 13.9 / 11.1 / 9.5 | - |
+| region gain per mV on MB (%) | +0.77 / +0.65 / +0.58 | - |
+| region gain per mV on one copy (%) | -0.39 / -0.33 / -0.29 | - |
+| predicted sigma of the region gain (%) | 0.282 / 0.259 / 0.246 | 0.302 / 0.276 / 0.259 |
+| of which threshold, L, beta, W (%) | 0.21-0.16, 0.18, 0.04, 0.01 | 0.24-0.18, 0.18, -, - |
+
+The kit draws L once a device (2 nm sigma), so the L term does not fall with area: 0.15 % needs L
+near 2.4 um, which B cannot settle (design failure notes, "The copy ratio's closing left out the
+kit's L mismatch"). The row `residue_gain_mismatch` stays pending.
+
+Settling, block deck `cell_b_settle` (the clock generator at 10 MHz, A's held current an ideal
+37.5 <-> 97.5 uA step; the copies' current at the end of B's track against its third track):
++0.044 % (step up) and +0.100 % (step down) at ss_hot, -0.027 % and 0.000 % at ff_hot. B's loop
+rings (about 17 ns) after a step down at ss_hot (failure notes).
+
+Room beyond saturation (mV), block deck `cell_b_headroom`, at 37.5 / 97.5 uA: MB 123 / 84
+(ss_hot), 90 / 62 (ff_hot); MBC, inside the diode loop, -26 / +34 (ss_hot), -94 / -41 (ff_hot),
+5 / 51 (tt); the follower's bias MFS 60 / -2.4 (ss_cold), 111 / 25 (ss_hot). The plan's 50 mV is
+not met by MBC and MFS (pending `headroom`).
+
+Figures: runs of these decks on cell B as committed (commit 58c5287).

@@ -457,3 +457,32 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   clocks; five steps a threshold plus the calibration level as a sixth. 2.25 CPU-minutes at tt, the
   same figures within 0.25 % of Iref (high +5.02 / +4.97 %, low +4.96 / +5.20 %, new / old deck).
   The two calibrations agree within 5 nA.
+
+## The copy ratio's closing left out the kit's L mismatch (design review R23)
+- Seen: the 30-sample run spread the region gains by 0.37 / 0.29 / 0.23 % of 2 (regions -1, 0, +1),
+  where cell B's closing had written 0.16 %.
+- Cause: the kit's mismatch draws L once a device with 2 nm sigma, whatever its area: at L = 1.2 um
+  that alone gives 0.18 % of region gain, as much as the threshold term. Block deck
+  `copy_sensitivity` (tt; delvto +1 mV, factuo +1 %, L and W steps on MB, MC1, MC2 in turn, scaled
+  back) predicts 0.28 / 0.26 / 0.25 % (Vt 0.21 / 0.18 / 0.16, L 0.18, beta 0.04, W 0.01), against
+  the run's 0.37 / 0.29 / 0.23: regions 0 and +1 agree, region -1 carries cell A's settling as well.
+- Fix: none that settles. Attempt 1 (MB, MC1, MC2 at 80/2.4 um, 192 um2 each): 0.148 / 0.136 /
+  0.129 % predicted, but B left 2.15 % after a step down at ss_hot (block deck `cell_b_settle`; the
+  gate's own time constant, about 10 ns against 4.5: 2.16 % with an ideal follower too). A point
+  at 80/1.5 um with a 30 uA follower: 0.233 / 0.220 / 0.200 %, 0.079 % left at ss_hot. The L term
+  needs L near 2.4 um, which B cannot settle at J_A = 67.5 uA within its phase: it needs more
+  current in B at the low end or a longer phase for B, an architecture decision. Pending
+  (`residue_gain_mismatch`).
+
+## Cell B's loop rings after a full-span step
+- Seen (block deck `cell_b_settle`, ss_hot): about 1.4 % swings with a period near 17 ns after
+  A's held current steps from 97.5 to 37.5 uA, 0.10 % left at the end of B's track (the budget
+  of revision 3 is 0.1 %); ff_hot 0.03 %.
+- Cause: the lag of the cascode follower MF with the load on dB: with an ideal follower 0.008 % is
+  left.
+- Fix tried (attempt 2): cascodes at 40/0.3 um settled it (0.014 / 0.038 % at ss_hot) but moved the
+  region gains up by 0.3 % at tt and 0.7 % at ff_hot (the short cascodes' output resistance while S
+  moves), the residue bench's operating point failed at ss_cold, and MB's room fell to 36 mV at
+  ff_hot: dropped. Other points (the follower at 30 uA, cascodes 60/0.5 or 80/0.3 um, 0.5 or 1 pF
+  from gB to VCC) left 0.07-0.13 %. Not tried: a follower of MBC's own, so the memory's cascode gate
+  no longer shares MF with the copies'.
