@@ -129,34 +129,34 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - ``.ci/run``'s CPU minutes (README)
    * - R22 Cell A cannot settle after a full-span step at the low end of the span
      - high
-     - @R22
-     - ``residue_gain`` at every corner, ``loop_stability``, block deck ``cell_a_step``: @R22S
+     - J_A raised to 2.25 Iref (36 units), its references and the 2 J sink with it; three recorded attempts at MA, the fast-path capacitor, the tail and the gate switches (design failure notes, "Cell A's re-closing"): the one that met the row at ss_hot and tt widened the thresholds' spread past their limit and was not kept
+     - ``residue_gain`` at every corner, ``loop_stability``, block deck ``cell_a_step``: met at tt, ss_cold and ff_hot, missed in region -1 at ss_hot (1.976; pending ``residue_gain``); ``loop_stability`` met; the step deck's targets missed (design notes, section 7)
    * - R23 The copy ratio's mismatch was closed with half the weak-inversion sensitivity
      - high
-     - @R23
-     - ``residue_gain_mismatch`` (30 samples); block deck ``copy_sensitivity``: @R23S
+     - none kept: the kit's L mismatch (2 nm a device, whatever its area) gives 0.18 % alone at L = 1.2 um; twice the gate area at L = 2.4 um meets 0.15 % but cell B does not settle in its phase (design failure notes, "The copy ratio's closing left out the kit's L mismatch"); an architecture decision (more current in B at the low end, or a longer phase)
+     - ``residue_gain_mismatch`` (30 samples); block deck ``copy_sensitivity``: missed (pending): the deck predicts 0.28 / 0.26 / 0.25 % at tt
    * - R24 The tester bench ran DVDD at 1.2 V at every corner, at too coarse a tolerance
      - high
      - corner parameters from the signoff header alone (the shared conditions no longer define
        vdd, dvdd or fclk); the bench prints ``dvdd_v``; its gain frames at reltol 1e-4, chosen by
        the tolerance study (design failure notes, "The tester's tolerance")
-     - ``tester_gain`` at every corner: @R24S
+     - ``tester_gain`` at every corner: missed at ss_hot (pending ``tester_gain``); the tolerance study in the failure notes
    * - R25 The thresholds were corrected by a hold shift from another frame
      - high
      - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
        (``clkgen``'s drives, B tracking, one clock a level, the held current calibrated by a
        feedback clock per threshold)
-     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): @R25S
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): @THR
    * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
      - high
      - the gm's output device kept saturated over S's real range (front end's issue); R22 cuts
        S's dip
-     - ``gm``, ``levels_16`` at every corner: @R26S
+     - ``gm``, ``levels_16`` at every corner: ``levels_16`` pending at ff_hot with R26's cause (the gm's output), the front end's issue
    * - R27 Stability and start-up were not locked
      - high
      - rows ``loop_stability``, ``bias_startup``, ``levels_16_tt`` in the lock; the ``stability``
        deck (double injection at each loop's probe) and the ``startup`` deck (from zero)
-     - ``loop_stability``, ``bias_startup``, ``levels_16_tt``: @R27S
+     - ``loop_stability``, ``bias_startup``, ``levels_16_tt``: met at every corner: least margin 52.6-57.4 degrees, start-up 2.03-2.93 us (sign-off runs of the benches); the first circuit fault (cell A's fast-path capacitor at half its side) fails ``loop_stability`` (17.8 degrees at tt)
    * - R28 Figures that no committed run makes
      - low
      - leaves keep their banner and the reason beside each device; closing numbers and loop
@@ -166,7 +166,7 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
    * - R29 Offsets, the converter's gain and a long run, from a transfer at four corners
      - high
      - VREF from the loop's units, the loop's offset traced (front end's issue)
-     - ``span_margin`` (pending), ``levels_16`` at ff_hot: @R29S
+     - ``span_margin`` (pending), ``levels_16`` at ff_hot: not built yet (front end's issue); the thresholds' common offset was the half copies' hold step (R25's row), A's own hold step is left with the loop's offset
    * - Second review, case 1: near-Nyquist SNDR at ss_hot, and a distortion term the model lacks
      - medium
      - none yet: no in-loop noise figure and no model (next issues)

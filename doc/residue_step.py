@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Draw doc/residue_step.png: one residue step of the loop at ss_cold and ss_hot (generator of that plot).
+"""Draw doc/residue_step.png: residue steps of the loop at ss_cold and ss_hot (generator of that plot).
 
     python3 doc/residue_step.py build/signoff/espra.sim.residue/spec/residue
 
 takes the residue bench's deck of each corner as signoff wrote it (RUN/CORNER/run.sp with its
 cells.spice), runs it again in a scratch folder with its measurements replaced by a waveform dump,
-and plots level 4 of the bench (input +0.5 of the span end, d0 = +1): clock 0 (the gm's current into
-S, cell A tracking it) and clock 1 (cell B's copies and the reference into S while A tracks the
-residue): the current into S from each source, cell A's gate, and the switch drives.
+and plots three clocks: level 0's feedback clock (the residue of -0.95 of the span end, a full-span
+step at S), then level 1 (input -0.5 of the span end, d0 = -1: region -1) in its clock 0 (the gm's
+current into S, cell A tracking it) and clock 1 (cell B's copies and the reference into S while A
+tracks the residue): the current into S from each source, S's potential against VLOOP (its dip and
+recovery), cell A's gate, and the switch drives.
 """
 import os
 import re
@@ -22,8 +24,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 VECS = ["i(v.xana.xcore.vsense_in)", "i(v.xana.xcore.vsense_cp)", "i(v.xana.xcore.vsense_ref)",
-        "v(xana.xcore.xa.ga)", "v(xana.smp)", "v(xana.tag)", "v(xana.ta)", "v(xana.fbs)"]
-LEVEL = 4            # the bench's level index: +0.5 of vfs, d0 = +1
+        "v(xana.xcore.xa.ga)", "v(xana.smp)", "v(xana.tag)", "v(xana.ta)", "v(xana.fbs)",
+        "v(xana.xcore.s)", "v(VLOOP)"]
+LEVEL = 1            # the bench's level index: -0.5 of vfs, d0 = -1 (region -1), after level 0's clock 1
 
 
 def run(src: Path, work: Path) -> np.ndarray:
@@ -43,16 +46,19 @@ def run(src: Path, work: Path) -> np.ndarray:
 
 
 def main(runs: Path):
-    fig, axes = plt.subplots(3, 2, figsize=(8, 6), sharex=True)
+    fig, axes = plt.subplots(4, 2, figsize=(8, 7.5), sharex=True)
     for col, corner in enumerate(("ss_cold", "ss_hot")):
         with tempfile.TemporaryDirectory() as tmp:
             d = run(runs / corner, Path(tmp))
         tclk = 1e-7
         toff = float(re.search(r"(?m)^\.param toff=\{(\d+)\*tclk\}", (runs / corner / "run.sp").read_text()).group(1))
         t0 = (toff + 2 * LEVEL) * tclk
-        m = (d[:, 0] >= t0) & (d[:, 0] <= t0 + 2 * tclk)
+        m = (d[:, 0] >= t0 - tclk) & (d[:, 0] <= t0 + 2 * tclk)
         t = (d[m, 0] - t0) * 1e9
-        a, b, c = axes[:, col]
+        a, s_ax, b, c = axes[:, col]
+        s_ax.plot(t, (d[m, 9] - d[m, 10]) * 1e3, color="C3")
+        s_ax.set_ylim(-80, 40)
+        s_ax.grid(True, alpha=0.3)
         a.plot(t, d[m, 1] * 1e6, label="gm")
         a.plot(t, d[m, 2] * 1e6, label="copies")
         a.plot(t, d[m, 3] * 1e6, label="reference")
@@ -61,13 +67,15 @@ def main(runs: Path):
         for k, name in enumerate(("SMP", "TAG", "TA", "FB")):
             c.plot(t, d[m, 5 + k] + 1.5 * k, label=name)
         a.grid(True, alpha=0.3); b.grid(True, alpha=0.3); c.grid(True, alpha=0.3)
-        c.set_xlabel("time from clock 0 of the level (ns)")
+        c.set_xlabel("time from clock 0 of level 1 (ns)")
     axes[0, 0].set_ylabel("current into S (uA)")
-    axes[1, 0].set_ylabel("cell A's gate (V)")
-    axes[2, 0].set_ylabel("drives (V, offset)")
+    axes[1, 0].set_ylabel("S - VLOOP (mV)")
+    axes[2, 0].set_ylabel("cell A's gate (V)")
+    axes[3, 0].set_ylabel("drives (V, offset)")
     axes[0, 1].legend(fontsize=7)
-    axes[2, 1].legend(fontsize=7, loc="upper right")
-    fig.suptitle("One residue step (input +0.5 of the span end, d0 = +1); residue bench deck", fontsize=9)
+    axes[3, 1].legend(fontsize=7, loc="upper right")
+    fig.suptitle("Level 0's residue clock, then level 1 (input -0.5 of the span end, d0 = -1); "
+                 "residue bench deck", fontsize=9)
     fig.tight_layout()
     out = Path(__file__).with_name("residue_step.png")
     fig.savefig(out, dpi=80)

@@ -10,12 +10,15 @@ controller adds the redundant digits into the code. A test mode (pin TM) opens t
 residue step and routes cell A's held sample, then its residue, to an analog test pin, so a
 production tester can measure the residue gain and both thresholds.
 
-State: revision 2 of the residue loop (the plan's revision 2): every block is transistors, and every
-whole-circuit bench simulates at every corner. The residue gain is met at tt and ff_hot and missed in
-one decision region at ss_cold (2.032) and ss_hot (1.965) against the specification's 1.986-2.014; the
-tester's gain is met at three corners and missed at ss_hot (-0.42 %); the 16-level run is met at tt,
-ss_cold and ss_hot and missed at ff_hot (1.8 LSB); see the results and `signoff/pending`. The front
-end's ratiometric span, the noise in the loop, the layout and the behavioural model come next.
+State: the residue loop after its re-closing issue (architecture revision 3). J_A is 2.25 Iref; the
+thresholds are read in held terms in the clocked frame and sit at +-Iref/4 at tt (a 1.25 um dummy on
+the half copies' gate switch); every feedback loop has its margin shown (least 52.6 degrees over the
+corners) and the bias starts from zero within 3 us. Still open: the residue gain in region -1 at
+ss_hot (1.976 against 1.986-2.014; three more attempts at cell A recorded), its 30-sample spread (the
+kit's L mismatch of the copy group, an architecture decision), the tester's gain at ss_hot, the
+16-level run at ff_hot (the gm's output: the front end's issue); see the results and
+`signoff/pending`. The front end's ratiometric span, the noise in the loop, the layout and the
+behavioural model come next.
 
 ## Block diagram
 
@@ -37,12 +40,13 @@ end's ratiometric span, the noise in the loop, the layout and the behavioural mo
 Cell A (`xschem/si_cell_a.sch`): an NMOS memory under a regulated cascode (a booster holds the
 memory's drain at VDA, about 0.2 V, whatever the cell's node meets in hold), and an amplifier that holds
 the cell's node at VLOOP in track; a MIM capacitor from the amplifier's input to its output is the fast
-path, the amplifier (15 uA tail) the slow one. Its J source is steered into S while A tracks, to ATEST
+path, the amplifier (15 uA tail) the slow one. Its J source (J_A = 67.5 uA, 2.25 Iref, so the memory
+never carries less than 1.25 Iref) is steered into S while A tracks, to ATEST
 while A is routed, else to the dump, so its drain never leaves VLOOP. The comparators' half copies
 sample the amplifier's output on a gate of their own, so their swings never reach the memory's held
-gate. Cell B (`xschem/si_cell_b.sch`): a
+gate; that gate's switch has a 1.25 um dummy, which puts both thresholds at +-Iref/4 in held terms. Cell B (`xschem/si_cell_b.sch`): a
 PMOS diode-connected memory carrying A's J_A + x, with two copies of its size, every one under a
-cascode whose gate follows B's gate through an NMOS follower; the copies less a 2 J sink (64 NMOS
+cascode whose gate follows B's gate through an NMOS follower; the copies less a 2 J sink (72 NMOS
 units under one wide cascode) put 2x on S. Leaves are xschem schematics in
 `xschem/` (drawn from the device lists in `xschem/src/`, each device with the reason for its size);
 the levels above are hand-written SPICE in `netlist/` (`espra_core.spice` states the sign convention,
@@ -106,6 +110,9 @@ line through the end levels; drawn by `doc/plots.py` from the convert16 logs of 
     make convert16     # sets up (Python packages, netlists, controller library) and runs the 16-level conversion at tt
     make test          # sets up and runs the tests (tester procedure, controller smoke test)
 
+`make blocks` runs the block decks of `benches/blocks/` at the four corners (outside CI; `DECKS=`,
+`CORNERS=` narrow it): the figures that close each block, gathered in `doc/design.md`.
+
 `signoff` is a tool the project needs: `signoff run signoff/espra.toml` (CI runs it through
 `.ci/run`) simulates every bench at every corner and compares the project with the locked
 specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing
@@ -116,6 +123,8 @@ item stands in `signoff/pending` with its reason.
 `xschem/` leaves · `netlist/` levels above · `rtl/` controller · `benches/` decks, `conditions.spice`,
 `chip.spice` (the block's surroundings) and `timing.spice` (reset and the controller) · `tester/`
 production test procedure and its bench · `tests/` pytest (`cases/`) · `tb/` controller smoke test ·
-`signoff/` configuration, locked limits copy, pending list · `doc/` review table (`review.md`), design
-failures (`failures.md`), second review (`design_review.rst`), plots and their generators · `tools/`
+`benches/blocks/` block decks (`make blocks`) · `signoff/` configuration, locked limits copy, pending
+list · `tests/faults/` planted faults (patches the sign-off applies to a copy) · `doc/` design notes
+(`design.md`, each block's closing figures and the deck that makes them), design review table
+(`design_review.rst`), design failures (`failures.md`), plots and their generators · `tools/`
 the schematic drawing aid · `Makefile` · `.ci/run`.

@@ -66,7 +66,28 @@ its loop probe, Middlebrook's double injection; lo / hi = x of -Iref / +Iref int
 formula on a two-pole loop of known return ratio reads it within 1e-10 dB and 3e-12 degrees (54.56
 degrees at 15.92 MHz); the voltage or the current injection alone would read 118.1 or 77.0 degrees.
 
-@LOOPS
+| loop | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| cell A's amplifier, lo / hi | 59.7@17.4 / 70.3@17.8 | 61.4@19.2 / 71.0@19.5 | 60.7@12.3 / 69.8@12.9 | 61.6@13.1 / 66.6@16.0 |
+| cell A's booster, lo / hi | 75.0@38.2 / 75.7@37.8 | 72.4@45.8 / 71.2@44.6 | 76.6@30.8 / 76.8@29.7 | 78.4@30.4 / 77.3@29.8 |
+| cell A's booster, p2, lo / hi | 81.3@36.5 / 81.8@34.8 | 80.6@40.9 / 82.2@38.9 | 82.9@29.0 / 84.0@26.8 | 82.8@30.9 / 83.9@28.7 |
+| the gm's amplifier, lo / hi | 58.6@16.3 / 61.5@13.9 | 58.5@18.1 / 60.3@15.8 | 67.6@9.37 / 68.9@8.44 | 78.7@4.88 / 76.7@5.46 |
+| bias, Iref input (FVF) | 77.8@3.44 | 78.2@4.35 | 77.3@2.32 | 81.2@1.84 |
+| bias, VBP's loop (Q) | 87.2@2.97 | 87.0@3.33 | 84.1@2.63 | 78.6@2.53 |
+| bias, self-bias loop: no crossover, T at 10 Hz | -0.215 | -0.211 | -0.232 | -0.267 |
+| bias, start-up loop: no crossover, T at 10 Hz | 3e-6 | 1e-8 | 2e-5 | 4e-4 |
+| dump's sink loop, lo / hi | 57.3@49.4 / 54.3@47.5 | 57.5@52.2 / 54.9@50.1 | 71.1@39.6 / 65.4@37.6 | 61.4@41.8 / 57.4@41.5 |
+| dump's sink loop, 120 uA pushed in | 73.3@69.0 | 81.8@59.1 | 98.0@43.4 | 74.1@59.2 |
+| dump's source loop, 120 uA drawn out | 55.3@52.8 | 52.6@67.4 | 57.2@40.6 | 80.5@43.0 |
+| cell B's diode loop, p2, lo / hi | 76.6@31.3 / 73.9@49.5 | 58.7@36.1 / 68.7@58.6 | 75.3@26.3 / 73.3@42.3 | 79.0@25.7 / 77.1@41.3 |
+| least (phase_margin_deg) | 54.3 | 52.6 | 57.2 | 57.4 |
+
+The dump's source loop has no crossover at idle (|T| 1e-5 to 6e-3), its sink loop none with 120 uA
+drawn out. The comparator's own loop (inverter and followers) has no loop probe and is not in the
+deck. Figures: runs of the bench on the leaves of commit 35f3743 (before cell A's gate-switch dummy
+of gQ changed and the sense source at cell B's input came); a run at tt with the sense source in
+(commit ebaf7d6) read the same least margin, 54.3 degrees. The clean-clone CI run gives the least
+margin of the present leaves per corner (README).
 
 ## 4. Switches
 
@@ -115,7 +136,38 @@ The smallest latch window, 1.99 ns at ff_hot, bounds the controller's clock-to-o
 
 ## 7. Cell A
 
-@CELLA
+MA: NMOS 40/1 um (8 fingers), J_A = 36 PMOS units = 67.5 uA = 2.25 Iref, so MA carries 37.5-97.5 uA
+over x = -Iref .. +Iref; KF 26 um MIM (about 1 pF); amplifier tail 8 units (15 uA); half copies
+MQH, MQL 20/1 um on their own gate gQ, whose switch's dummy is 1.25 um (failure notes, "The thresholds
+sat 5 % of Iref above +-Iref/4 in held terms").
+
+Amplifier loop in track, block deck `cell_a_loop` (cell A with the bias, both comparators, the
+reference steering and cell B's copy node on S; an ideal current into S at the span's ends; the
+return ratio at MP1's gate by double injection). Low end of the span (MA at J_A - Iref) / high end:
+
+| corner | tau_p (ns) | crossover (MHz) | margin (deg) | integral time (ns) |
+|---|---|---|---|---|
+| tt | 2.19 / 1.10 | 17.7 / 17.9 | 61.3 / 71.2 | 8.4 |
+| ss_cold | 1.59 / 1.16 | 19.4 / 19.5 | 63.4 / 72.1 | 8.1 |
+| ss_hot | 2.75 / 1.44 | 12.5 / 12.9 | 61.8 / 70.8 | 11.6 |
+| ff_hot | 3.21 / 1.77 | 13.1 / 16.0 | 61.9 / 67.2 | 8.5 |
+
+tau_p = C_S/(k.gm_MA) misses the 2.3 ns of design review R22 at ss_hot and ff_hot; the integral
+time (CF over the input pair's gm) is 2.6-5.1 tau_p at the low end.
+
+Full-span step in the clocked frame, block deck `cell_a_step` (the clock generator at 10 MHz; MA's
+current and S against their final values 6 ns before A's gate switch opens; step down / up):
+
+| corner | MA's error (%) | S's error (mV) | S's dip (mV) |
+|---|---|---|---|
+| ss_hot | +0.69 / +0.70 | -0.75 / +4.30 | -129 |
+| ss_cold | -0.22 / +0.24 | -2.18 / +2.27 | -108 |
+
+Targets 0.05 % and 1 mV (design review R22): missed; the slow integral mode sets the error, not
+tau_p (failure notes, "Cell A's re-closing"). The row `residue_gain` stays pending at ss_hot.
+
+Figures: runs of these decks on cell A at the sizes above (commit 00551a6); the dummy of gQ's switch changed
+after it (1 um to 1.25 um) and these two decks were not run again.
 
 ## 8. Cell B and the copy group
 

@@ -486,3 +486,42 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   ff_hot: dropped. Other points (the follower at 30 uA, cascodes 60/0.5 or 80/0.3 um, 0.5 or 1 pF
   from gB to VCC) left 0.07-0.13 %. Not tried: a follower of MBC's own, so the memory's cascode gate
   no longer shares MF with the copies'.
+
+## Cell A's re-closing (design review R22): three attempts, none kept
+- Seen: with J_A at 2.25 Iref the residue gain's region -1 still reads 1.972 at ss_hot (residue bench,
+  cell A at the previous sizes); block deck `cell_a_loop` gives tau_p 2.75 ns at ss_hot and 3.21 ns at
+  ff_hot at the low end of the span (target 2.3), block deck `cell_a_step` leaves MA 0.69-0.70 % off
+  and S 0.75-4.3 mV off 6 ns before A's gate switch opens at ss_hot (targets 0.05 % and 1 mV).
+- Cause: the capacitance the loop deck measures on S includes the fast path's series branch (about
+  k.Cgate), so tau_p is about C_par/(k.gm) + Cgate/gm: widening MA at L = 1 um adds gate capacitance
+  without much gm (MA at 44/1 um with KF 28 um: 2.58 ns; with KF 36 um and a 14-unit tail 2.34 ns, but
+  the crossover fell to 8.4 MHz); narrower switches on S (C_S 0.72 to 0.68 pF) lowered k.gm as well
+  (tau_p stayed 2.75 ns). Cell B's copy node is 0.24 pF of the 0.72. And the error 6 ns before the
+  gate switch opens is set by the slow integral mode, not tau_p: cutting tau_p from 2.75 to 1.75 ns
+  did not cut it (an overshoot remains; J_A moves by -0.06 to -0.13 uA as S's dip kicks VBP; MA's
+  drain swings +42 to +57 mV while the booster lags).
+- Attempt 1: MA 80/0.5 um, half copies 40/0.5 um, KF 28 um, a 16-unit tail, a 20 um input pair:
+  regions 1.976 / 1.973 / 1.766 at ss_hot (residue bench).
+- Attempt 2: MA 80/0.5 um (16 fingers), copies 40/0.5 um, KF 28 um: tau_p 1.75 ns at ss_hot; residue
+  gain met at ss_hot (2.0035 / 2.0116 / 1.9955) and tt (2.0019 / 1.9996 / 1.9988), region -1 at
+  ss_cold 2.0147 (limit 2.014); but the thresholds' 3 sigma at tt (30 samples, the bench then in use)
+  rose to 19.65 % and 14.89 % of Iref (sigma 5.36 / 4.43 %): at W/L 160 the copies sit deeper in weak
+  inversion and the gate switch's hold step doubles with gm. Not kept.
+- Attempt 3: attempt 2 with the gate switches at 1.5 um (0.75 um dummies): ss_cold region -1 2.0118,
+  but ss_hot region 0 2.0202. Not kept.
+- Left: cell A at its sizes (MA 40/1 um, KF 26 um, 15 uA tail); `residue_gain` pending at ss_hot.
+  Untried: L = 0.7 um (MA 60/0.7, copies 30/0.7 um: tau_p 2.15 ns at ss_hot in the loop deck, no
+  residue or threshold run). The loop deck's margins stay at 61 degrees or more at every corner and
+  both ends of the span in all three.
+
+## The thresholds sat 5 % of Iref above +-Iref/4 in held terms
+- Seen (threshold bench in held terms, tt, no mismatch): both thresholds +5.0 % of Iref (held
+  currents 8.95 and -5.98 uA against +-7.46); in the tracked current x0 +4.1 and +4.3 %.
+- Cause: not the comparator (block deck `comparator_decision`: static threshold 0.5 nA, 9 ns to
+  decide at 1 uA with 200 fF on its input); the half copies' gate switch MSGQ leaves charge on their
+  own gate gQ that its half-size dummy does not take back, so in hold they carry less than half of
+  A's current, both comparators then flip about 1.2 uA of x late.
+- Fix: MSGQ's dummy at 1.25 um (0.625 of the switch): -0.36 % and +0.04 % (the same bench by hand on
+  the sign-off's deck, the dummy changed); 1.5 um over-corrects to -5.5 and -3.7 %. A's own
+  gate-switch dummy is not changed: its charge sets the loop's offset, the front end's issue (design
+  review R29).
