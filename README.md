@@ -55,55 +55,50 @@ the potentials and the sense sources; `espra_analog.spice` is the analog top). T
 
 ## Results
 
-Figures from the sign-off run of this issue's last design commit (`signoff run signoff/espra.toml`,
-working tree, schematic netlists, all corners; its report build/signoff/espra/report.json): 21 min 20 s
-of spec checks on 8 cores. Its verdict was SIGNOFF FAIL because `levels_16`, which it missed at ff_hot,
-was not yet in `signoff/pending`; the row is there now, and every row that failed stands in
-`signoff/pending`. `.ci/run` prints the wall and CPU time of its own run (tests and sign-off; budget
-180 CPU-minutes, so about 90 minutes on two cores). The clean-clone CI run of the design commit
-(7dae5db, `.ci/run` with an empty HOME): SIGNOFF OPEN, 55 tests passed, the sign-off 22 min 23 s wall
-and 142 CPU-minutes, the whole of CI 22 min 33 s and 142 CPU-minutes on 8 cores; its figures equal the
-table's. The commit after it (19e7b5d) adds comments and notes only (cell A's loop gain, cell B's
-sink); its clean-clone CI run: SIGNOFF OPEN, 55 tests passed, the whole of CI 23 min 8 s wall and 148
-CPU-minutes, the same figures.
+This issue's figures come from runs of its commits named beside each (no whole sign-off run of the
+last commit finished here: one of commit 9b6d880 was stopped after its 34 residue runs to save time,
+run S below). `signoff/pending` holds every row that fails, with its reason. `.ci/run` prints the wall
+and CPU time of its own run (tests and sign-off; budget 180 CPU-minutes). The previous issue's
+clean-clone CI run (19e7b5d) took 23 min 8 s and 148 CPU-minutes on 8 cores; this issue adds the
+threshold bench's 30 clocked runs (2.25 CPU-minutes each on a quiet machine), the tester's gain frames
+at reltol 1e-4 and the stability and start-up benches, so the whole of CI now costs more than the
+budget (the closing note of this issue gives the clean-clone figures that were reached).
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
-| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.002, 2.005, 2.001 | 2.032, 2.002, 1.995 | 1.965, 1.987, 1.998 | 2.003, 1.988, 2.002 | pending (region -1 at ss_cold, ss_hot) |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.983 .. 2.017, 4 values outside, 1 region without a value | - | - | - | pending (next issue) |
-| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | 11.84 % | - | - | - | met |
-| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | 9.24 % | - | - | - | met |
-| full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
-| levels_16 | <= 1.5 LSB | 0.8 | 0.6 | 0.6 | 1.8 | met at tt (this issue's goal); pending at ff_hot |
-| avdd_power | <= 1.0 mW (tt) | 0.678 mW | (0.592) | (0.592) | (0.821) | met |
-| tester_gain (two level pairs) | +-0.3 % | -0.05, -0.15 | -0.14, -0.09 | -0.42, -0.27 | -0.19, -0.28 | pending (ss_hot) |
+| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.001, 2.003, 2.005 | 1.994, 2.000, 1.990 | 1.976, 1.996, 1.991 | 2.002, 1.996, 2.008 | pending (region -1 at ss_hot); run S |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | samples 1-12: 1.994 .. 2.015, 1 value outside | - | - | - | pending; run S |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | mean -0.03 %, sigma 3.22 %, 17 samples | - | - | - | met on 17 samples (a 30-sample run of 9b6d880, stopped) |
+| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | mean -0.66 %, sigma 3.08 %, 17 samples | - | - | - | met on 17 samples (same run) |
+| loop_stability (least margin) | >= 45 deg | 54.3 | 52.6 | 57.2 | 57.4 | met; stability bench, commit 35f3743 (design notes, section 3) |
+| bias_startup | <= 3 us | 2.03 | 2.32 | 2.93 | 2.59 | met; startup bench, commit 18e6048 |
+| levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | - | - | - | met at tt (convert16 at tt, commit e81a8d8); ff_hot pending |
+| avdd_power | <= 1.0 mW (tt) | 0.723 mW | - | - | - | met (same run) |
+| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.67 | - | - | - | stretch, met (same run) |
+| tester_gain (two level pairs) | +-0.3 % | - | - | -0.68, +0.61 | - | pending (ss_hot); tester bench by hand at 1e-4, commit e81a8d8 |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
-| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.8 | - | - | - | stretch, met |
-| sndr_stretch (stretch) | >= 48 dB | not built | | | | stretch |
-| si_noise_a (own row, estimate) | <= 14 nA rms | 118 | 171 | 140 | 1018 | pending (bench unfit for the cell) |
-| si_noise_b (own row, estimate) | <= 14 nA rms | 59.1 | 58.5 | 57.7 | 58.2 | pending |
+| si_noise_a, si_noise_b (own rows) | <= 14 nA rms | not run again | | | | pending |
 
-The tester's bisection of both thresholds on RAW, on the transistors at tt in one transient (same
-run): +Iref/4 at +3.01 % and -Iref/4 at +3.01 % of Iref in the pin's terms, beside the threshold
-bench's +1.29 % and +1.21 % in the loop's terms (`signoff sim signoff/espra.toml threshold --corner
-tt --samples 0`; pending row `tester-threshold-terms`). Power at the
-other corners is printed in brackets: the row is judged at tt only.
+Thresholds at tt without mismatch (the threshold bench by hand on the sign-off's deck, the leaves of
+commit 9b6d880): +Iref/4 at -0.36 %, -Iref/4 at +0.04 % of Iref in held terms (they were +5.0 % and
++5.0 % with the half copies' dummy at 1 um). The tester's bisection on the present leaves was not
+run (pending `tester-threshold-terms`).
 
-Each block's own figures (scratch runs named in the leaf headers): the bias holds VLOOP at 0.40,
-0.38, 0.44, 0.37 V (tt, ss_cold, ss_hot, ff_hot) and the class-AB dump within +-40 mV of it at
-+-120 uA, on 15 uA quiescent; the clock generator's latch window is 1.99 ns at ff_hot (its
-smallest), non-overlap 2.26-3.51 ns; the comparators decide in 11-37 ns at 75 nA.
+Each block's closing figures (bias, dump, switches, comparator, clock generator, loops, cell A,
+cell B) are in `doc/design.md`, each with the block deck that makes it (`make blocks`).
 
 ![One residue step at ss_cold and ss_hot](doc/residue_step.png)
 
-`doc/residue_step.png`: one residue step (input +0.5 of the span end, d0 = +1) at ss_cold and
-ss_hot: the current into S from the gm, the copies and the reference, cell A's gate and the switch
-drives; drawn by `doc/residue_step.py` from the residue bench's decks of the sign-off run above.
+`doc/residue_step.png`: level 0's residue clock (a full-span step at S), then level 1 (input -0.5 of
+the span end, d0 = -1, region -1) at ss_cold and ss_hot: the current into S from the gm, the copies
+and the reference, S against VLOOP (its dip and recovery), cell A's gate and the switch drives;
+drawn by `doc/residue_step.py` from the residue bench's decks of run S.
 ![16-level conversion](doc/convert16.png)
 
 `doc/convert16.png`: the 16 levels' codes at every corner and at 15 MHz, and their distance from the
-line through the end levels; drawn by `doc/plots.py` from the convert16 logs of the sign-off run above.
+line through the end levels; drawn by `doc/plots.py` from the convert16 logs of the previous issue's
+sign-off run (not drawn again here).
 
 ## Commands
 
