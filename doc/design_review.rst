@@ -146,7 +146,7 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
        (``clkgen``'s drives, B tracking, one clock a level, the held current calibrated by a
        feedback clock per threshold)
-     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met on the 17 samples of a 30-sample run that was stopped (mean -0.03 / -0.66 %, sigma 3.22 / 3.08 % of Iref at tt); the nominal thresholds -0.36 % and +0.04 %
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); the nominal thresholds -0.36 % and +0.04 %
    * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
      - high
      - the gm's output device kept saturated over S's real range (front end's issue); R22 cuts

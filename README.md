@@ -68,8 +68,9 @@ budget (the closing note of this issue gives the clean-clone figures that were r
 |---|---|---|---|---|---|---|
 | residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.001, 2.003, 2.005 | 1.994, 2.000, 1.990 | 1.976, 1.996, 1.991 | 2.002, 1.996, 2.008 | pending (region -1 at ss_hot); run S, the same in the clean-clone CI run of 2c90be3 |
 | residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.988 .. 2.015, 1 value of 90 outside; sigma 0.28 / 0.33 / 0.24 % of 2 | - | - | - | pending; clean-clone CI run of 2c90be3 (its residue runs) |
-| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | mean -0.03 %, sigma 3.22 %, 17 samples | - | - | - | met on 17 samples (a 30-sample run of 9b6d880, stopped) |
-| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | mean -0.66 %, sigma 3.08 %, 17 samples | - | - | - | met on 17 samples (same run) |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.65 .. +10.63 % (mean -0.01, sigma 3.55 %) | - | - | - | met; clean-clone CI run of 2c90be3 |
+| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -9.45 .. +9.02 % (mean -0.22, sigma 3.08 %) | - | - | - | met; same run |
+| full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met; same run |
 | loop_stability (least margin) | >= 45 deg | 54.3 | 52.6 | 57.2 | 57.4 | met; stability bench, commit 35f3743 (design notes, section 3) |
 | bias_startup | <= 3 us | 2.03 | 2.32 | 2.93 | 2.59 | met; startup bench, commit 18e6048 |
 | levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | - | - | - | met at tt (convert16 at tt, commit e81a8d8); ff_hot pending |
