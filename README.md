@@ -76,7 +76,7 @@ budget (the closing note of this issue gives the clean-clone figures that were r
 | levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | - | - | - | met at tt (convert16 at tt, commit e81a8d8); ff_hot pending |
 | avdd_power | <= 1.0 mW (tt) | 0.723 mW | - | - | - | met (same run) |
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 0.67 | - | - | - | stretch, met (same run) |
-| tester_gain (two level pairs) | +-0.3 % | - | - | -0.68, +0.61 | - | pending (ss_hot); tester bench by hand at 1e-4, commit e81a8d8 |
+| tester_gain (two level pairs) | +-0.3 % | (not finished) | -0.09, +0.00 | -0.64, +0.39 | +0.00, -0.27 | pending (ss_hot); clean-clone CI run of 2c90be3, gain frames at 1e-4, dvdd_v 1.08 / 1.08 / 1.32 V as the corners ask |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
 | si_noise_a, si_noise_b (own rows) | <= 14 nA rms | not run again | | | | pending |
