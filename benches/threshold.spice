@@ -26,8 +26,8 @@ ESPRA threshold: both comparator thresholds in held terms, in the loop's clocked
 .include ../netlist/espra_analog.spice
 .include chip.spice
 
-* first level in clock 0 at toff: four idle clocks from the operating point (the residue bench's
-* gains moved by at most 0.0004 between four and ten idle clocks at tt, scratch run of its deck)
+* first level in clock 0 at toff: four idle clocks from the operating point (against ten, the same
+* thresholds within 0.25 % of Iref at tt: design failure notes, the threshold bench's cost)
 .param toff={4*tclk}
 * the input: a dc source (volts above vinn) that the script alters
 vlev LEV 0 dc 0

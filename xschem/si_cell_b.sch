@@ -76,7 +76,7 @@ C {lab_pin.sym} 740 370 0 0 {name=l35 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 700 400 0 0 {name=l36 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 740 430 0 0 {name=l37 sig_type=std_logic lab=nK}
 C {lab_pin.sym} 740 400 0 0 {name=l38 sig_type=std_logic lab=AVSS}
-T {2 J sink cascode, one device at the units' current per square (48 um2 of gate): seen from S at 14-40 MHz the copy node (B tracking 60 uA, ss_hot) shows 0.32 pF and 7-9 uS against 0.50 pF and 9-16 uS with 64 unit cascodes (384 um2 of gate on nK), and the tester read -0.42 % at ss_hot instead of -1.21 %; nK moves by -18 mV (ss_cold) to +9 mV (ff_hot) and the sink by -1.3 to +1.2 uA against the units' (scratch AC and DC decks of cell B; doc/failures.md)} 830 380 0 0 0.18 0.18 {}
+T {2 J sink cascode, one device at the units' current per square (48 um2 of gate): a quarter of the drain capacitance that 64 unit cascodes put on the copy node, which S sees (design failure notes, attempt 5 at the residue gain)} 830 380 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 400 0 0 {name=MKS l=4u w=3u ng=1 m=72 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 370 0 0 {name=l39 sig_type=std_logic lab=nK}
 C {lab_pin.sym} 1220 400 0 0 {name=l40 sig_type=std_logic lab=VBN}

@@ -29,7 +29,7 @@ MC2 dC2 gB AVDD AVDD pmos w=80u l=1.2u ng=8 ; copy 2
 MC2C CP VCC dC2 AVDD pmos w=80u l=0.5u ng=8 ; cascode as MBC
 MF AVDD gB VCC AVSS nmos w=16u l=2u ng=2 ; follower: VCC = gB - Vgs, so the cascodes' room follows B's own Vsg over corners and signal; 16 um at 15 uA keeps the 4 um follower's shift (same density); gate only on gB (no DC load)
 MFS VCC VBN AVSS AVSS nmos w=3u l=4u m=8 ; follower bias, 8 units = 15 uA: with 3.75 uA VCC slewed for 30 ns after B's node stepped, and MB was still moving 0.3-0.7 uA at the end of its track at ff_hot (doc/failures.md)
-MK CP VBNC nK AVSS nmos w=108u l=0.5u ng=18 ; 2 J sink cascode, one device at the units' current per square (48 um2 of gate): seen from S at 14-40 MHz the copy node (B tracking 60 uA, ss_hot) shows 0.32 pF and 7-9 uS against 0.50 pF and 9-16 uS with 64 unit cascodes (384 um2 of gate on nK), and the tester read -0.42 % at ss_hot instead of -1.21 %; nK moves by -18 mV (ss_cold) to +9 mV (ff_hot) and the sink by -1.3 to +1.2 uA against the units' (scratch AC and DC decks of cell B; doc/failures.md)
+MK CP VBNC nK AVSS nmos w=108u l=0.5u ng=18 ; 2 J sink cascode, one device at the units' current per square (48 um2 of gate): a quarter of the drain capacitance that 64 unit cascodes put on the copy node, which S sees (design failure notes, attempt 5 at the residue gain)
 MKS nK VBN AVSS AVSS nmos w=3u l=4u m=72 ; 2 J = 72 units = 135 uA = 2 J_A: CP carries 2x
 MSGN NB TBG gB AVSS nmos w=8u l=0.13u ; gate switch, N half (conducts at the low end of gB)
 MSGP NB tbgb gB AVDD pmos w=8u l=0.13u ; gate switch, P half (conducts at the high end of gB)

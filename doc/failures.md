@@ -525,3 +525,17 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   the sign-off's deck, the dummy changed); 1.5 um over-corrects to -5.5 and -3.7 %. A's own
   gate-switch dummy is not changed: its charge sets the loop's offset, the front end's issue (design
   review R29).
+
+## The 16-level run timed out under load
+- Seen: `signoff sim ... convert16 --corner ff_hot` stopped at the sign-off's default 30-minute
+  time-out with nine other simulations running; at tt the same bench had taken 28.6 minutes.
+- Cause: 16 conversions with the controller in d_cosim are 173 clocks, about 10 s of CPU a clock on
+  this machine when it is loaded eight-wide.
+- Fix: the bench's time-out set to 75 minutes (the tester's, which runs its gain and bisection decks
+  one after the other at tt, to 90); no level dropped. The CI budget stays open (`ci-budget`).
+
+## The threshold bench read a level's index as its current
+- Seen: the first run of the one-clock bench printed a high threshold of 1080 % of Iref.
+- Cause: ngspice's `vector(n)` holds 0 .. n-1, not zeros: the feedback clocks' unset entries kept
+  their index, and were taken as levels.
+- Fix: every per-level vector starts as `0*vector(n)`.
