@@ -71,8 +71,8 @@ budget (the closing note of this issue gives the clean-clone figures that were r
 | threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.65 .. +10.63 % (mean -0.01, sigma 3.55 %) | - | - | - | met; clean-clone CI run of 2c90be3 |
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -9.45 .. +9.02 % (mean -0.22, sigma 3.08 %) | - | - | - | met; same run |
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met; same run |
-| loop_stability (least margin) | >= 45 deg | 54.3 | 52.6 | 57.2 | 57.4 | met; stability bench, commit 35f3743 (design notes, section 3) |
-| bias_startup | <= 3 us | 2.03 | 2.32 | 2.93 | 2.59 | met; startup bench, commit 18e6048 |
+| loop_stability (least margin) | >= 45 deg | 54.3 | 52.6 | 57.2 | 57.4 | met; clean-clone CI run of 2c90be3 (each loop: design notes, section 3) |
+| bias_startup | <= 3 us | 2.03 | 2.32 | 2.92 | 2.59 | met; clean-clone CI run of 2c90be3 |
 | levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | - | - | - | met at tt (convert16 at tt, commit e81a8d8); ff_hot pending |
 | avdd_power | <= 1.0 mW (tt) | 0.723 mW | - | - | - | met (same run) |
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 0.67 | - | - | - | stretch, met (same run) |

@@ -86,8 +86,9 @@ The dump's source loop has no crossover at idle (|T| 1e-5 to 6e-3), its sink loo
 drawn out. The comparator's own loop (inverter and followers) has no loop probe and is not in the
 deck. Figures: runs of the bench on the leaves of commit 35f3743 (before cell A's gate-switch dummy
 of gQ changed and the sense source at cell B's input came); a run at tt with the sense source in
-(commit ebaf7d6) read the same least margin, 54.3 degrees. The clean-clone CI run gives the least
-margin of the present leaves per corner (README).
+(commit ebaf7d6) read the same least margin, 54.3 degrees. The clean-clone CI run of commit 2c90be3
+read the least margin on the present leaves: 54.3, 52.6, 57.2, 57.4 degrees (tt, ss_cold, ss_hot,
+ff_hot).
 
 ## 4. Switches
 
