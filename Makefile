@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all setup netlists schematics cosim test convert16 signoff blocks clean
+.PHONY: all setup netlists schematics cosim test convert16 signoff blocks tester-bisect clean
 
 all: netlists cosim
 
@@ -45,6 +45,12 @@ blocks: netlists
 	    grep -E '^[a-z_0-9]+ *= ' build/blocks/$$c/$$d.log || true; \
 	  done; \
 	done
+
+# --- the tester's bisection of both thresholds on transistors (tt, outside CI: no row judges it;
+# its 16 frames cost about 17 CPU-minutes): the tester bench with ESPRA_TESTER_BISECT=1, run by the
+# sign-off's own simulation command; figures in build/tester_bisect/spec/tester/tt/command.log
+tester-bisect: all
+	ESPRA_TESTER_BISECT=1 signoff sim signoff/espra.toml tester --corner tt --samples 0 --out build/tester_bisect
 
 # --- controller as a d_cosim library, built with ngspice's vlnggen (Verilator) ---
 # vlnggen names its output after the first argument ending in ".v" (a .sv

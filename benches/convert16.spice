@@ -21,6 +21,8 @@ evin VINP 0 VINR 0 1
 vtm TM 0 0
 * the code as a number, for reading
 bcode CODEV 0 v = (v(C7)>dvdd/2)*128 + (v(C6)>dvdd/2)*64 + (v(C5)>dvdd/2)*32 + (v(C4)>dvdd/2)*16 + (v(C3)>dvdd/2)*8 + (v(C2)>dvdd/2)*4 + (v(C1)>dvdd/2)*2 + (v(C0)>dvdd/2)
+* only what the script reads is kept: every node of 173 clocks made ngspice about 1 GB a run
+.save v(TCLKV) v(T0S) v(CODEV) v(EOC) v(AVDD) v(DVDD) i(vdd)
 
 .control
 * the run's length follows the clock (15 MHz for the stretch row): tclk from the deck's own source

@@ -22,8 +22,9 @@ ESPRA residue: residue gain of the loop, two levels in each decision region, two
 .include ../netlist/espra_analog.spice
 .include chip.spice
 
-* level k (k = 0..5) samples in clock 0 at toff + 2 k tclk
-.param toff={10*tclk} ted=0.3n
+* level k (k = 0..5) samples in clock 0 at toff + 2 k tclk: three idle clocks from the operating point
+* (against ten, x0 within 1 nA and x1 within 16 nA at tt: design failure notes, the CI's time)
+.param toff={3*tclk} ted=0.3n
 .func lvl(k) { k < 0.5 ? -0.95 : k < 1.5 ? -0.5 : k < 2.5 ? -0.12 : k < 3.5 ? 0.12 : k < 4.5 ? 0.5 : 0.95 }
 .func dz(k) { k < 1.5 ? -1 : k < 3.5 ? 0 : 1 }
 * the input changes one clock before its level's clock 0 (while the gm is steered to the dump)
@@ -42,9 +43,10 @@ vtkb TRK_B 0 {dvdd}
 vrta ROUTE_A 0 0
 
 .control
-tran 0.5n 2.25u
+* 15.5 clocks of 100 ns (every corner runs 10 MHz)
+tran 0.5n 1.55u
 let tc = v(TCLKV)[0]
-let t0 = 10*tc
+let t0 = 3*tc
 let k = 0
 let x0 = vector(6)
 let x1 = vector(6)

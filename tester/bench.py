@@ -12,13 +12,15 @@ sets the next frame's input (`alter` of a dc source) and resumes.
     (tm_records.txt), and the loop's own x0 (current into S in clock 0's phase 1,
     vsense_in) and x1 (the copies' and references' current into S in clock 2's phase 1,
     vsense_cp + vsense_ref).
-  - Bisection run, at tt only, at RELTOL_BISECT: the bisection of both thresholds on RAW
+  - Bisection run, only with ESPRA_TESTER_BISECT=1 in the environment (`make tester-bisect`,
+    at tt, outside CI: no row of the specification judges it, and its 16 frames cost about
+    17 CPU-minutes), at RELTOL_BISECT: the bisection of both thresholds on RAW
     (tester.espra_tester.bisect_both, 2 + 2*BISECT_STEPS frames), run by the deck's
     script; the frames are written as tm_bisect.txt and the procedure is replayed on
     them, which checks that the script took the procedure's inputs, frame by frame.
 Prints dvdd_v (the DVDD the gain run ran, read from its deck) and reltol; for each pair of
 gain levels with the same d0, tester_gain, loop_gain and gain_error_pct (the row's figure);
-at tt, high_ua, low_ua, high_error_pct, low_error_pct (the threshold bench's names: each
+with the bisection, high_ua, low_ua, high_error_pct, low_error_pct (the threshold bench's names: each
 threshold as the held current x0 at the pin and its error in % of the Iref delivered, read
 at the sense source vsense_iref) and iref_ua.
 `--reltol R` sets the gain run's tolerance (the tolerance study runs it by hand).
@@ -303,7 +305,7 @@ def main(argv: list[str] | None = None) -> int:
     out = Path(os.environ.get("SIGNOFF_DIR", "build/tester_bench"))
     out.mkdir(parents=True, exist_ok=True)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    bisect = os.environ.get("SIGNOFF_CORNER") == "tt"
+    bisect = os.environ.get("ESPRA_TESTER_BISECT") == "1"
     vfs = float(re.search(r"vfs=([0-9.eE+-]+)", (root / "benches/conditions.spice").read_text())[1])
     try:
         dvdd, iref, frames = run_deck(root, header, netlist, out, False, args.reltol)

@@ -539,3 +539,32 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Cause: ngspice's `vector(n)` holds 0 .. n-1, not zeros: the feedback clocks' unset entries kept
   their index, and were taken as levels.
 - Fix: every per-level vector starts as `0*vector(n)`.
+
+## CI past its 120 minutes
+- Seen: the CI run of this issue's first stop did not finish within its 120 minutes. A clean-clone
+  run here (commit 2c90be3) spent 45 minutes wall on the 34 residue runs, and the 16-level runs,
+  queued after the threshold runs, were still running when it was stopped.
+- Cause: the benches' cost a clock, measured here with rusage on copies of the sign-off's run
+  folders (tt; the machine carrying three to eight other simulations, so CPU seconds are loose and
+  iteration counts are quoted): the residue bench at reltol 1e-4 takes about 3 200 Newton
+  iterations a clock (69 845 for its 22.5 clocks, 236 s), the threshold bench at 1e-3 about 2 000
+  (36 528 for 18 clocks), the 16-level bench about 3 700 (123 382 for 33 clocks: ngspice lowers
+  trtol from 7 to 1 in any circuit with XSPICE devices, here the controller's d_cosim and its
+  bridges); device evaluation is 90 % of it (load time 201 of 225 s in the residue run), and the
+  clock generator holds 202 of the 359 MOS devices. One 16-level run cost 35 CPU-minutes (tt and
+  15 MHz, 70 CPU-minutes together, 37 minutes wall). The tester's bisection at tt ran after its gain
+  run, 16 frames of 10 clocks.
+- Fix: the residue bench starts its levels after three idle clocks instead of ten (15.5 clocks a
+  run, 161 s against 236 s): x0 within 1 nA and x1 within 16 nA of the ten-clock run at tt; region
+  gains at ss_hot 1.9762 / 1.9948 / 1.9933 and at ff_hot 2.0046 / 1.9978 / 2.0073 against
+  1.976 / 1.996 / 1.991 and 2.002 / 1.996 / 2.008 (the clean-clone CI run's). The tester's bisection
+  runs outside CI (`make tester-bisect`): no row of the specification judges it. The 16-level bench
+  keeps only the vectors its script reads.
+- Tried and not taken (same folders): a 1 ns or 2 ns maximum step cut the threshold bench's
+  iterations by 9 or 15 % (thresholds within its 0.5 % bracket) but moved the residue gains by
+  -0.1 to -0.4 %; trtol 20 moved them by up to -0.7 %; itl4 = 40 changed nothing (the rejected
+  steps are the truncation error's, not Newton's); `set xtrtol=7` in the 16-level bench saved 30 % of
+  its iterations but moved codes 0, 15 and 1 by one LSB each (19, 234, 33 against 20, 233, 34).
+  Reltol 1e-5 read region -1 at 2.0019 against 2.0020 at 1e-4 and 1.9967 at 1e-3 (tt, three idle
+  clocks): 1e-4 stays.
+- Open: the whole of CI still costs well above its 180 CPU-minutes (`ci-budget`).
