@@ -46,9 +46,9 @@ blocks: netlists
 	  done; \
 	done
 
-# --- the tester's bisection of both thresholds on transistors (tt, outside CI: no row judges it;
-# its 16 frames cost about 17 CPU-minutes): the tester bench with ESPRA_TESTER_BISECT=1, run by the
-# sign-off's own simulation command; figures in build/tester_bisect/spec/tester/tt/command.log
+# --- the tester's bisection of both thresholds on transistors (tt, outside CI: no row judges it,
+# and its 16 frames took 40 CPU-minutes on a loaded machine): the tester bench with
+# ESPRA_TESTER_BISECT=1, run by the sign-off's own simulation command; its figures are printed
 tester-bisect: all
 	ESPRA_TESTER_BISECT=1 signoff sim signoff/espra.toml tester --corner tt --samples 0 --out build/tester_bisect
 

@@ -13,8 +13,8 @@ sets the next frame's input (`alter` of a dc source) and resumes.
     vsense_in) and x1 (the copies' and references' current into S in clock 2's phase 1,
     vsense_cp + vsense_ref).
   - Bisection run, only with ESPRA_TESTER_BISECT=1 in the environment (`make tester-bisect`,
-    at tt, outside CI: no row of the specification judges it, and its 16 frames cost about
-    17 CPU-minutes), at RELTOL_BISECT: the bisection of both thresholds on RAW
+    at tt, outside CI: no row of the specification judges it, and its 16 frames took 40
+    CPU-minutes at tt on a loaded machine), at RELTOL_BISECT: the bisection of both thresholds on RAW
     (tester.espra_tester.bisect_both, 2 + 2*BISECT_STEPS frames), run by the deck's
     script; the frames are written as tm_bisect.txt and the procedure is replayed on
     them, which checks that the script took the procedure's inputs, frame by frame.

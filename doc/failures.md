@@ -322,6 +322,9 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Cause: a node of the loop or its bias still moves in the first microsecond after the operating
   point; not traced.
 - Fix: none; the bench keeps 10 idle clocks and reltol 1e-4.
+- Later: with cell A re-closed (J_A = 2.25 Iref), three idle clocks read x0 within 1 nA of ten at tt
+  and the gains within the simulator's spread at ss_hot and ff_hot: the bench now takes three (entry
+  "CI past its 120 minutes").
 
 ## CI past its CPU budget
 - Seen: the clean-clone CI run of the regulated-cascode commit took 193 CPU-minutes (35 min 41 s wall on
@@ -568,3 +571,14 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   Reltol 1e-5 read region -1 at 2.0019 against 2.0020 at 1e-4 and 1.9967 at 1e-3 (tt, three idle
   clocks): 1e-4 stays.
 - Open: the whole of CI still costs well above its 180 CPU-minutes (`ci-budget`).
+
+## The tester's thresholds sit about 2 % of Iref below the held terms
+- Seen (`signoff sim ... tester --corner tt` with the bisection, commit 8bb52b4's leaves, no
+  mismatch): the bisection on RAW reads +Iref/4 at -2.48 % and -Iref/4 at -1.74 % of Iref (6.717
+  and -7.973 uA at the test pin); the threshold bench reads -0.28 % and +0.02 % in held terms (7.371
+  and -7.449 uA, the current B copies) and -1.11 % and -0.80 % in tracked terms. The two disagree by
+  2.2 and 1.8 % of Iref, against the 1 % the re-closing issue asks.
+- Cause (from the figures, not traced in a block deck): both thresholds move the same way by 0.52 to
+  0.65 uA, an offset between A's held current read at the pin in clock 1 and the current B copies
+  in clock 0's phase 2; the tester's gain takes differences of pin readings, so it cancels there.
+- Fix: none yet; `tester-threshold-terms` stays pending with these figures.
