@@ -124,8 +124,10 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - ``si_noise_a``, ``si_noise_b`` (pending), ``input_noise`` (front end)
    * - R21 The CPU budget did not close on R16's own figures
      - medium
-     - benches short at their source: residue from the operating point, two clocks a level;
-       threshold one clock a level; block figures outside CI
+     - benches short at their source: residue from the operating point, two clocks a level, three
+       idle clocks; threshold one clock a level; the tester's bisection and block figures outside
+       CI. Not closed: the whole of CI still costs well above 180 CPU-minutes (pending
+       ``ci-budget``; design failure notes, "CI past its 120 minutes")
      - ``.ci/run``'s CPU minutes (README)
    * - R22 Cell A cannot settle after a full-span step at the low end of the span
      - high
@@ -146,12 +148,12 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
        (``clkgen``'s drives, B tracking, one clock a level, the held current calibrated by a
        feedback clock per threshold)
-     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); the nominal thresholds -0.36 % and +0.04 %
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower, at the test pin's offset (pending ``tester-threshold-terms``)
    * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
      - high
      - the gm's output device kept saturated over S's real range (front end's issue); R22 cuts
        S's dip
-     - ``gm``, ``levels_16`` at every corner: ``levels_16`` pending at ff_hot with R26's cause (the gm's output), the front end's issue
+     - ``gm``, ``levels_16`` at every corner: met at every corner after cell A's re-closing (R22: 0.6 / 0.87 / 0.6 / 1.0 LSB at tt / ss_cold / ss_hot / ff_hot, clean-clone CI run of commit 9ee6232); the gm's bench over S's range is the front end's issue
    * - R27 Stability and start-up were not locked
      - high
      - rows ``loop_stability``, ``bias_startup``, ``levels_16_tt`` in the lock; the ``stability``

@@ -16,8 +16,8 @@ the half copies' gate switch); every feedback loop has its margin shown (least 5
 corners) and the bias starts from zero within 3 us. Still open: the residue gain in region -1 at
 ss_hot (1.976 against 1.986-2.014; three more attempts at cell A recorded), its 30-sample spread (the
 kit's L mismatch of the copy group, an architecture decision), the tester's gain at ss_hot, the
-16-level run at ff_hot (the gm's output: the front end's issue); see the results and
-`signoff/pending`. The front end's ratiometric span, the noise in the loop, the layout and the
+tester's thresholds against the held terms, and the CI's cost (well above its 180 CPU-minutes); the
+16 levels are now within 1.0 LSB at every corner. See the results and `signoff/pending`. The front end's ratiometric span, the noise in the loop, the layout and the
 behavioural model come next.
 
 ## Block diagram
@@ -55,36 +55,40 @@ the potentials and the sense sources; `espra_analog.spice` is the analog top). T
 
 ## Results
 
-This issue's figures come from runs of its commits named beside each (no whole sign-off run of the
-last commit finished here: one of commit 9b6d880 was stopped after its 34 residue runs to save time,
-run S below). `signoff/pending` holds every row that fails, with its reason. `.ci/run` prints the wall
-and CPU time of its own run (tests and sign-off; budget 180 CPU-minutes). The previous issue's
-clean-clone CI run (19e7b5d) took 23 min 8 s and 148 CPU-minutes on 8 cores; this issue adds the
-threshold bench's 30 clocked runs (2.25 CPU-minutes each on a quiet machine), the tester's gain frames
-at reltol 1e-4 and the stability and start-up benches, so the whole of CI now costs more than the
-budget (the closing note of this issue gives the clean-clone figures that were reached).
+The figures below come from the clean-clone CI run of commit 9ee6232 (`.ci/run` with an empty HOME
+on this 8-core machine: 97 min 26 s wall, 658 CPU-minutes, against a budget of 180; SIGNOFF FAIL
+only because `levels_16` had become met while it still stood in `signoff/pending`, where it has
+been taken out since), unless a row names another run. `signoff/pending` holds every row that
+fails, with its reason. `.ci/run` prints the wall and CPU time of its own run (tests and sign-off).
+The previous issue's clean-clone CI run (19e7b5d) took 23 min 8 s and 148 CPU-minutes; this issue's
+re-closed cell A, the threshold bench's 30 clocked runs, the tester's gain frames at reltol 1e-4 and
+the stability and start-up benches cost far more than the budget (pending `ci-budget`).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
-| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.001, 2.003, 2.005 | 1.994, 2.000, 1.990 | 1.976, 1.996, 1.991 | 2.002, 1.996, 2.008 | pending (region -1 at ss_hot); run S, the same in the clean-clone CI run of 2c90be3 |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.988 .. 2.015, 1 value of 90 outside; sigma 0.28 / 0.33 / 0.24 % of 2 | - | - | - | pending; clean-clone CI run of 2c90be3 (its residue runs) |
-| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.65 .. +10.63 % (mean -0.01, sigma 3.55 %) | - | - | - | met; clean-clone CI run of 2c90be3 |
-| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -9.45 .. +9.02 % (mean -0.22, sigma 3.08 %) | - | - | - | met; same run |
-| full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met; same run |
-| loop_stability (least margin) | >= 45 deg | 54.3 | 52.6 | 57.2 | 57.4 | met; clean-clone CI run of 2c90be3 (each loop: design notes, section 3) |
-| bias_startup | <= 3 us | 2.03 | 2.32 | 2.92 | 2.59 | met; clean-clone CI run of 2c90be3 |
-| levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | - | - | - | met at tt (convert16 at tt, commit e81a8d8); ff_hot pending |
-| avdd_power | <= 1.0 mW (tt) | 0.723 mW | - | - | - | met (same run) |
-| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.67 | - | - | - | stretch, met (same run) |
-| tester_gain (two level pairs) | +-0.3 % | (not finished) | -0.09, +0.00 | -0.64, +0.39 | +0.00, -0.27 | pending (ss_hot); clean-clone CI run of 2c90be3, gain frames at 1e-4, dvdd_v 1.08 / 1.08 / 1.32 V as the corners ask |
+| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0020, 2.0013, 2.0035 | 1.9933, 2.0002, 1.9903 | 1.9762, 1.9948, 1.9933 | 2.0046, 1.9978, 2.0073 | pending (region -1 at ss_hot) |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.9871 .. 2.0143, 1 value of 90 outside; sigma 0.27 / 0.27 / 0.23 % of 2 | - | - | - | pending |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.65 .. +10.63 % (mean -0.01, sigma 3.55 %) | - | - | - | met |
+| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -9.45 .. +9.02 % (mean -0.22, sigma 3.08 %) | - | - | - | met |
+| full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
+| loop_stability (least margin) | >= 45 deg | 54.3 | 52.6 | 57.2 | 57.4 | met (each loop: design notes, section 3) |
+| bias_startup | <= 3 us | 2.03 | 2.32 | 2.92 | 2.59 | met |
+| levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | 0.87 | 0.6 | 1.0 | met at every corner |
+| avdd_power | <= 1.0 mW (tt) | 0.715 mW | - | - | - | met |
+| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.67 | - | - | - | stretch, met |
+| tester_gain (two level pairs) | +-0.3 % | -0.12, +0.00 | -0.09, +0.00 | -0.64, +0.39 | +0.00, -0.27 | pending (ss_hot); gain frames at 1e-4, dvdd_v 1.2 / 1.08 / 1.08 / 1.32 V as the corners ask |
+| planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | caught (the same run's fault check) |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
-| si_noise_a, si_noise_b (own rows) | <= 14 nA rms | not run again | | | | pending |
+| si_noise_a, si_noise_b (own rows) | <= 14 nA rms | 131.6, 59.3 | 171.7, 60.2 | 154.1, 57.8 | 1225, 58.2 | pending (out of reach by analysis, R20) |
 
 Thresholds at tt without mismatch (the threshold bench by hand on the sign-off's deck, the leaves of
 commit 9b6d880): +Iref/4 at -0.36 %, -Iref/4 at +0.04 % of Iref in held terms (they were +5.0 % and
-+5.0 % with the half copies' dummy at 1 um). The tester's bisection on the present leaves was not
-run (pending `tester-threshold-terms`).
++5.0 % with the half copies' dummy at 1 um). The tester's bisection on RAW (the tester bench with
+its bisection at tt, leaves of commit 8bb52b4) reads them at -2.48 % and -1.74 % of Iref at the test
+pin: 2.2 and 1.8 % below the held terms, where the issue asks for 1 % (pending
+`tester-threshold-terms`; the pin reads A's held current 0.27 uA below the tracked one, B copies it
+0.25 uA above).
 
 Each block's closing figures (bias, dump, switches, comparator, clock generator, loops, cell A,
 cell B) are in `doc/design.md`, each with the block deck that makes it (`make blocks`).
@@ -98,8 +102,8 @@ drawn by `doc/residue_step.py` from the residue bench's decks of run S.
 ![16-level conversion](doc/convert16.png)
 
 `doc/convert16.png`: the 16 levels' codes at every corner and at 15 MHz, and their distance from the
-line through the end levels; drawn by `doc/plots.py` from the convert16 logs of the previous issue's
-sign-off run (not drawn again here).
+line through the end levels; drawn by `doc/plots.py` from the convert16 logs of the clean-clone CI
+run of commit 9ee6232.
 
 ## Commands
 
@@ -108,6 +112,8 @@ sign-off run (not drawn again here).
 
 `make blocks` runs the block decks of `benches/blocks/` at the four corners (outside CI; `DECKS=`,
 `CORNERS=` narrow it): the figures that close each block, gathered in `doc/design.md`.
+`make tester-bisect` runs the tester's bisection of both thresholds on the transistors at tt (outside
+CI: no row of the specification judges it; 40 CPU-minutes).
 
 `signoff` is a tool the project needs: `signoff run signoff/espra.toml` (CI runs it through
 `.ci/run`) simulates every bench at every corner and compares the project with the locked

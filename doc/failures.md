@@ -411,6 +411,9 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   without bending them: the bend is in the region gains of the eight cycles (not traced further).
 - Fix: none yet; the row is pending at ff_hot (met at tt, as this issue asks; every corner is the front
   end's issue).
+- Later: with cell A re-closed (J_A = 2.25 Iref) the clean-clone CI run of commit 9ee6232 reads 1.0 LSB
+  at ff_hot (0.6 / 0.87 / 0.6 at tt / ss_cold / ss_hot); the row is met at every corner and left the
+  pending list. R26's gm bench over S's range stays with the front end's issue.
 
 ## The dump's loops below 45 degrees
 - Seen (`stability` deck at tt, before its fix): the dump's sink loop 38-40 degrees at 59-61 MHz,
@@ -578,7 +581,10 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   and -7.973 uA at the test pin); the threshold bench reads -0.28 % and +0.02 % in held terms (7.371
   and -7.449 uA, the current B copies) and -1.11 % and -0.80 % in tracked terms. The two disagree by
   2.2 and 1.8 % of Iref, against the 1 % the re-closing issue asks.
-- Cause (from the figures, not traced in a block deck): both thresholds move the same way by 0.52 to
-  0.65 uA, an offset between A's held current read at the pin in clock 1 and the current B copies
-  in clock 0's phase 2; the tester's gain takes differences of pin readings, so it cancels there.
+- Cause (from the two runs' printed figures, not traced in a block deck): both thresholds move the
+  same way, by 0.52 to 0.65 uA. In every gain frame the pin reads A's held current 0.27 uA below the
+  current A tracked (x0: -0.267, -0.267, -0.266 uA; x1: -0.278 uA), while the threshold bench's held
+  current sits 0.25 uA above the tracked one at both flips (7.371 against 7.124 uA, -7.449 against
+  -7.696 uA): 0.51 uA in all, within the bisection's last step (0.27 uA) of what was seen. The
+  tester's gain takes differences of pin readings, so the offset cancels there.
 - Fix: none yet; `tester-threshold-terms` stays pending with these figures.
