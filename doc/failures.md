@@ -572,7 +572,7 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   steps are the truncation error's, not Newton's); `set xtrtol=7` in the 16-level bench saved 30 % of
   its iterations but moved codes 0, 15 and 1 by one LSB each (19, 234, 33 against 20, 233, 34).
   Reltol 1e-5 read region -1 at 2.0019 against 2.0020 at 1e-4 and 1.9967 at 1e-3 (tt, three idle
-  clocks): 1e-4 stays.
+  clocks); on mismatch samples 1e-4 is not enough in region 0 (entry below).
 - Open: the whole of CI still costs well above its 180 CPU-minutes (`ci-budget`).
 
 ## The tester's thresholds sit about 2 % of Iref below the held terms
@@ -588,3 +588,19 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   -7.696 uA): 0.51 uA in all, within the bisection's last step (0.27 uA) of what was seen. The
   tester's gain takes differences of pin readings, so the offset cancels there.
 - Fix: none yet; `tester-threshold-terms` stays pending with these figures.
+
+## The residue bench's reltol of 1e-4 leaves up to 0.9 % of error in region 0
+- Seen (sample 10 and sample 8 of the residue row's 30, run by hand from the clean-clone CI run's
+  folders of commit 9ee6232; region gains d0 = -1 / 0 / +1):
+  sample 10: ten idle clocks at 1e-4 2.0013 / 2.0123 / 2.0022; three idle clocks at 1e-4 (the CI
+  run) 2.0028 / 2.0048 / 2.0025; ten at 3e-5 2.0019 / 2.0029 / 2.0013; three at 3e-5
+  2.0006 / 2.0037 / 2.0018. Sample 8: ten at 1e-4 2.0051 / 2.0153 / 2.0071 (the value outside the
+  limit in the ten-clock CI run); three at 1e-4 2.0045 / 2.0092 / 2.0088; ten at 3e-5
+  2.0081 / 2.0086 / 2.0064; three at 3e-5 2.0080 / 2.0095 (region +1 not decided as placed).
+- Cause: the simulator's error on the held currents: at 1e-4 x1 moves by up to 0.05 uA between runs
+  that differ only in their idle clocks (level 3 of sample 10: 5.482 against 5.428 uA), and region
+  0's levels are only 6 uA of x0 apart, so 0.05 uA is 0.9 % of its gain. At 3e-5 the idle clocks
+  change the gains by 0.1 % at most: the loop itself has settled after three.
+- Fix: none yet. The residue rows stay pending; the mismatch row's one value outside and part of its
+  sigma may be the simulator's. The bench at 3e-5 costs about 1.5 times as much (249 against 161 s
+  a run, three idle clocks), which the CI's time does not hold now (`ci-budget`).
