@@ -67,7 +67,7 @@ the stability and start-up benches cost far more than the budget (pending `ci-bu
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
 | residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0020, 2.0013, 2.0035 | 1.9933, 2.0002, 1.9903 | 1.9762, 1.9948, 1.9933 | 2.0046, 1.9978, 2.0073 | pending (region -1 at ss_hot) |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.9871 .. 2.0143, 1 value of 90 outside; sigma 0.27 / 0.27 / 0.23 % of 2 | - | - | - | pending |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.9871 .. 2.0143, 1 value of 90 outside; sigma 0.27 / 0.27 / 0.23 % of 2 | - | - | - | pending; at reltol 1e-4 the bench leaves up to 0.9 % of simulator error in region 0 on some samples (design failure notes), so the value outside may be the simulator's |
 | threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.65 .. +10.63 % (mean -0.01, sigma 3.55 %) | - | - | - | met |
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -9.45 .. +9.02 % (mean -0.22, sigma 3.08 %) | - | - | - | met |
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
