@@ -24,7 +24,8 @@ ESPRA residue: residue gain of the loop, two levels in each decision region, two
 .include chip.spice
 
 * level k (k = 0..5) samples in clock 0 at toff + 2 k tclk: three idle clocks from the operating point
-* (against ten, x0 within 1 nA and x1 within 16 nA at tt: design failure notes, the CI's time)
+* (against ten: x0 within 1 nA and x1 within 16 nA at tt, region gains within 0.1 % on two mismatch
+* samples at reltol 3e-5; design failure notes, the CI's time)
 .param toff={3*tclk} ted=0.3n
 .func lvl(k) { k < 0.5 ? -0.95 : k < 1.5 ? -0.5 : k < 2.5 ? -0.12 : k < 3.5 ? 0.12 : k < 4.5 ? 0.5 : 0.95 }
 .func dz(k) { k < 1.5 ? -1 : k < 3.5 ? 0 : 1 }
