@@ -17,8 +17,8 @@ corners) and the bias starts from zero within 3 us. Still open: the residue gain
 ss_hot (1.976 against 1.986-2.014; three more attempts at cell A recorded), its 30-sample spread (the
 kit's L mismatch of the copy group, an architecture decision), the tester's gain at ss_hot, the
 tester's thresholds against the held terms, and the CI's cost (well above its 180 CPU-minutes); the
-16 levels are now within 1.0 LSB at every corner. See the results and `signoff/pending`. The front end's ratiometric span, the noise in the loop, the layout and the
-behavioural model come next.
+16 levels are now within 1.0 LSB at every corner. See the results and `signoff/pending`. The front
+end's ratiometric span, the noise in the loop, the layout and the behavioural model come next.
 
 ## Block diagram
 
@@ -115,7 +115,7 @@ run of commit 9ee6232.
 `make blocks` runs the block decks of `benches/blocks/` at the four corners (outside CI; `DECKS=`,
 `CORNERS=` narrow it): the figures that close each block, gathered in `doc/design.md`.
 `make tester-bisect` runs the tester's bisection of both thresholds on the transistors at tt (outside
-CI: no row of the specification judges it; 40 CPU-minutes).
+CI: no row of the specification judges it; 40 CPU-minutes at tt on a loaded machine).
 
 `signoff` is a tool the project needs: `signoff run signoff/espra.toml` (CI runs it through
 `.ci/run`) simulates every bench at every corner and compares the project with the locked
