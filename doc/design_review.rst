@@ -126,8 +126,10 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - medium
      - benches short at their source: residue from the operating point, two clocks a level, three
        idle clocks; threshold one clock a level; the tester's bisection and block figures outside
-       CI. Not closed: the whole of CI still costs well above 180 CPU-minutes (pending
-       ``ci-budget``; design failure notes, "CI past its 120 minutes")
+       CI. Not closed: the whole of CI costs 484 CPU-minutes; out of reach by analysis after three
+       recorded attempts (the 30-sample rows alone cost 189; pending ``ci-budget``; design failure
+       notes, "CI past its 120 minutes" and "The CI's cost: integration method, the XSPICE
+       tolerance and the operating point")
      - ``.ci/run``'s CPU minutes (README)
    * - R22 Cell A cannot settle after a full-span step at the low end of the span
      - high
@@ -148,7 +150,7 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
        (``clkgen``'s drives, B tracking, one clock a level, the held current calibrated by a
        feedback clock per threshold)
-     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower, at the test pin's offset (pending ``tester-threshold-terms``)
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower: the pin's reading holds x + h, the held terms x + h + (J_A - J_eff), and J_A - J_eff (0.51 uA at tt) is the loop's static offset, the front end's issue (pending ``tester-threshold-terms``)
    * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
      - high
      - the gm's output device kept saturated over S's real range (front end's issue); R22 cuts

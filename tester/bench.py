@@ -42,7 +42,7 @@ from tester import espra_tester as tp
 # cancels A's even-order readout error, see the procedure), then a d0 = +1 pair. Each level
 # sits at least 0.13 Iref from a threshold at every corner (span 0.77-0.99 Iref), more than
 # the thresholds' 3-sigma limit (Iref/8): at -0.18 of the span a threshold within its limit
-# flipped the decision at ff_hot (doc/failures.md).
+# flipped the decision at ff_hot (design failure notes).
 LEVELS = [-0.12, 0.12, 0.6, 0.9]
 PAIRS = [(0, 1), (2, 3)]
 FRAMES = 1                  # frames per gain level: the procedure averages what it gets; a simulation has no noise to average (two frames agreed within 3 nA)
@@ -54,7 +54,7 @@ STOP = 4                    # the script stops each frame in clock 4 (idle) to s
 BRACKET = 0.6
 BISECT_STEPS = 7
 # Tolerances: the gain frames run at RELTOL_GAIN, chosen so that gain_error_pct moves by less
-# than 0.1 % against a run at a tenth of it (doc/failures.md); the bisection's frames (tt, a
+# than 0.1 % against a run at a tenth of it (design failure notes); the bisection's frames (tt, a
 # threshold to 1 % of Iref) at the sign-off's 1e-3, in a run of their own.
 RELTOL_GAIN = 1e-4
 RELTOL_BISECT = 1e-3

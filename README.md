@@ -14,10 +14,12 @@ State: the residue loop after its re-closing issue (architecture revision 3). J_
 thresholds are read in held terms in the clocked frame and sit at +-Iref/4 at tt (a 1.25 um dummy on
 the half copies' gate switch); every feedback loop has its margin shown (least 52.6 degrees over the
 corners) and the bias starts from zero within 3 us. Still open: the residue gain in region -1 at
-ss_hot (1.976 against 1.986-2.014; three more attempts at cell A recorded), its 30-sample spread (the
-kit's L mismatch of the copy group, an architecture decision), the tester's gain at ss_hot, the
-tester's thresholds against the held terms, and the CI's cost (well above its 180 CPU-minutes); the
-16 levels are now within 1.0 LSB at every corner. See the results and `signoff/pending`. The front
+ss_hot (1.976 against 1.986-2.014, 1.977 at a tenth of the bench's tolerance; three more attempts at
+cell A recorded), its 30-sample spread (the kit's L mismatch of the copy group, an architecture
+decision), the tester's gain at ss_hot, the tester's thresholds against the held terms (the loop's
+static offset, J_A against the 2 J sink), and the CI's cost (484 CPU-minutes against 180: out of reach
+by analysis after three recorded attempts, as the 30-sample rows alone cost 189); the 16 levels are
+within 1.0 LSB at every corner. See the results and `signoff/pending`. The front
 end's ratiometric span, the noise in the loop, the layout and the behavioural model come next.
 
 ## Block diagram
@@ -63,13 +65,16 @@ been taken out since), unless a row names another run. The clean-clone CI run of
 82 min 46 s wall and 484 CPU-minutes. `signoff/pending` holds every row that
 fails, with its reason. `.ci/run` prints the wall and CPU time of its own run (tests and sign-off).
 The previous issue's clean-clone CI run (19e7b5d) took 23 min 8 s and 148 CPU-minutes; this issue's
-re-closed cell A, the threshold bench's 30 clocked runs, the tester's gain frames at reltol 1e-4 and
-the stability and start-up benches cost far more than the budget (pending `ci-budget`).
+threshold bench's 30 clocked runs, the tester's gain frames at reltol 1e-4 and the stability and
+start-up benches cost more, and this machine now runs that commit's own residue deck at least 1.7
+times slower than it did then (its 34 residue runs alone would now cost 248 CPU-minutes; design
+failure notes, "The CI's cost"). Pending `ci-budget`: out of reach by analysis after three recorded
+attempts.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
 | residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0020, 2.0013, 2.0035 | 1.9933, 2.0002, 1.9903 | 1.9762, 1.9948, 1.9933 | 2.0046, 1.9978, 2.0073 | pending (region -1 at ss_hot) |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.9871 .. 2.0143, 1 value of 90 outside; sigma 0.27 / 0.27 / 0.23 % of 2 | - | - | - | pending; at reltol 1e-4 the bench leaves up to 0.9 % of simulator error in region 0 on some samples (design failure notes), so the value outside may be the simulator's |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.9871 .. 2.0143, 1 value of 90 outside; sigma 0.27 / 0.27 / 0.23 % of 2 | - | - | - | pending; the value outside is 0.03 % past the limit, within the bench's own error (on two samples the gains at reltol 1e-4 sit up to 0.39 % from gear at 1e-5, and gear and trap at 1e-5 differ by up to 0.25 %: design failure notes) |
 | threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.65 .. +10.63 % (mean -0.01, sigma 3.55 %) | - | - | - | met |
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -9.45 .. +9.02 % (mean -0.22, sigma 3.08 %) | - | - | - | met |
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
@@ -89,8 +94,10 @@ commit 9b6d880): +Iref/4 at -0.36 %, -Iref/4 at +0.04 % of Iref in held terms (t
 +5.0 % with the half copies' dummy at 1 um). The tester's bisection on RAW (the tester bench with
 its bisection at tt, leaves of commit 8bb52b4) reads them at -2.48 % and -1.74 % of Iref at the test
 pin: 2.2 and 1.8 % below the held terms, where the issue asks for 1 % (pending
-`tester-threshold-terms`; the pin reads A's held current 0.27 uA below the tracked one, B copies it
-0.25 uA above).
+`tester-threshold-terms`): the pin reads x + h (A's held current with its hold step h, J_A routed
+with it), the held terms x + h + (J_A - J_eff), and J_A - J_eff, 0.51 uA at tt, is the loop's static
+offset (J_A's 36 PMOS units against the 2 J sink's 72 NMOS units and B's copies), which the front
+end's issue owns.
 
 Each block's closing figures (bias, dump, switches, comparator, clock generator, loops, cell A,
 cell B) are in `doc/design.md`, each with the block deck that makes it (`make blocks`).

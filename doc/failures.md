@@ -587,7 +587,19 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   current sits 0.25 uA above the tracked one at both flips (7.371 against 7.124 uA, -7.449 against
   -7.696 uA): 0.51 uA in all, within the bisection's last step (0.27 uA) of what was seen. The
   tester's gain takes differences of pin readings, so the offset cancels there.
-- Fix: none yet; `tester-threshold-terms` stays pending with these figures.
+- Cause, by the terms each reading holds (the figures of `signoff sim ... threshold --corner tt`,
+  leaves of commit 5d4893b: high_ua 7.371, high_x0_ua 7.124, jeff_high_ua 66.676, iref_ua 29.822;
+  J_A and J_eff were not measured apart in a block deck): the two readings differ by the loop's own
+  offset, not by A's held current. At the test pin A's J_A is routed with its held current,
+  so the pin reads x + h (h, A's hold step: -0.27 uA in the tester's frames). B's input is J_A + x +
+  h, and the held terms subtract J_eff, the 2 J sink's half less B's copy error (its calibration
+  clock): they read x + h + (J_A - J_eff). B's input at the flip, 74.05 uA, less x0 (7.12) and h
+  gives J_A = 67.19 uA (36 PMOS units; 2.25 Iref = 67.10) against J_eff = 66.68 uA (72 NMOS units
+  and the copies): 0.51 uA, 1.7 % of Iref, the disagreement seen. The same term with A's hold step is the
+  loop's static offset: each residue is 2 (x + h + J_A - J_eff) - d Iref.
+- Fix: none in this issue. Matching the 2 J sink to J_A over the corners is the loop's offset, which
+  the front end's issue owns (its span-margin item); `tester-threshold-terms` stays pending with
+  these figures.
 
 ## The residue bench's reltol of 1e-4 leaves up to 0.9 % of error in region 0
 - Seen (sample 10 and sample 8 of the residue row's 30, run by hand from the clean-clone CI run's
@@ -604,3 +616,56 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Fix: none yet. The residue rows stay pending; the mismatch row's one value outside and part of its
   sigma may be the simulator's. The bench at 3e-5 costs about 1.5 times as much (249 against 161 s
   a run, three idle clocks), which the CI's time does not hold now (`ci-budget`).
+
+## The residue gain against tighter tolerances (the simulator's share)
+- Seen (the residue bench's run folders of the clean-clone CI run of commit de53608, run by hand with
+  only the method and reltol changed; region gains d0 = -1 / 0 / +1; CPU seconds with seven runs
+  side by side on this machine):
+  sample 10: gear 1e-4 (the CI run) 2.0028 / 2.0048 / 2.0025, 199 s; gear 1e-5 2.0004 / 2.0061 /
+  2.0031, 342 s; trap 1e-4 2.0000 / 2.0024 / 2.0014, 162 s; trap 3e-5 2.0012 / 2.0039 / 2.0026,
+  207 s; trap 1e-5 2.0014 / 2.0036 / 2.0024, 308 s.
+  sample 8: gear 1e-4 (CI) 2.0045 / 2.0092 / 2.0088; gear 1e-5 2.0084 / 2.0094 / 2.0069, 306 s;
+  trap 1e-4 2.0087 / 2.0085 / 2.0052, 156 s; trap 3e-5 2.0087 / 2.0094 / 2.0072, 206 s; trap 1e-5
+  2.0085 / 2.0095 / 2.0070, 271 s.
+  ss_hot: gear 1e-4 (CI) 1.9762 / 1.9948 / 1.9933; gear 1e-5 region -1 1.9772 (the run then stopped
+  at 0.7 us with a time step too small on the REFN source); trap 3e-5 1.9764 / 1.9959 / 1.9926.
+  tt, ff_hot at trap 3e-5: 2.0016 / 2.0025 / 2.0009 and 2.0049 / 1.9967 / 2.0070 (CI: 2.0020 /
+  2.0013 / 2.0035 and 2.0046 / 1.9978 / 2.0073). ss_cold at trap 3e-5: the operating point failed
+  ("Transient op failed, timestep too small" on the Iref source's node).
+- Cause: the held currents carry the simulator's error (entry above); at 1e-4 the region gains sit
+  within 0.39 % of gear at 1e-5, and even at 1e-5 gear and trap differ by 0.25 % in region 0 of
+  sample 10 (0.01 % on sample 8): region 0's levels are 6 uA of x0 apart, so a few tens of nA of
+  error in a held current is a few tenths of a per cent of its gain.
+- Fix: none; the bench stays at gear 1e-4. Region -1 at ss_hot reads 1.976-1.977 at every setting:
+  that miss is the circuit's (cell A after the full-span step), not the simulator's. On the mismatch
+  row, a value within about 0.4 % of a limit is not decided by the bench at any affordable tolerance.
+
+## The CI's cost: integration method, the XSPICE tolerance and the operating point
+- Seen: the clean-clone CI run of commit de53608 took 484 CPU-minutes against the 180 allowed
+  (attempt 1 at it: "CI past its 120 minutes" above). The residue deck of commit 19e7b5d (the
+  previous issue's, 22.5 clocks at 1e-4), run here now, took 438 CPU-seconds: its 34 runs alone would
+  be 248 CPU-minutes, where that commit's whole clean-clone CI printed 148. This machine runs the same
+  deck at least 1.7 times slower than it did then; every CPU figure here is this machine's of the day.
+- Attempt 2, the integration method (residue deck, entry above): trap costs about 20 % less than gear
+  at 1e-4 (156-162 s against 199 s), but its operating point at ss_cold fails. Not taken.
+- Attempt 3, the 16-level deck's XSPICE tolerance: ngspice lowers trtol to 1 in a circuit with
+  XSPICE devices (the controller's d_cosim); `set xtrtol=7` (the run folders of the same CI run)
+  took 1441-1932 CPU-seconds a run (six runs side by side), where the CI run's took 1990-2815 s of
+  wall time, but the codes moved: at tt 15 of
+  16 codes one or two LSB lower and max_error_lsb 2.67 against 0.6, at 15 MHz 2.67 against 0.67, at
+  ss_hot 14 codes one LSB lower (0.8 against 0.6 LSB), ss_cold 0.8 against 0.87, ff_hot 1.0 as
+  before. Not taken: the 16-level figure needs trtol 1.
+- Also tried, the operating point: every run starts from an operating point that takes about 4300
+  Newton iterations (18 CPU-seconds at tt, a tenth of a residue run and a sixth of a threshold run;
+  20 of the CI run's 85 transient runs needed ngspice's transient fallback). With a `.nodeset` on
+  every node from tt's operating point it converged in 14 iterations on mismatch sample 1, but the
+  clock generator's 83 nodes alone at their logic levels (the part that holds at every corner) left
+  2000-5000 iterations, the analog nodes alone 2248, and tt's values at ss_cold 9456. Not taken.
+- Cause (analysis): the 30-sample rows alone, 30 residue runs of 15.5 clocks at reltol 1e-4 and 30
+  threshold runs of 18 clocks, cost 189 CPU-minutes in that CI run, more than the whole budget; the
+  residue bench needs 1e-4 (1e-3 moved its gains by up to 4 %), and the rows need the loop clocked by
+  the clock generator (202 of the 359 MOS devices), whose edges set three quarters of the time steps
+  (a clock of the residue deck at tt: about 640 time points, about 460 of them in the 10 ns after its
+  two CLK edges, most of the rest at the 0.5 ns maximum step).
+- Fix: none within the budget. `ci-budget` stays pending as out of reach with its best figure (484
+  CPU-minutes, 82 min 46 s wall, clean-clone CI run of commit de53608).
