@@ -666,6 +666,8 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   residue bench needs 1e-4 (1e-3 moved its gains by up to 4 %), and the rows need the loop clocked by
   the clock generator (202 of the 359 MOS devices), whose edges set three quarters of the time steps
   (a clock of the residue deck at tt: about 640 time points, about 460 of them in the 10 ns after its
-  two CLK edges, most of the rest at the 0.5 ns maximum step).
+  two CLK edges, most of the rest at the 0.5 ns maximum step; the clock generator alone, with the
+  same CLK and enables and no load, takes 4107 of the whole deck's 4807 time points over the same
+  7.5 clocks: its phase and gap edges, not the analog settling, set the step).
 - Fix: none within the budget. `ci-budget` stays pending as out of reach with its best figure (484
   CPU-minutes, 82 min 46 s wall, clean-clone CI run of commit de53608).
