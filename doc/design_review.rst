@@ -127,7 +127,7 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - benches short at their source: residue from the operating point, two clocks a level, three
        idle clocks; threshold one clock a level; the tester's bisection and block figures outside
        CI. Not closed: the whole of CI costs 484 CPU-minutes; out of reach by analysis after three
-       recorded attempts (the 30-sample rows alone cost 189; pending ``ci-budget``; design failure
+       recorded attempts (the 30-sample rows alone cost 188; pending ``ci-budget``; design failure
        notes, "CI past its 120 minutes" and "The CI's cost: integration method, the XSPICE
        tolerance and the operating point")
      - ``.ci/run``'s CPU minutes (README)

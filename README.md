@@ -18,7 +18,7 @@ ss_hot (1.976 against 1.986-2.014, 1.977 at a tenth of the bench's tolerance; th
 cell A recorded), its 30-sample spread (the kit's L mismatch of the copy group, an architecture
 decision), the tester's gain at ss_hot, the tester's thresholds against the held terms (the loop's
 static offset, J_A against the 2 J sink), and the CI's cost (484 CPU-minutes against 180: out of reach
-by analysis after three recorded attempts, as the 30-sample rows alone cost 189); the 16 levels are
+by analysis after three recorded attempts, as the 30-sample rows alone cost 188); the 16 levels are
 within 1.0 LSB at every corner. See the results and `signoff/pending`. The front
 end's ratiometric span, the noise in the loop, the layout and the behavioural model come next.
 

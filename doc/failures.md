@@ -662,7 +662,7 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   clock generator's 83 nodes alone at their logic levels (the part that holds at every corner) left
   2000-5000 iterations, the analog nodes alone 2248, and tt's values at ss_cold 9456. Not taken.
 - Cause (analysis): the 30-sample rows alone, 30 residue runs of 15.5 clocks at reltol 1e-4 and 30
-  threshold runs of 18 clocks, cost 189 CPU-minutes in that CI run, more than the whole budget; the
+  threshold runs of 18 clocks, cost 188 CPU-minutes in that CI run, more than the whole budget; the
   residue bench needs 1e-4 (1e-3 moved its gains by up to 4 %), and the rows need the loop clocked by
   the clock generator (202 of the 359 MOS devices), whose edges set three quarters of the time steps
   (a clock of the residue deck at tt: about 640 time points, about 460 of them in the 10 ns after its
