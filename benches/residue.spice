@@ -18,7 +18,7 @@ ESPRA residue: residue gain of the loop, two levels in each decision region, two
 .include conditions.spice
 * The residue gain is a 0.1 % figure: at the sign-off's reltol of 1e-3 the region gains moved by up to
 * 4 % against reltol 1e-4 (scratch runs of this deck, design failure notes), so this deck tightens
-* it; 1e-4 still leaves up to 0.4-0.9 % in region 0 on some mismatch samples (against 3e-5 and 1e-5:
+* it; 1e-4 still leaves up to 0.5 % in region 0 on some mismatch samples (against 3e-5 and 1e-5:
 * design failure notes).
 .option reltol=1e-4
 .include ../netlist/espra_analog.spice

@@ -74,7 +74,7 @@ attempts.
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
 | residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0020, 2.0013, 2.0035 | 1.9933, 2.0002, 1.9903 | 1.9762, 1.9948, 1.9933 | 2.0046, 1.9978, 2.0073 | pending (region -1 at ss_hot) |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.9871 .. 2.0143, 1 value of 90 outside; sigma 0.27 / 0.27 / 0.23 % of 2 | - | - | - | pending; the value outside is 2.01434 against 2.014, within the bench's own error (on two samples the gains at reltol 1e-4 sit up to 0.39 % from gear at 1e-5, and gear and trap at 1e-5 differ by up to 0.25 %: design failure notes) |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.9871 .. 2.0143, 1 value of 90 outside; sigma 0.27 / 0.27 / 0.23 % of 2 | - | - | - | pending; the value outside is 2.01434 against 2.014, within the bench's own error (on two samples the gains at reltol 1e-4 sit up to 0.19 % from gear at 1e-5, and gear and trap at 1e-5 differ by up to 0.12 %: design failure notes) |
 | threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.65 .. +10.63 % (mean -0.01, sigma 3.55 %) | - | - | - | met |
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -9.45 .. +9.02 % (mean -0.22, sigma 3.08 %) | - | - | - | met |
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |

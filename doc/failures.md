@@ -601,7 +601,7 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   the front end's issue owns (its span-margin item); `tester-threshold-terms` stays pending with
   these figures.
 
-## The residue bench's reltol of 1e-4 leaves up to 0.9 % of error in region 0
+## The residue bench's reltol of 1e-4 leaves up to 0.5 % of error in region 0
 - Seen (sample 10 and sample 8 of the residue row's 30, run by hand from the clean-clone CI run's
   folders of commit 9ee6232; region gains d0 = -1 / 0 / +1):
   sample 10: ten idle clocks at 1e-4 2.0013 / 2.0123 / 2.0022; three idle clocks at 1e-4 (the CI
@@ -611,7 +611,8 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   2.0081 / 2.0086 / 2.0064; three at 3e-5 2.0080 / 2.0095 (region +1 not decided as placed).
 - Cause: the simulator's error on the held currents: at 1e-4 x1 moves by up to 0.05 uA between runs
   that differ only in their idle clocks (level 3 of sample 10: 5.482 against 5.428 uA), and region
-  0's levels are only 6 uA of x0 apart, so 0.05 uA is 0.9 % of its gain. At 3e-5 the idle clocks
+  0's levels are only 6 uA of x0 apart, so 0.05 uA moves its gain by 0.008, 0.4 % of 2 (seen: up to
+  0.47 %, sample 10). At 3e-5 the idle clocks
   change the gains by 0.1 % at most: the loop itself has settled after three.
 - Fix: none yet. The residue rows stay pending; the mismatch row's one value outside and part of its
   sigma may be the simulator's. The bench at 3e-5 costs about 1.5 times as much (249 against 161 s
@@ -633,12 +634,12 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   2.0013 / 2.0035 and 2.0046 / 1.9978 / 2.0073). ss_cold at trap 3e-5: the operating point failed
   ("Transient op failed, timestep too small" on the Iref source's node).
 - Cause: the held currents carry the simulator's error (entry above); at 1e-4 the region gains sit
-  within 0.39 % of gear at 1e-5, and even at 1e-5 gear and trap differ by 0.25 % in region 0 of
-  sample 10 (0.01 % on sample 8): region 0's levels are 6 uA of x0 apart, so a few tens of nA of
-  error in a held current is a few tenths of a per cent of its gain.
+  within 0.19 % of gear at 1e-5, and even at 1e-5 gear and trap differ by 0.12 % in region 0 of
+  sample 10 (under 0.01 % on sample 8): region 0's levels are 6 uA of x0 apart, so a few tens of nA of
+  error in a held current is one or two tenths of a per cent of its gain.
 - Fix: none; the bench stays at gear 1e-4. Region -1 at ss_hot reads 1.976-1.977 at every setting:
   that miss is the circuit's (cell A after the full-span step), not the simulator's. On the mismatch
-  row, a value within about 0.4 % of a limit is not decided by the bench at any affordable tolerance.
+  row, a value within about 0.2 % of a limit is not decided by the bench at any affordable tolerance.
 
 ## The CI's cost: integration method, the XSPICE tolerance and the operating point
 - Seen: the clean-clone CI run of commit de53608 took 484 CPU-minutes against the 180 allowed
