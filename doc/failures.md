@@ -655,7 +655,10 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   wall time, but the codes moved: at tt 15 of
   16 codes one or two LSB lower and max_error_lsb 2.67 against 0.6, at 15 MHz 2.67 against 0.67, at
   ss_hot 14 codes one LSB lower (0.8 against 0.6 LSB), ss_cold 0.8 against 0.87, ff_hot 1.0 as
-  before. Not taken: the 16-level figure needs trtol 1.
+  before. The same deck at tt at a tenth of the tolerance (reltol 1e-4, trtol 1; 3906 CPU-seconds)
+  read all 16 codes as the CI run did (max_error_lsb 0.6, avdd_mw 0.7143 against 0.7149): the
+  16-level figure at the sign-off's 1e-3 is settled, and xtrtol 7's is 1-2 LSB off. Not taken: the
+  16-level figure needs trtol 1.
 - Also tried, the operating point: every run starts from an operating point that takes about 4300
   Newton iterations (18 CPU-seconds at tt, a tenth of a residue run and a sixth of a threshold run;
   20 of the CI run's 85 transient runs needed ngspice's transient fallback). With a `.nodeset` on
