@@ -80,7 +80,7 @@ attempts.
 | full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
 | loop_stability (least margin) | >= 45 deg | 54.3 | 52.6 | 57.2 | 57.4 | met (each loop: design notes, section 3) |
 | bias_startup | <= 3 us | 2.03 | 2.32 | 2.92 | 2.59 | met |
-| levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | 0.87 | 0.6 | 1.0 | met at every corner |
+| levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | 0.87 | 0.6 | 1.0 | met at every corner; at tt the same deck at reltol 1e-4 reads the same 16 codes (design failure notes, "The CI's cost") |
 | avdd_power | <= 1.0 mW (tt) | 0.715 mW | - | - | - | met |
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 0.67 | - | - | - | stretch, met |
 | tester_gain (two level pairs) | +-0.3 % | -0.12, +0.00 | -0.09, +0.00 | -0.64, +0.39 | +0.00, -0.27 | pending (ss_hot); gain frames at 1e-4, dvdd_v 1.2 / 1.08 / 1.08 / 1.32 V as the corners ask |
