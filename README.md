@@ -62,7 +62,9 @@ on this 8-core machine: 97 min 26 s wall, 658 CPU-minutes, against a budget of 1
 only because `levels_16` had become met while it still stood in `signoff/pending`, where it has
 been taken out since), unless a row names another run. The clean-clone CI run of commit de53608
 (the same benches, that pending row out) printed the same figures with SIGNOFF OPEN, exit 0, in
-82 min 46 s wall and 484 CPU-minutes. `signoff/pending` holds every row that
+82 min 46 s wall and 484 CPU-minutes, and that of commit e1339bc (notes and comments on top of
+it) the same figures, value for value, in 74 min 50 s wall and 487 CPU-minutes.
+`signoff/pending` holds every row that
 fails, with its reason. `.ci/run` prints the wall and CPU time of its own run (tests and sign-off).
 The previous issue's clean-clone CI run (19e7b5d) took 23 min 8 s and 148 CPU-minutes; this issue's
 threshold bench's 30 clocked runs, the tester's gain frames at reltol 1e-4 and the stability and
