@@ -590,12 +590,12 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Cause, by the terms each reading holds (the figures of `signoff sim ... threshold --corner tt`,
   leaves of commit 5d4893b: high_ua 7.371, high_x0_ua 7.124, jeff_high_ua 66.676, iref_ua 29.822;
   J_A and J_eff were not measured apart in a block deck): the two readings differ by the loop's own
-  offset, not by A's held current. At the test pin A's J_A is routed with its held current,
-  so the pin reads x + h (h, A's hold step: -0.27 uA in the tester's frames). B's input is J_A + x +
-  h, and the held terms subtract J_eff, the 2 J sink's half less B's copy error (its calibration
-  clock): they read x + h + (J_A - J_eff). B's input at the flip, 74.05 uA, less x0 (7.12) and h
-  gives J_A = 67.19 uA (36 PMOS units; 2.25 Iref = 67.10) against J_eff = 66.68 uA (72 NMOS units
-  and the copies): 0.51 uA, 1.7 % of Iref, the disagreement seen. The same term with A's hold step is the
+  offset, not by A's held current. At the test pin A's J_A is routed with its held current, so the
+  pin reads x + h (h, A's hold step: -0.27 uA in the tester's frames). B's input is J_A + x + h, and
+  the held terms subtract J_eff, the 2 J sink's half less B's copy error (its calibration clock):
+  they read x + h + (J_A - J_eff). B's input at the flip, 74.05 uA, less x0 (7.12) and h gives J_A =
+  67.19 uA (36 PMOS units; 2.25 Iref = 67.10) against J_eff = 66.68 uA (72 NMOS units and the
+  copies): 0.51 uA, 1.7 % of Iref, the disagreement seen. The same term with A's hold step is the
   loop's static offset: each residue is 2 (x + h + J_A - J_eff) - d Iref.
 - Fix: none in this issue. Matching the 2 J sink to J_A over the corners is the loop's offset, which
   the front end's issue owns (its span-margin item); `tester-threshold-terms` stays pending with
@@ -612,8 +612,8 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Cause: the simulator's error on the held currents: at 1e-4 x1 moves by up to 0.05 uA between runs
   that differ only in their idle clocks (level 3 of sample 10: 5.482 against 5.428 uA), and region
   0's levels are only 6 uA of x0 apart, so 0.05 uA moves its gain by 0.008, 0.4 % of 2 (seen: up to
-  0.47 %, sample 10). At 3e-5 the idle clocks
-  change the gains by 0.1 % at most: the loop itself has settled after three.
+  0.47 %, sample 10). At 3e-5 the idle clocks change the gains by 0.1 % at most: the loop itself has
+  settled after three.
 - Fix: none yet. The residue rows stay pending; the mismatch row's one value outside and part of its
   sigma may be the simulator's. The bench at 3e-5 costs about 1.5 times as much (249 against 161 s
   a run, three idle clocks), which the CI's time does not hold now (`ci-budget`).
@@ -635,8 +635,8 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   ("Transient op failed, timestep too small" on the Iref source's node).
 - Cause: the held currents carry the simulator's error (entry above); at 1e-4 the region gains sit
   within 0.19 % of gear at 1e-5, and even at 1e-5 gear and trap differ by 0.12 % in region 0 of
-  sample 10 (under 0.01 % on sample 8): region 0's levels are 6 uA of x0 apart, so a few tens of nA of
-  error in a held current is one or two tenths of a per cent of its gain.
+  sample 10 (under 0.01 % on sample 8): region 0's levels are 6 uA of x0 apart, so a few tens of nA
+  of error in a held current is one or two tenths of a per cent of its gain.
 - Fix: none; the bench stays at gear 1e-4. Region -1 at ss_hot reads 1.976-1.977 at every setting:
   that miss is the circuit's (cell A after the full-span step), not the simulator's. On the mismatch
   row, a value within about 0.2 % of a limit is not decided by the bench at any affordable tolerance.
@@ -652,15 +652,14 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - Attempt 3, the 16-level deck's XSPICE tolerance: ngspice lowers trtol to 1 in a circuit with
   XSPICE devices (the controller's d_cosim); `set xtrtol=7` (the run folders of the same CI run)
   took 1441-1932 CPU-seconds a run (six runs side by side), where the CI run's took 1990-2815 s of
-  wall time, but the codes moved: at tt 15 of
-  16 codes one or two LSB lower and max_error_lsb 2.67 against 0.6, at 15 MHz 2.67 against 0.67, at
-  ss_hot 14 codes one LSB lower (0.8 against 0.6 LSB), ss_cold 0.8 against 0.87, ff_hot 1.0 as
-  before. The same deck at tt at a tenth of the tolerance (reltol 1e-4, trtol 1; 3906 CPU-seconds)
-  read all 16 codes as the CI run did (max_error_lsb 0.6, avdd_mw 0.7143 against 0.7149): the
-  16-level figure at the sign-off's 1e-3 is settled, and xtrtol 7's is 1-2 LSB off. Not taken: the
-  16-level figure needs trtol 1.
+  wall time, but the codes moved: at tt 15 of 16 codes one or two LSB lower and max_error_lsb 2.67
+  against 0.6, at 15 MHz 2.67 against 0.67, at ss_hot 14 codes one LSB lower (0.8 against 0.6 LSB),
+  ss_cold 0.8 against 0.87, ff_hot 1.0 as before. The same deck at tt at a tenth of the tolerance
+  (reltol 1e-4, trtol 1; 3906 CPU-seconds) read all 16 codes as the CI run did (max_error_lsb 0.6,
+  avdd_mw 0.7143 against 0.7149): the 16-level figure at the sign-off's 1e-3 is settled, and xtrtol
+  7's is 1-2 LSB off. Not taken: the 16-level figure needs trtol 1.
 - Also tried, the operating point: every run starts from an operating point that takes about 4300
-  Newton iterations (18 CPU-seconds at tt, a tenth of a residue run and a sixth of a threshold run;
+  Newton iterations (18 CPU-seconds at tt, about 7 % of a residue run and 14 % of a threshold run;
   20 of the CI run's 85 transient runs needed ngspice's transient fallback). With a `.nodeset` on
   every node from tt's operating point it converged in 14 iterations on mismatch sample 1, but the
   clock generator's 83 nodes alone at their logic levels (the part that holds at every corner) left
