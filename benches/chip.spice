@@ -14,4 +14,4 @@ vvinn VINN 0 {vinn}
 eat ATEST 0 VLOOP 0 1
 * the clock generator's cross-coupled phase pair can settle either way at DC (ss -40 C): start it in a defined state
 .nodeset v(xana.xclk.phi2)={vdd} v(xana.xclk.phi1)=0
-xana AVDD 0 VINP VINN IREF CLK ATEST VLOOP DP DN SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A espra_analog
+xana AVDD 0 VINP VINN IREF CLK ATEST VLOOP VREF DP DN SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A espra_analog

@@ -1,9 +1,10 @@
 * ESPRA shared bench conditions. Every value holds at every corner.
 * vinn: mid-scale reference level on VINN, 0.25 V. The gm holds its node X at VINN; M1 runs from
 *       the loop node S (VLOOP 0.37-0.44 V over corners) down to X, and X's unit sink needs about 0.2 V.
-* vfs:  span end, 0.22 V: VINP - VINN runs over +-vfs, so VINP spans 0.03 V to 0.47 V. (The plan's
-*       ratiometric span, +-VREF, comes with the front end.)
-.param vinn=0.25 vfs=0.22
+*       VINN >= VREF(ss_hot) + 50 mV keeps VINP above AVSS at -VREF.
+* The span: VINP - VINN runs over +-VREF, the bias block's span reference at the bench's corner; each
+* deck reads the node VREF (a B-source on v(VREF)), so there is no span parameter here.
+.param vinn=0.20
 
 * --- bench sources (shared by every bench) ---
 * vdd, dvdd and fclk come from the corner alone (signoff's header): nothing here redefines them, as a

@@ -1,6 +1,6 @@
 ESPRA convert16: the whole converter converts 16 DC levels over the span, and its AVDD power
 * The analog block with the controller (d_cosim, Verilator) converts 16 inputs spaced evenly
-* over the span -vfs..+vfs (level j = -vfs + 2 vfs j/15), in the order 0, 15, 1, 14, 2, 13, ...
+* over the span -VREF..+VREF (level j = -VREF + 2 VREF j/15; VREF the bias block's, at this corner), in the order 0, 15, 1, 14, 2, 13, ...
 * so that high and low codes alternate and any memory of the last conversion shows.
 * Each code is read at the middle of clock 8 of its conversion (EOC high).
 * Prints code_J (J = level), max_error_lsb (the largest distance of a code from the line through
@@ -14,7 +14,7 @@ ESPRA convert16: the whole converter converts 16 DC levels over the span, and it
 .func lvlj(k) { k - 2*floor(k/2) < 0.5 ? k/2 : 15 - (k-1)/2 }
 bconv KIDX 0 v = max(0, floor((time - t0 + 2*tclk)/(10*tclk)))
 * KIDX is rounded: the solver may hold an integer B-source output a hair below it
-bvin VINS 0 v = vinn + vfs*(2*lvlj(floor(v(KIDX) + 0.5))/15 - 1)
+bvin VINS 0 v = vinn + v(VREF)*(2*lvlj(floor(v(KIDX) + 0.5))/15 - 1)
 rvin VINS VINR 100
 cvin VINR 0 10p
 evin VINP 0 VINR 0 1

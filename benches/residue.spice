@@ -6,7 +6,7 @@ ESPRA residue: residue gain of the loop, two levels in each decision region, two
 * after CLK rises, as the controller's do. d0 of each level is known from its place in its region;
 * the bench reads the comparators' decision at the end of clock 0 and prints a region's gain only
 * where both its levels decided as placed (else the row has no value and fails).
-* Levels (fractions of the span end vfs): -0.95 -0.5 (d0 = -1), -0.12 +0.12 (d0 = 0), +0.5 +0.95
+* Levels (fractions of the span end VREF, the bias block's at this corner): -0.95 -0.5 (d0 = -1), -0.12 +0.12 (d0 = 0), +0.5 +0.95
 * (d0 = +1): the ends near +-0.95 of the span, where a stack leaves saturation first. The d0 = 0 levels
 * sit 0.13-0.16 Iref inside the thresholds at +-Iref/4, more than the thresholds' 3-sigma limit (Iref/8):
 * at +-0.18 of the span (0.02 Iref inside at ff_hot) a threshold within its limit flipped a decision.
@@ -31,7 +31,7 @@ ESPRA residue: residue gain of the loop, two levels in each decision region, two
 .func lvl(k) { k < 0.5 ? -0.95 : k < 1.5 ? -0.5 : k < 2.5 ? -0.12 : k < 3.5 ? 0.12 : k < 4.5 ? 0.5 : 0.95 }
 .func dz(k) { k < 1.5 ? -1 : k < 3.5 ? 0 : 1 }
 * the input changes one clock before its level's clock 0 (while the gm is steered to the dump)
-bvin VINS 0 v = vinn + vfs*lvl(max(0, floor((time - toff + tclk)/(2*tclk))))
+bvin VINS 0 v = vinn + v(VREF)*lvl(max(0, floor((time - toff + tclk)/(2*tclk))))
 rvin VINS VINR 100
 cvin VINR 0 10p
 evin VINP 0 VINR 0 1

@@ -9,7 +9,7 @@ ESPRA si_noise: sampled noise of each memory cell, an estimate from .noise while
 .include conditions.spice
 
 vdd AVDD 0 {vdd}
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 * cell A tracking x = 0 from S: TAG, TA high
 xa AVDD 0 SA NA ATA DUMP VLOOP TRK TRK 0 0 0 VBP VBPC CHA CLA si_cell_a
 iina 0 SA dc 0 ac 0

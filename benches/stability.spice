@@ -8,8 +8,8 @@ ESPRA stability: return ratio of every feedback loop, double injection at its br
 * benches/blocks/loop_check.spice checks the formula on a two-pole loop of known T. Leaves: bias, gm
 * and the core; the clock generator is left out, its switch drives come from sources at the rails
 * (its latches would have no DC state with the clock held).
-* Signal ends: lo = x of -Iref into S (refp, MA at its least current, gm at -vfs), hi = +Iref (refn,
-* MA at its most, gm at +vfs). Phase 1 of a feedback clock: A tracks S; B holds J_A (its gate tied
+* Signal ends: lo = x of -Iref into S (refp, MA at its least current, gm at -VREF), hi = +Iref (refn,
+* MA at its most, gm at +VREF). Phase 1 of a feedback clock: A tracks S; B holds J_A (its gate tied
 * at DC to a replica B carrying J_A, through 1 TH, so the copies' net into S is near 0); the gm's
 * current goes to the dump. Phase 2: B tracks A's held J_A + x (A's gates tied at DC to their phase-1
 * values; A's booster then works into B's node): runs tagged END_p2. The dump's loops also at 120 uA
@@ -23,7 +23,7 @@ vdd AVDD 0 {vdd}
 * --- controls set by the control block: phase (1: A tracks, 0: B tracks), signal end (-1/+1)
 vph PH 0 1
 vsg SGN 0 -1
-bvinp VINP 0 v = {vinn} + {vfs}*v(SGN)
+bvinp VINP 0 v = {vinn} + v(VREF)*v(SGN)
 vvinn VINN 0 {vinn}
 * --- switch drives at the rails (as clkgen's in that phase)
 bta TA 0 v = v(AVDD)*v(PH)
@@ -43,7 +43,7 @@ vadmp ADMP 0 0
 vsmp SMP 0 0
 vsmpb SMPB 0 {vdd}
 * --- the blocks
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 xgm AVDD 0 VINP VINN GMO DUMP SMP SMPB VBN VBNC VBP VBPC gm
 xcore AVDD 0 GMO ATEST DUMP VLOOP VBN VBNC VBP VBPC SPK TAG TA RA ADMP TBG TB BDMP FB FBB RP RPB RN RNB
 + DP DN espra_core

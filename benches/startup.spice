@@ -8,7 +8,7 @@ ESPRA startup: bias start-up from zero, AVDD and Iref rising together
 * comparators) as in the other benches; no clock generator and no controller. The switch drives
 * come from sources that follow AVDD, held in phase 2 of an idle clock: B tracks A (A holds, its
 * gate at its start value), the gm, the references, J_A, S and the copies go to the dump.
-* time_us: the last time, from the start of the ramp, that any of VBN, VBNC, VBP, VBPC, VLOOP lies
+* time_us: the last time, from the start of the ramp, that any of VBN, VBNC, VBP, VBPC, VLOOP, VREF lies
 * outside 1 % of its value at the end of the run (6 us). Also: each line's own time (t_LINE_us),
 * the dump's (dump_us, not a bias line: the steered currents' node), each line's final value, and
 * drift_pct, the largest change of a line over the last 1 us (% of its value): the run is long
@@ -24,7 +24,7 @@ vvinp VINP 0 {vinn}
 bhi HI 0 v = v(AVDD)
 vlo LO 0 0
 * --- the blocks
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 xgm AVDD 0 VINP VINN GMO DUMP LO HI VBN VBNC VBP VBPC gm
 * core pins after VBPC: SPK TAG TA RA ADMP TBG TB BDMP FB FBB RP RPB RN RNB DP DN
 xcore AVDD 0 GMO ATEST DUMP VLOOP VBN VBNC VBP VBPC HI LO LO LO LO HI HI LO LO HI LO HI LO HI
@@ -37,12 +37,12 @@ set num_threads=1
 * Iref rises with AVDD: the conditions' source, its current as a 1 us ramp to its DC value
 let irdc = @iiref[dc]
 alter @iiref[pwl] = [ 0 0 1e-6 $&irdc ]
-save vbn vbnc vbp vbpc vloop dump avdd i(vsense_iref)
+save vbn vbnc vbp vbpc vloop vref dump avdd i(vsense_iref)
 tran 2n 6u 0 5n uic
 let n = length(time)
 let tend = time[n-1]
 set tmax = 0
-set lines = ( vbn vbnc vbp vbpc vloop dump )
+set lines = ( vbn vbnc vbp vbpc vloop vref dump )
 set dmax = 0
 * the last point at or before 5 us, for the drift over the last 1 us
 let i5 = floor(mean(time le 5e-6)*n + 0.5) - 1

@@ -44,13 +44,12 @@ vrefn REFN 0 0
 vtka TRK_A 0 {dvdd}
 vtkb TRK_B 0 {dvdd}
 vrta ROUTE_A 0 0
-* toff and the span end vfs as nodes, for the script
+* toff as a node, for the script (the span end VREF is the bias block's node)
 vtoff TOFFV 0 {toff}
-vvfs VFSV 0 {vfs}
 
 .control
 set numdgt=12
-save v(DP) v(DN) v(AVDD) v(DVDD) v(TCLKV) v(TOFFV) v(VFSV) v(LEV) vsense_iref#branch
+save v(DP) v(DN) v(AVDD) v(DVDD) v(TCLKV) v(TOFFV) v(VREF) v(LEV) vsense_iref#branch
 save v.xana.xcore.vsense_in#branch v.xana.xcore.vsense_cp#branch v.xana.xcore.vsense_b#branch
 * bracket half-width (fraction of Iref) and steps per threshold before its calibration level:
 * a final bracket of 2*BR/2^(STEPS+1) = 0.5 % of Iref, read at its middle
@@ -63,11 +62,11 @@ let tc = v(TCLKV)[0]
 let t0 = v(TOFFV)[0]
 let half = v(AVDD)[0]/2
 let dv = v(DVDD)[0]
-let vfsn = v(VFSV)[0]
+let vfsn = v(VREF)[length(time)-1]
 let irf = -i(vsense_iref)[length(time)-1]
 let irf = abs(irf)
-* input per current: the gm maps about 0.9 Iref onto vfs; refined from the levels as they come
-let gv = 0.9*irf/vfsn
+* input per current: the gm maps about 0.92 Iref onto VREF; refined from the levels as they come
+let gv = 0.92*irf/vfsn
 let gx = 0
 * levels 0 .. nl-1 interleaved (even: high, odd: low); nl: high calibration level, nl+1 its fb
 * clock; nl+2: low calibration level, nl+3 its fb clock

@@ -9,12 +9,13 @@
 *   CLK          the bench clock (DVDD levels)
 *   ATEST        test-mode output: cell A's held sample, then its residue, as a current (see espra_core)
 *   VLOOP        the loop's potential (S, cell A's node in track, the dump), read by the tester (high impedance)
+*   VREF         span reference: the input span is +-VREF (bias block; read by the bench, high impedance)
 *   DP DN        comparator decisions to the controller
 *   SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A   enables from the controller
 .include espra_core.spice
-.subckt espra_analog AVDD AVSS VINP VINN IREF CLK ATEST VLOOP DP DN
+.subckt espra_analog AVDD AVSS VINP VINN IREF CLK ATEST VLOOP VREF DP DN
 + SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A
-xbias AVDD AVSS IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD AVSS IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 xgm AVDD AVSS VINP VINN GMO DUMP SMP SMPB VBN VBNC VBP VBPC gm
 xclk AVDD AVSS CLK SAMPLE FB REFP REFN TRK_A TRK_B ROUTE_A
 + SMP SMPB FBS FBB RP RPB RN RNB TAG TA SPK TBG TB RA ADMP BDMP clkgen

@@ -38,9 +38,9 @@ from pathlib import Path
 
 from tester import espra_tester as tp
 
-# Gain levels as fractions of the span end vfs: a d0 = 0 pair symmetric about zero (it
+# Gain levels as fractions of the span end VREF: a d0 = 0 pair symmetric about zero (it
 # cancels A's even-order readout error, see the procedure), then a d0 = +1 pair. Each level
-# sits at least 0.13 Iref from a threshold at every corner (span 0.77-0.99 Iref), more than
+# sits at least 0.13 Iref from a threshold at every corner (span 0.92 Iref), more than
 # the thresholds' 3-sigma limit (Iref/8): at -0.18 of the span a threshold within its limit
 # flipped the decision at ff_hot (design failure notes).
 LEVELS = [-0.12, 0.12, 0.6, 0.9]
@@ -48,9 +48,9 @@ PAIRS = [(0, 1), (2, 3)]
 FRAMES = 1                  # frames per gain level: the procedure averages what it gets; a simulation has no noise to average (two frames agreed within 3 nA)
 WIN = (0.44, 0.50)          # read window: the last 6 ns of phase 1, before A's gate switch opens (clock periods)
 STOP = 4                    # the script stops each frame in clock 4 (idle) to set the next input
-# Bisection (tt only): bracket -+BRACKET*vfs (raw_n on, raw_p on), both thresholds together:
+# Bisection (tt only): bracket -+BRACKET*VREF (raw_n on, raw_p on), both thresholds together:
 # 2 + 2*7 = 16 frames, 20 with the gain's 4 in the one transient. 7 steps leave a final
-# bracket of 1.2*vfs/128, about 0.9 % of Iref, and the threshold is read at its middle.
+# bracket of 1.2*VREF/128, about 0.9 % of Iref, and the threshold is read at its middle.
 BRACKET = 0.6
 BISECT_STEPS = 7
 # Tolerances: the gain frames run at RELTOL_GAIN, chosen so that gain_error_pct moves by less
@@ -84,15 +84,16 @@ def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool, reltol:
 vtm TM 0 {{dvdd}}
 * t0 (clock 0 of the first frame, from the timing file) as a node, for the script
 vt0 T0V 0 {{t0}}
-* the input in units of the span end vfs: a dc source that the script alters in clock {STOP}
+* the input in units of the span end VREF (the bias block's, at this corner): a dc source that
+* the script alters in clock {STOP}
 vlev LEV 0 dc {first:g}
-bvin VINS 0 v = vinn + vfs*v(LEV)
+bvin VINS 0 v = vinn + v(VREF)*v(LEV)
 rvin VINS VINR 100
 cvin VINR 0 10p
 evin VINP 0 VINR 0 1
 .control
 set numdgt=12
-save v(RAW1) v(RAW0) v(DVDD) v(T0V) v(TCLKV) vsense_iref#branch v.xana.xcore.vsense_in#branch
+save v(RAW1) v(RAW0) v(DVDD) v(T0V) v(TCLKV) v(VREF) vsense_iref#branch v.xana.xcore.vsense_in#branch
 save v.xana.xcore.vsense_cp#branch v.xana.xcore.vsense_ref#branch v.xana.xcore.vsense_at#branch
 * a first stop at 1 ns gives t0 and the clock; then one stop a frame, in clock {STOP}
 stop when time = 1n
@@ -102,6 +103,8 @@ let t0 = v(T0V)[0]
 let half = v(DVDD)[0]/2
 let dvddv = v(DVDD)[0]
 echo "dvdd = $&dvddv"
+let vrefv = v(VREF)[length(time)-1]
+echo "vref = $&vrefv"
 let ng = {ng}
 let nfr = {ng + nb}
 let glv = vector(ng + 1)*0
@@ -235,23 +238,23 @@ def parse_frames(text: str) -> tuple[float, list[dict]]:
     return iref, frames
 
 
-def record_lines(frames: list[dict], vfs: float, half: float, level_of) -> list[str]:
+def record_lines(frames: list[dict], vref: float, half: float, level_of) -> list[str]:
     """Record lines (the procedure's file format) for frames; level_of(i) -> (level, frame)."""
     lines = []
     for i, fr in enumerate(frames):
         level, frame = level_of(i)
         raw_p, raw_n = int(fr["rp"] > half), int(fr["rn"] > half)
-        lines.append(f"{level} {fr['lvl'] * vfs:.9f} {frame} {raw_p} {raw_n} "
+        lines.append(f"{level} {fr['lvl'] * vref:.9f} {frame} {raw_p} {raw_n} "
                      f"{fr['held']:.9e} {fr['res']:.9e}")
     return lines
 
 
-def replay_bisection(data: dict[int, tp.LevelData], vfs: float, iref: float,
+def replay_bisection(data: dict[int, tp.LevelData], vref: float, iref: float,
                      tol: float = 1e-5) -> tuple[tp.Threshold, tp.Threshold]:
     """bisect_both on the recorded bisection frames (level i = i-th frame, in order).
 
     Each input that the procedure asks for must be the one the deck's script set
-    (within tol of vfs): otherwise the script left the procedure, a BisectError.
+    (within tol of vref): otherwise the script left the procedure, a BisectError.
     """
     queue = list(range(len(data)))
 
@@ -262,13 +265,13 @@ def replay_bisection(data: dict[int, tp.LevelData], vfs: float, iref: float,
                 raise tp.BisectError(f"the procedure asks for input {v:g} V after the "
                                      f"{len(data)} frames of the run")
             lv = data[queue.pop(0)]
-            if abs(lv.vin - v) > tol * vfs:
+            if abs(lv.vin - v) > tol * vref:
                 raise tp.BisectError(f"frame {lv.level}: the deck set {lv.vin:.6g} V where "
                                      f"the procedure asks for {v:.6g} V")
             out.append(lv)
         return out
 
-    result = tp.bisect_both(measure, -BRACKET * vfs, BRACKET * vfs, steps=BISECT_STEPS,
+    result = tp.bisect_both(measure, -BRACKET * vref, BRACKET * vref, steps=BISECT_STEPS,
                             iref=iref)
     if queue:
         raise tp.BisectError(f"{len(queue)} frames of the run left unused by the procedure")
@@ -276,8 +279,8 @@ def replay_bisection(data: dict[int, tp.LevelData], vfs: float, iref: float,
 
 
 def run_deck(root: Path, header: str, netlist: str, out: Path, bisect: bool,
-             reltol: float) -> tuple[float, float, list[dict]]:
-    """Write and run one deck; returns (dvdd, iref, frames). Raises TesterError on a failure."""
+             reltol: float) -> tuple[float, float, float, list[dict]]:
+    """Write and run one deck; returns (dvdd, vref, iref, frames). Raises TesterError on a failure."""
     name = "tester_bisect" if bisect else "tester_gain"
     path = out / f"{name}.spice"
     path.write_text(deck(root, header, netlist, out, bisect, reltol))
@@ -289,11 +292,14 @@ def run_deck(root: Path, header: str, netlist: str, out: Path, bisect: bool,
     m = re.search(r"(?m)^dvdd\s*=\s*(\S+)", run.stdout)
     if not m:
         raise tp.TesterError(f"no dvdd in the deck's output; see {name}.log")
+    mv = re.search(r"(?m)^vref\s*=\s*(\S+)", run.stdout)
+    if not mv:
+        raise tp.TesterError(f"no vref in the deck's output; see {name}.log")
     iref, frames = parse_frames(run.stdout)
     want = 2 + 2 * BISECT_STEPS if bisect else len(LEVELS) * FRAMES
     if len(frames) != want:
         raise tp.TesterError(f"{len(frames)} frames read, {want} expected; see {name}.log")
-    return float(m[1]), iref, frames
+    return float(m[1]), float(mv[1]), iref, frames
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -306,15 +312,15 @@ def main(argv: list[str] | None = None) -> int:
     out.mkdir(parents=True, exist_ok=True)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     bisect = os.environ.get("ESPRA_TESTER_BISECT") == "1"
-    vfs = float(re.search(r"vfs=([0-9.eE+-]+)", (root / "benches/conditions.spice").read_text())[1])
     try:
-        dvdd, iref, frames = run_deck(root, header, netlist, out, False, args.reltol)
+        dvdd, vref, iref, frames = run_deck(root, header, netlist, out, False, args.reltol)
     except tp.TesterError as exc:
         print(f"tester bench: {exc}", file=sys.stderr)
         return 1
     # the DVDD the deck ran (the corner's, from the header): the records' logic threshold
     print(f"dvdd_v = {dvdd:.4f}")
     print(f"reltol = {args.reltol:g}")
+    print(f"vref_v = {vref:.5f}")
     for i, fr in enumerate(frames):
         if abs(fr["lvl"] - LEVELS[i // FRAMES]) > 1e-9:
             print(f"tester bench: frame {i} ran at level {fr['lvl']:g}, not "
@@ -323,7 +329,7 @@ def main(argv: list[str] | None = None) -> int:
     note = "# written by tester/bench.py from one transistor-level run"
     rec = out / "tm_records.txt"
     rec.write_text("\n".join([tp.HEADER, note] + record_lines(
-        frames, vfs, dvdd / 2, lambda i: divmod(i, FRAMES))) + "\n")
+        frames, vref, dvdd / 2, lambda i: divmod(i, FRAMES))) + "\n")
     data = tp.read_records(rec, levels=list(range(len(LEVELS))))
     loop: dict[int, list] = {}
     for i, fr in enumerate(frames):
@@ -337,12 +343,12 @@ def main(argv: list[str] | None = None) -> int:
         print(f"gain_error_pct = {100 * (g_test / g_loop - 1):.4f}")
     if bisect:
         try:
-            dvdd_b, iref_b, frames_b = run_deck(root, header, netlist, out, True, RELTOL_BISECT)
+            dvdd_b, vref_b, iref_b, frames_b = run_deck(root, header, netlist, out, True, RELTOL_BISECT)
             bis = out / "tm_bisect.txt"
             bis.write_text("\n".join([tp.HEADER, note + ": the bisection's frames, a level each"]
-                                     + record_lines(frames_b, vfs, dvdd_b / 2,
+                                     + record_lines(frames_b, vref_b, dvdd_b / 2,
                                                     lambda i: (i, 0))) + "\n")
-            high, low = replay_bisection(tp.read_records(bis), vfs, iref_b)
+            high, low = replay_bisection(tp.read_records(bis), vref_b, iref_b)
         except tp.TesterError as exc:
             print(f"tester bench: bisection: {exc}", file=sys.stderr)
             return 1

@@ -18,14 +18,14 @@ from tester import bench  # noqa: E402
 from tester import espra_tester as et  # noqa: E402
 
 IREF = 30e-6
-VFS = 0.22                  # span end, V
+VREF = 0.17                 # span end VREF (about its value at tt), V
 TH_HIGH = +0.27 * IREF      # thresholds of the synthetic loop, off nominal
 TH_LOW = -0.23 * IREF
 
 
 def synthetic(v):
-    """One frame of a synthetic loop: x0 = Iref*v/vfs, comparators at TH_HIGH and TH_LOW."""
-    x0 = IREF * v / VFS
+    """One frame of a synthetic loop: x0 = Iref*v/VREF, comparators at TH_HIGH and TH_LOW."""
+    x0 = IREF * v / VREF
     d0 = +1 if x0 > TH_HIGH else (-1 if x0 < TH_LOW else 0)
     return x0, d0
 
@@ -43,7 +43,7 @@ def bisection_frames():
                                     x1=2 * x0 - d0 * IREF, frames=1))
         return out
 
-    expected = et.bisect_both(measure, -bench.BRACKET * VFS, bench.BRACKET * VFS,
+    expected = et.bisect_both(measure, -bench.BRACKET * VREF, bench.BRACKET * VREF,
                               steps=bench.BISECT_STEPS, iref=IREF)
     return asked, expected
 
@@ -66,9 +66,9 @@ def test_bisection_fits_the_frame_budget():
 
 def test_replay_gives_the_procedures_thresholds():
     asked, (high, low) = bisection_frames()
-    r_high, r_low = bench.replay_bisection(as_data(asked), VFS, IREF)
+    r_high, r_low = bench.replay_bisection(as_data(asked), VREF, IREF)
     assert (r_high, r_low) == (high, low)
-    # the final bracket (1.2 vfs / 2^7) read at its middle: within half of it in x0
+    # the final bracket (1.2 VREF / 2^7) read at its middle: within half of it in x0
     half = 0.5 * IREF * 2 * bench.BRACKET / 2 ** bench.BISECT_STEPS
     assert abs(r_high.x0 - TH_HIGH) <= half and abs(r_low.x0 - TH_LOW) <= half
 
@@ -76,15 +76,15 @@ def test_replay_gives_the_procedures_thresholds():
 def test_replay_catches_a_frame_off_the_procedure():
     asked, _ = bisection_frames()
     with pytest.raises(et.BisectError, match="frame 5: the deck set"):
-        bench.replay_bisection(as_data(asked, shift=(5, 0.01 * VFS)), VFS, IREF)
+        bench.replay_bisection(as_data(asked, shift=(5, 0.01 * VREF)), VREF, IREF)
 
 
 def test_replay_catches_missing_and_extra_frames():
     asked, _ = bisection_frames()
     with pytest.raises(et.BisectError, match="asks for input"):
-        bench.replay_bisection(as_data(asked[:-1]), VFS, IREF)
+        bench.replay_bisection(as_data(asked[:-1]), VREF, IREF)
     with pytest.raises(et.BisectError, match="left unused"):
-        bench.replay_bisection(as_data(asked + [0.0]), VFS, IREF)
+        bench.replay_bisection(as_data(asked + [0.0]), VREF, IREF)
 
 
 OUTPUT = """iref                =  2.99e-05

@@ -17,7 +17,7 @@ iiref 0 IREFSRC dc {irefdc}
 riref IREFSRC 0 1meg
 ciref IREFSRC 0 2p
 vsense_iref IREFSRC IREF 0
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 * test units into VLOOP's potential (an ideal copy: VLOOP itself is not loaded)
 evl VLC 0 VLOOP 0 1
 vsn VLC dn 0

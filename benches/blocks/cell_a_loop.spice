@@ -30,7 +30,7 @@ iiref 0 IREFSRC dc {irefdc}
 riref IREFSRC 0 1meg
 ciref IREFSRC 0 2p
 vsense_iref IREFSRC IREF 0
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 
 * --- drives: A tracks; B tracks an ideal J_A; copies on S; references to the dump
 vhi HI 0 {vdd}

@@ -20,7 +20,7 @@ iiref 0 IREFSRC dc {irefdc}
 riref IREFSRC 0 1meg
 ciref IREFSRC 0 2p
 vsense_iref IREFSRC IREF 0
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 
 * --- B tracks; copies to S, held at VLOOP; A's held current out of NA (ideal)
 vhi HI 0 {vdd}

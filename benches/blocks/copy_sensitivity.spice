@@ -34,7 +34,7 @@ iiref 0 IREFSRC dc {irefdc}
 riref IREFSRC 0 1meg
 ciref IREFSRC 0 2p
 vsense_iref IREFSRC IREF 0
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 
 * --- B tracks (TBG, TB high, BDMP low); copies to S (FB high, FBB low); S held at VLOOP
 vhi HI 0 {vdd}

@@ -12,7 +12,7 @@ ESPRA dump_step: the dump's potential after 120 uA steps
 .include ../../build/xschem/bias.spice
 
 vdd AVDD 0 {vdd}
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 * current drawn out of DUMP (negative: pushed in)
 idmp DUMP 0 pwl(0 0 100n 0 100.2n 120u 300n 120u 300.2n 0 500n 0 500.2n -120u 700n -120u
 + 700.2n 0 900n 0 900.2n 120u 1100n 120u 1100.2n -120u 1300n -120u)

@@ -20,11 +20,16 @@
 .pin VBP in
 .pin VBPC in
 # --- input resistor: sets Gm = 1/R
-RIN VINP X AVSS w=2u l=68.1u ; R = 8.8k: 25 uA (0.83 Iref) at 0.22 V (tt), 28 uA at ss_cold (lowest rppd), 21 uA at ss_hot; w=2u for matching and low 1/f
-# --- standing sink at X (18 units, I0 = 33.75 uA > 28 uA, the span current at ss_cold)
-MNX X VBN AVSS AVSS nmos w=3u l=4u m=18 ; 18 NMOS units (Iref/16 each) = 33.75 uA: M1 keeps >= 5 uA at +VFS, so G1's log swing stays small (nonlinearity 0.03 % at ff_hot); no cascode: X is a virtual ground at 0.25 V, about the Vds units have under their cascode
+RIN1 VINP i1 AVSS w=2u l=5.5u b=0 ; Gm = 1/R_in: 6 segments of 2/5.5 um (4.5 kOhm at tt), the bias block's R_ref segment: +-VREF gives +-0.917 of the loop's Iref at every rppd corner; w=2u for matching and low 1/f
+RIN2 i1 i2 AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
+RIN3 i2 i3 AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
+RIN4 i3 i4 AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
+RIN5 i4 i5 AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
+RIN6 i5 X AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
+# --- standing sink at X (18 units, I0 = 33.75 uA > 27.5 uA, the span current at +VREF)
+MNX X VBN AVSS AVSS nmos w=3u l=4u m=18 ; 18 NMOS units (Iref/16 each) = 33.75 uA: M1 keeps >= 6 uA at +VREF, so G1's log swing stays small; no cascode: X is a virtual ground at VINN = 0.20 V, near the Vds the units have under their cascode (at 0.25 V the sink ran 1.1 uA above the source at Y at tt, 2.0 uA at ff_hot; 0.4 and 1.5 uA at 0.20 V)
 # --- M1: regulated common gate from Y into X
-M1 Y G1P X AVSS nmos w=8u l=0.5u ng=2 ; weak-moderate inversion at 4-41 uA: saturated with 0.1 V to S at ff_hot; G1 stays in 0.44-0.76 V, inside the folded cascode's range
+M1 Y G1P X AVSS nmos w=8u l=0.5u ng=2 ; weak-moderate inversion at 6-61 uA: X at 0.20 V leaves it saturated with S anywhere in VLOOP +-100 mV; G1 stays in 0.44-0.76 V, inside the folded cascode's range
 VLPGM G1 G1P 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: amplifier's loop at M1's gate
 # --- standing source at Y (18 units, matched to the sink at X)
 MPY py VBP AVDD AVDD pmos w=3u l=2u m=18 ; 18 PMOS units = 33.75 uA, cancels the sink at X at the output
