@@ -4,7 +4,11 @@ ESPRA convert16: the whole converter converts 16 DC levels over the span, and it
 * so that high and low codes alternate and any memory of the last conversion shows.
 * Each code is read at the middle of clock 8 of its conversion (EOC high).
 * Prints code_J (J = level), max_error_lsb (the largest distance of a code from the line through
-* the two end levels' codes, in LSB), avdd_mw (AVDD power over the 16 conversions) and eoc_count.
+* the two end levels' codes, in LSB), avdd_mw (AVDD power over the 16 conversions) and eoc_count;
+* and x0_ua_J, the current that the gm put into S at the end of clock 0's phase 1 (mean of its last
+* 6 ns, as the residue bench reads it), and offset_lsb: the mean over the 16 levels of code_J -
+* (128 (1 + x0_J/Iref) - 0.5), Iref the received current: the loop's offset against the current that
+* cell A sampled, in LSB (the levels are symmetric, so a gain error drops out of the mean).
 .include conditions.spice
 .include ../netlist/espra_analog.spice
 .include ../netlist/espra_ctrl_cosim.spice
@@ -22,7 +26,7 @@ vtm TM 0 0
 * the code as a number, for reading
 bcode CODEV 0 v = (v(C7)>dvdd/2)*128 + (v(C6)>dvdd/2)*64 + (v(C5)>dvdd/2)*32 + (v(C4)>dvdd/2)*16 + (v(C3)>dvdd/2)*8 + (v(C2)>dvdd/2)*4 + (v(C1)>dvdd/2)*2 + (v(C0)>dvdd/2)
 * only what the script reads is kept: every node of 173 clocks made ngspice about 1 GB a run
-.save v(TCLKV) v(T0S) v(CODEV) v(EOC) v(AVDD) v(DVDD) i(vdd)
+.save v(TCLKV) v(T0S) v(CODEV) v(EOC) v(AVDD) v(DVDD) i(vdd) i(vsense_iref) i(v.xana.xcore.vsense_in)
 
 .control
 * the run's length follows the clock (15 MHz for the stretch row): tclk from the deck's own source
@@ -34,6 +38,7 @@ tran 0.5n $&tstop
 let tc = v(TCLKV)[0]
 let t0 = v(T0S)[0]
 let codes = vector(16)
+let x0s = vector(16)
 let k = 0
 while k < 16
   let tk = t0 + (10*k + 8.5)*tc
@@ -44,6 +49,10 @@ while k < 16
   end
   let codes[j] = ck
   echo "code_$&j = $&ck"
+  let ta = t0 + (10*k + 0.44)*tc
+  let tb = t0 + (10*k + 0.50)*tc
+  meas tran xk avg i(v.xana.xcore.vsense_in) from=$&ta to=$&tb
+  let x0s[j] = xk
   let k = k + 1
 end
 let jj = vector(16)
@@ -51,6 +60,15 @@ let line = codes[0] + (codes[15] - codes[0])*jj/15
 let err = abs(codes - line)
 let emax = vecmax(err)
 echo "max_error_lsb = $&emax"
+let irf = abs(mean(i(vsense_iref)))
+let j = 0
+while j < 16
+  let a = 1e6*x0s[j]
+  echo "x0_ua_$&j = $&a"
+  let j = j + 1
+end
+let off = mean(codes - (128*(1 + x0s/irf) - 0.5))
+echo "offset_lsb = $&off"
 let tb = t0 + 160*tc
 meas tran iavdd avg i(vdd) from=$&t0 to=$&tb
 meas tran vav avg v(AVDD) from=$&t0 to=$&tb

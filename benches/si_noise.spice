@@ -10,20 +10,29 @@ ESPRA si_noise: sampled noise of each memory cell, an estimate from .noise while
 
 vdd AVDD 0 {vdd}
 xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
+* the nodes that the core holds at VLOOP (A's comparator copies, its test route, B's copies) go to an
+* ideal copy of it: the bias leaf's VLOOP is a replica that must not take their currents (fed into it,
+* the copies' currents lifted VLOOP to 1.15 V at tt and left cell A off)
+evlc VLC 0 VLOOP 0 1
 * cell A tracking x = 0 from S: TAG, TA high
 xa AVDD 0 SA NA ATA DUMP VLOOP TRK TRK 0 0 0 VBP VBPC CHA CLA si_cell_a
 iina 0 SA dc 0 ac 0
-vcha CHA VLOOP 0
-vcla CLA VLOOP 0
-vata ATA VLOOP 0
+vcha CHA VLC 0
+vcla CLA VLC 0
+vata ATA VLC 0
 * cell B tracking x = 0 from its input (cell A's J_A drawn from B's node): TBG, TB high; the copies go to the dump
 xb AVDD 0 NB CPB DUMP TRK TRK 0 0 TRK VBN VBNC si_cell_b
 iinb NB 0 dc 60u ac 0
-vcpb CPB VLOOP 0
+vcpb CPB VLC 0
 vtrk TRK 0 {vdd}
 
 .control
 option sparse
+op
+let a = v(vloop)
+echo "vloop_v = $&a"
+let a = v(xa.ga)
+echo "vga_v = $&a"
 dc iina -1u 1u 1u
 let gma = 2u/(v(xa.ga)[2] - v(xa.ga)[0])
 set v_gma = $&gma

@@ -6,6 +6,7 @@
 * 3/2 um under a 3/1 um cascode on VBPC, both draining into a source at VLOOP, as in the cells).
 * Prints at this corner (operating point):
 *   vloop_v, vbn_v, vbnc_v, vbp_v, vbpc_v, iref_pin_v    the lines and the Iref input pin
+*   vref_v        the span reference VREF (8 PMOS units through R_ref)
 *   dump_mv       DUMP - VLOOP with the dump idle
 *   unit_n, unit_p    each test unit's current / (Iref delivered / 16)
 *   iref_ua       the Iref delivered (at the pin's sense source); avdd_ua the block's AVDD current
@@ -43,6 +44,8 @@ let a = v(vbpc)
 echo "vbpc_v = $&a"
 let a = v(iref)
 echo "iref_pin_v = $&a"
+let a = v(vref)
+echo "vref_v = $&a"
 let a = 1000*(v(dump) - v(vloop))
 echo "dump_mv = $&a"
 let a = abs(i(vsn))/u

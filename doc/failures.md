@@ -674,3 +674,43 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   7.5 clocks: its phase and gap edges, not the analog settling, set the step).
 - Fix: none within the budget. `ci-budget` stays pending as out of reach with its best figure (484
   CPU-minutes, 82 min 46 s wall, clean-clone CI run of commit de53608).
+
+## The gm left saturation 100 mV below VLOOP (design review R26)
+- Seen: the gm bench with its output held at VLOOP - 0.1 V (`signoff sim` of the gm bench at each
+  corner, VINN 0.25 V, VREF 0.15-0.19 V, R_in 6.2 kOhm): endpoint nonlinearity 0.87 % of the span at
+  ss_cold and 0.85 % at ff_hot (0.01-0.06 % with the output at VLOOP); the span current moved by 1.3 %
+  (ss_cold) and 2.9 % (ff_hot) between VLOOP - 0.1 V and + 0.1 V. The mid-scale offset was -1.1 uA
+  at tt and -2.0 uA at ff_hot, so full_scale read 1.015 at ff_hot.
+- Cause: the gm holds X at VINN and M1 runs from the output down to X: with S at VLOOP - 0.1 V
+  (0.27-0.34 V) M1 kept 20-90 mV at -VREF, where it carries 61 uA. The offset: X's sink of 18 NMOS
+  units has no cascode; at 0.25 V its units run above their cascoded Vds in the bias block, 3 % of
+  33.75 uA at tt and 6 % at ff_hot against the cascoded PMOS source at Y.
+- Fix: VINN 0.20 V, with VREF scaled to keep VINN >= VREF(ss_hot) + 50 mV (R_ref and R_in segments
+  of 2/5.5 um: VREF 0.110 / 0.123 / 0.137 / 0.117 V at ss_cold / tt / ss_hot / ff_hot). The gm bench
+  then read 0.018 / 0.022 / 0.064 / 0.095 % (ss_cold / tt / ss_hot / ff_hot) over VLOOP +- 100 mV,
+  offsets -0.69 / -0.40 / +0.02 / -1.48 uA and full_scale 0.938 / 0.931 / 0.921 / 0.996. The gm's
+  sampled-noise estimate rose from 37 to 42 nA (R_in 4.5 kOhm against 6.2). ff_hot's offset still
+  sets its full_scale within 0.5 % of the limit.
+
+## The held input: a buffer's loop beside the gm's (not kept)
+- Seen (attempt 1 at the plan's held input, design review R19; scratch leaves, not committed): VINP
+  sampled on a 2 pF MIM capacitor (an NMOS track switch with a half-size dummy, driven in clock 9's
+  phase 2 by a new latch in the clock generator and a new controller output) and a buffer (a second
+  folded-cascode amplifier) holding R_in's far end P at the held voltage. With an NMOS common-source
+  device sinking from P, the buffer's error P - H reached -6 to -23 mV at ff_hot (the device in
+  triode at P = 0.06 V needs a gate beyond the amplifier's range at ss_cold, and runs 6 uA with its
+  gate at 0.3 V at ff_hot): nonlinearity 1.8 %. With a PMOS source into P and a fixed sink of 36
+  NMOS units, the gm bench met 0.015-0.059 % at every corner, but the stability bench at tt read the
+  buffer's loop at 72 deg (crossover 4.5 MHz) at the span's low end and 1.4 deg (31 MHz) at its high
+  end, and the gm's own loop fell from 70.8 to 3.5 deg there; three variants (the buffer's
+  compensation 0.5 pF; 2 pF with 1 pF at P; 4 pF with 4 pF at P) left the high end at -39, -18 and
+  +15 deg.
+- Cause: the two loops are in series through R_in. The buffer's load is R_in plus X's impedance, and
+  X's impedance is 1/gm of M1, which carries 6 uA at +VREF and 61 uA at -VREF: the buffer's loop gain
+  moves by about ten times over the span, and its output impedance (rising with frequency above its
+  crossover) sits in the gm loop's path. A held input needs a gm with one loop.
+- Fix: not built in this issue (the design is as before the attempt: VINP drives R_in). The next
+  attempt: the capacitor flipped onto the gm amplifier's gate (held H = VINN - (VINP - VINN)), R_in
+  from X to AVSS (VINN >= VREF + 50 mV keeps its current one-signed) and VINN/R taken off the output
+  by a replica of R_in held at VINN: one loop, the signal through no mirror; the step on X at each
+  sample then has to settle within clock 9's phase 2 and clock 0's phase 1.
