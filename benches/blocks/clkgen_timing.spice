@@ -19,6 +19,9 @@ vdd AVDD 0 {vdd}
 vclk CLKS 0 pulse(0 {dvdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk CLKS CLK 50
 ven EN 0 pwl(0 0 0.5n 0 0.6n {dvdd})
+* the cross-coupled phase pair can settle either way at DC: start it in a defined state (without it
+* the operating point failed at ss -40 C, 1.32 V), as chip.spice does
+.nodeset v(xc.phi2)={vdd} v(xc.phi1)=0
 xc AVDD 0 CLK EN EN EN EN EN EN EN SMP SMPB FB FBB RP RPB RN RNB TAG TA SPK TBG TB RA ADMP BDMP clkgen
 c1 SMP 0 60f
 c2 SMPB 0 60f

@@ -17,15 +17,17 @@ Deck `bias_op` (operating point; test units on the lines drain into VLOOP's pote
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | VLOOP (V) | 0.401 | 0.380 | 0.438 | 0.374 |
+| VREF (V) | 0.1226 | 0.1101 | 0.1370 | 0.1166 |
 | Iref input pin (V) | 0.178 | 0.160 | 0.194 | 0.157 |
-| Iref delivered (uA) | 29.82 | 29.84 | 29.77 | 29.84 |
-| NMOS unit / (Iref/16) | 1.002 | 1.000 | 1.009 | 1.035 |
-| PMOS unit / (Iref/16) | 1.002 | 0.999 | 1.008 | 1.036 |
+| Iref delivered (uA) | 29.82 | 29.84 | 29.81 | 29.84 |
+| NMOS unit / (Iref/16) | 1.002 | 1.000 | 1.007 | 1.035 |
+| PMOS unit / (Iref/16) | 1.002 | 0.999 | 1.007 | 1.036 |
 | DUMP - VLOOP, idle (mV) | +2.3 | +8.7 | +0.5 | -7.1 |
-| AVDD current of the block (uA) | 93.7 | 91.8 | 92.3 | 102.2 |
+| AVDD current of the block (uA) | 108.7 | 106.8 | 107.2 | 117.7 |
 
-The units run 3.5 % above Iref/16 at ff_hot: the converter's gain at ff_hot follows (design
-review R29, the front end's issue). NMOS and PMOS units agree within 0.1 % at every corner (VBP's
+The units run 3.5 % above Iref/16 at ff_hot. VREF is made from eight of the same PMOS units
+(section 9), so the span follows them and the converter's gain no longer does (design review R29).
+The block's current includes VREF's 15 uA. Figures: runs of `bias_op` on commit 0f6d482. NMOS and PMOS units agree within 0.1 % at every corner (VBP's
 loop holds 16 PMOS units against 16 NMOS units at one drain potential).
 
 The dump under 120 uA steps (0.2 ns edges), deck `dump_step`: peak of DUMP - VLOOP (mV) and the
@@ -201,3 +203,86 @@ Room beyond saturation (mV), block deck `cell_b_headroom`, at 37.5 / 97.5 uA: MB
 not met by MBC and MFS (pending `headroom`).
 
 Figures: runs of these decks on cell B as committed (commit 58c5287).
+
+## 9. Front end: span reference and gm
+
+VREF is eight PMOS units (Iref/2, the reference steering's +Iref units, cascoded) through R_ref,
+11 rppd segments of 2/5.5 um; the gm's input resistor is 6 segments of the same. The span
++-VREF therefore puts +-(11/6)(8/16) = +-0.917 of the loop's own Iref into S whatever the rppd
+corner and the units' error. VINN = 0.20 V keeps VINN >= VREF + 50 mV at every corner and
+crossing (largest VREF 0.141 V, ff_hot_rwcs) and leaves M1 its headroom to S (design failure
+notes, "The gm left saturation 100 mV below VLOOP").
+
+Block deck `gm_span` (the bias leaf and the gm; output held at VLOOP + vos, vos = -0.1, 0,
++0.1 V; span ends over a test group of 16 PMOS units, the loop's +Iref):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VREF (V) | 0.1226 | 0.1101 | 0.1370 | 0.1166 |
+| span at +VREF / -VREF (loop Iref) | +0.903 / -0.929 | +0.893 / -0.939 | +0.913 / -0.914 | +0.866 / -0.962 |
+| offset at mid-scale (uA) | -0.39 | -0.68 | +0.01 | -1.44 |
+| nonlinearity over VLOOP +-100 mV (% of span) | 0.022 | 0.018 | 0.064 | 0.095 |
+| M1's drain-source voltage at -VREF, S at VLOOP - 0.1 V (mV) | 93 | 66 | 121 | 66 |
+
+The span's mean is 0.916 of the loop's Iref at every corner; the offset, X's uncascoded sink
+against the cascoded source at Y, moves it by up to 1.4 uA (ff_hot, where the NMOS units' Vds
+under their cascode sits furthest below X's 0.20 V). The sign-off's `gm` bench reads the same
+span over the Iref delivered (row `full_scale`) and the nonlinearity (row `gm_nonlinearity`);
+`span` reads both ends against Iref/(G-1) over mismatch at ss_cold (row `span_margin`).
+At the crossings (section 10) the nonlinearity reads 0.105 % at ff_hot_lv and 0.102 % at
+ss_hot_rbcs, where VLOOP is lowest (0.370 and 0.379 V) and M1 keeps 60 and 66 mV.
+
+The input is not held yet: VINP drives R_in directly (design failure notes, "The held input").
+Figures: runs of `gm_span` and `bias_op` on commit 0f6d482 (make blocks at the nine corners).
+
+## 10. Crossings of the operating ranges
+
+The sign-off corners pair slow with 1.08 V and fast with 1.32 V, and the rppd's high end with
+ss_hot and its low end with ss_cold and ff_hot. Five crossings that the specification's ranges
+allow, sections of `benches/blocks/corners.lib`: ss_cold_hv (ss, -40 C, 1.32 V, res_bcs),
+ff_hot_lv (ff, 125 C, 1.08 V, res_bcs), ss_hot_rbcs (ss, 125 C, 1.08 V, res_bcs), ff_hot_rwcs
+(ff, 125 C, 1.32 V, res_wcs), ss_cold_rwcs (ss, -40 C, 1.08 V, res_wcs). The rppd's sheet
+resistance is 234 / 260 / 286 Ohm/sq at res_bcs / typ / wcs: each rppd crossing steps every rppd
+of a leaf by 22 % against its sign-off corner. Every block deck that takes a corner ran once at
+each crossing and at the sign-off corner it is set against (`make blocks`), with the leaves of
+commit 71c838f (before VREF); `bias_op` and `gm_span` ran again with the front end of commit
+0f6d482 (section 9), `clkgen_timing` with its phase-pair nodeset at ss_cold_hv and tt.
+
+| deck | ss_cold_hv (vs ss_cold) | ss_cold_rwcs (vs ss_cold) | ss_hot_rbcs (vs ss_hot) | ff_hot_lv (vs ff_hot) | ff_hot_rwcs (vs ff_hot) |
+|---|---|---|---|---|---|
+| `bias_op` | holds | holds (VLOOP +51 mV) | holds (VLOOP -59 mV) | holds | holds (VLOOP +60 mV) |
+| `gm_span` | holds (0.012 %) | holds (0.018 %) | **0.102 %** nonlinearity | **0.105 %** | holds (0.065 %) |
+| `dump_step` | holds | **fails**: 120 uA pushed in, DUMP rests 68 mV above VLOOP | holds | holds | holds |
+| `switch_ron` | holds | holds (at S's own potential 2 times the deck's Ron; Ron.C within tau/3) | as ss_hot | holds | as ff_hot |
+| `comparator_decision` | holds | holds | holds | holds | holds |
+| `clkgen_timing` | holds: latch window 1.80 ns (with the nodeset) | holds | holds | holds (2.54 ns) | holds |
+| `cell_a_loop` | holds | holds | tau_p 2.79 ns, as ss_hot | tau_p 3.18 ns, as ff_hot | tau_p 3.17 ns, as ff_hot |
+| `cell_a_step` | as ss_cold | **twice ss_cold's error** (-0.665 / +0.618 %): the dump | as ss_hot | as ff_hot | step down +0.331 % (ff_hot -0.023 %), cause not isolated |
+| `cell_b_headroom` | MBC 47.1 mV at 37.5 uA | as ss_cold | as ss_hot | **MB 41.7, MC1 47.9 mV** at 97.5 uA | as ff_hot |
+| `cell_b_settle` | holds | **fails**: copies 0.68 % short in track, 1.29 % held | **fails**: 0.115 % held | holds | holds |
+| `copy_sensitivity` | as ss_cold | as ss_cold | as ss_hot | as ff_hot | as ff_hot |
+
+"As" a sign-off corner: no worse than that corner, where it already misses its budget (design
+notes above, `signoff/pending`). The findings, with their causes:
+
+1. The dump's sink loop at ss_cold_rwcs: its level shift is a unit current through an rppd (RDF),
+   0.417 V at res_bcs and 0.499 V at res_wcs; with 120 uA pushed in, MDN needs its gate near
+   0.52 V at -40 C, so X must reach 1.017 V, 63 mV under AVDD, where MD1P leaves saturation. The
+   same dump swings move cell B's held current (`cell_b_settle`: 0.015 % or less with an ideal
+   dump in its place) and cell A's step error at that crossing. `cell_b_settle` at ss_cold itself
+   holds the copies' current 1.02 % off after a step down (0.10 % at ss_hot, section 8).
+2. `cell_a_loop` at ss_hot does not reach its operating point at x = -Iref (NaN figures, the deck
+   still exits 0); with nodesets on the bias lines it reads the figures of section 7 (tau_p
+   2.75 ns, 61.8 deg).
+3. `switch_ron` measures at a fixed 0.40 V; VLOOP rises 51-60 mV at the res_wcs crossings and the
+   track switch reads 0.31 kOhm at S's high end at ss_cold_rwcs (0.157 at 0.40 V): Ron.C 0.16 ns
+   against tau_p/3 = 0.48 ns there.
+4. The gm's nonlinearity passes 0.1 % where VLOOP is lowest (0.370 V at ff_hot_lv, 0.379 V at
+   ss_hot_rbcs): M1 keeps 60-66 mV to S at VLOOP - 100 mV.
+5. Everything else holds: bias lines, Iref pin (at most 0.192 V), units, comparator (case 4 within
+   16.7 ns), non-overlap 1.80-3.51 ns, cell A's loop margin at least 61.5 deg, the copy ratio's
+   systematic gain within 0.2 % of 2.
+
+None of these is mended in this issue; `signoff/pending` lists them (`crossings`). The latch
+window of 1.80 ns at ss_cold_hv, not ff_hot's 1.99 ns, is the smallest over every corner and
+crossing run.
