@@ -268,15 +268,16 @@ notes above, `signoff/pending`). The findings, with their causes:
 1. The dump's sink loop at ss_cold_rwcs: its level shift is a unit current through an rppd (RDF),
    0.417 V at res_bcs and 0.499 V at res_wcs; with 120 uA pushed in, MDN needs its gate near
    0.52 V at -40 C, so X must reach 1.017 V, 63 mV under AVDD, where MD1P leaves saturation. The
-   same dump swings move cell B's held current (`cell_b_settle`: 0.015 % or less with an ideal
-   dump in its place) and cell A's step error at that crossing. `cell_b_settle` at ss_cold itself
+   same dump swings move cell B's held current and cell A's step error at that crossing (a scratch
+   copy of `cell_b_settle` with an ideal dump read 0.015 % or less: a diagnosis, not a figure of
+   this section). `cell_b_settle` at ss_cold itself
    holds the copies' current 1.02 % off after a step down (0.10 % at ss_hot, section 8).
 2. `cell_a_loop` at ss_hot does not reach its operating point at x = -Iref (NaN figures, the deck
-   still exits 0); with nodesets on the bias lines it reads the figures of section 7 (tau_p
-   2.75 ns, 61.8 deg).
-3. `switch_ron` measures at a fixed 0.40 V; VLOOP rises 51-60 mV at the res_wcs crossings and the
-   track switch reads 0.31 kOhm at S's high end at ss_cold_rwcs (0.157 at 0.40 V): Ron.C 0.16 ns
-   against tau_p/3 = 0.48 ns there.
+   still exits 0); a scratch copy with nodesets on the bias lines read the figures of section 7
+   (tau_p 2.75 ns, 61.8 deg). The deck is not mended yet.
+3. `switch_ron` measures at a fixed 0.40 V; VLOOP rises 51-60 mV at the res_wcs crossings, and a
+   scratch copy at S's own potential read the track switch at 0.31 kOhm at S's high end at
+   ss_cold_rwcs (0.157 at 0.40 V): Ron.C 0.16 ns against tau_p/3 = 0.48 ns there.
 4. The gm's nonlinearity passes 0.1 % where VLOOP is lowest (0.370 V at ff_hot_lv, 0.379 V at
    ss_hot_rbcs): M1 keeps 60-66 mV to S at VLOOP - 100 mV.
 5. Everything else holds: bias lines, Iref pin (at most 0.192 V), units, comparator (case 4 within
