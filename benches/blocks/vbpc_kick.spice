@@ -22,7 +22,7 @@ iiref 0 IREFSRC dc {irefdc}
 riref IREFSRC 0 1meg
 ciref IREFSRC 0 2p
 vsense_iref IREFSRC IREF 0
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
 * --- the other leaves' PMOS units on VBP and their cascodes on VBPC
 xgy  pY  VBP AVDD AVDD sg13_lv_pmos w=3u l=2u m=18
 xgyc DY  VBPC pY AVDD sg13_lv_pmos w=3u l=1u m=18

@@ -714,3 +714,50 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   from X to AVSS (VINN >= VREF + 50 mV keeps its current one-signed) and VINN/R taken off the output
   by a replica of R_in held at VINN: one loop, the signal through no mirror; the step on X at each
   sample then has to settle within clock 9's phase 2 and clock 0's phase 1.
+
+## The loop's noise is three to four times its budget (design review R13, R20)
+- Seen: the loop noise bench (.noise in each tracking configuration with the loop's neighbours, an
+  estimate) at tt on commit 0f6d482: cell A alone (the gm ideal) 186 nA rms sampled, with the gm
+  199 nA (the gm's share 69 nA), B tracking A's held current 86 nA, a feedback clock 216 nA;
+  input-referred 254 nA, 1.09 LSB rms against 0.31 (72 nA). On the leaves before the front end
+  (VINN 0.25 V, R_in 8.8 kOhm), the same deck read 0.96-1.21 LSB over the four corners (ss_cold
+  worst, 1.21).
+- Cause: a scratch run of that deck with ngspice's per-device output (tt, the gm's
+  configuration, 1 MHz to 100 GHz) put 101 nA of A's 194 nA in its gate switch's channel noise:
+  the switch's kT/C on MA's 0.26 pF gate times MA's gm of 1 mS (full kT/C alone is 127 nA), then
+  MA, J_A's source, the booster's VDA source, the gm's source units and A's amplifier, 38-60 nA
+  each. The plan's budget (loop <= 70 nA) needs the gate's capacitance or the memory's gm/C of
+  about a tenth, which moves A's settling (tau_p = C_S/(k gm) <= 2.3 ns) and its loop.
+- Also seen: the per-cell noise bench had its comparator copies' and B's copies' outputs tied to
+  the bias block's VLOOP, a replica, which they lifted to 1.15 V at tt: cell A was off and
+  si_noise_a's 132-1225 nA were not its noise. Mended (an ideal copy of VLOOP takes them): 234 nA
+  at tt. Its node, A's gate voltage integrated to 100 GHz, still counts MA's induced gate noise
+  above the switch's corner, which moves the gate against its channel but brings no charge
+  through the switch; the loop bench integrates the switch's charge instead.
+- Fix: none in this issue. `input_noise` stays pending with its figures.
+
+## The loop's own offset: 3.4 LSB at tt, 8.0 LSB at ss_cold
+- Seen: the 16-level bench now prints each conversion's sampled current (the gm's current into S at
+  the end of clock 0's phase 1) and the mean distance of the codes from that current's code:
+  offset_lsb 3.40 at tt and 7.95 at ss_cold (`signoff sim` of convert16 on commit 0f6d482's leaves
+  and this bench): +0.80 and +1.86 uA, as design review R29 read from its transfer.
+- Effect: the span deck reads both ends without it (a .dc of the bias block, the gm and the
+  references): at ss_cold over 30 samples the positive end keeps at least 0.062 Iref (1.85 uA), the
+  negative end 0.018 Iref. Counted, the offset takes the positive end's least margin to about 0.
+- Cause: not traced in this issue. Its parts by the terms each reading holds: cell A's hold step
+  (its gate switch's charge, which the comparators' thresholds in held terms also carry), cell B's
+  hold step through the x2 copies, and J_A against the 2 J sink's half (0.51 uA at tt, design
+  failure notes, "The tester's thresholds sit about 2 % of Iref below the held terms").
+- Fix: none yet; pending (`span-margin-offset`).
+
+## The residue gain in region +1 at ss_hot fell with the ratiometric span
+- Seen: the residue bench at ss_hot (`signoff sim`, commit 0f6d482's leaves): region gains 1.9737 /
+  1.9970 / 1.9689 (d0 = -1 / 0 / +1), against 1.9762 / 1.9948 / 1.9933 with the fixed span. At
+  tt 1.9973 / 2.0013 / 1.9997 (2.0020 / 2.0013 / 2.0035 before), ss_cold 1.9882 .. 2.0065, ff_hot
+  1.9968 .. 2.0104.
+- Cause: the levels sit at fractions of the span; at ss_hot the span grew from 0.77 to 0.92 Iref,
+  so the +0.95 level puts 26.1 uA into S where it put about 22: a larger full-span step for cell A,
+  whose slow settling after such a step is the open cause of region -1's miss (design failure
+  notes, "Cell A's re-closing"). The tester's gain at ss_hot, judged on the same steps by the
+  ratio of two readings of A, moved the other way: -0.17 and +0.14 % (limit +-0.3 %).
+- Fix: none in this issue (cell A's settling is the residue loop's item).
