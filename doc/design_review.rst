@@ -10,10 +10,11 @@ review (findings R1 to R9), its review of the first cut and of revision 2 (R10 t
 review of the residue loop as built (R22 to R29), and the second review of the plan (cases 1 to
 4). Each row gives the failing case in short, its severity, the fix or the reason for none, and
 the test or run that covers it, with its state. Figures name the run that made them: "sign-off
-run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the residue loop
-(report build/signoff/espra/report.json; the README's results table has its figures per corner),
-"tt run" is ``signoff sim signoff/espra.toml BENCH --corner tt``, "block deck" a deck of
-``benches/blocks/`` run by ``make blocks`` (outside CI; the design notes give its figures).
+run" is the ``signoff run signoff/espra.toml`` of the issue that closed the residue loop (the
+README's results table has the figures of the front end's issue per corner, with their run), "tt
+run" is ``signoff sim signoff/espra.toml BENCH --corner CORNER`` (tt unless a corner is named),
+"block deck" a deck of ``benches/blocks/`` run by ``make blocks`` (outside CI; the design notes
+give its figures).
 
 2. Severity
 ===========
@@ -91,8 +92,10 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - ``residue_gain`` at every corner, ``levels_16``
    * - R13 Noise budgeted per cell alone; the loop samples every neighbour
      - medium
-     - the in-loop noise row (front end's issue)
-     - ``input_noise``: not built yet (pending)
+     - the in-loop noise row: the ``loop_noise`` bench (.noise in each tracking configuration with
+       the loop's neighbours, the gate switch's charge integrated, an estimate); no circuit fix
+       yet: cell A alone samples 186 nA at tt, half of it its gate switch's kT/C
+     - ``input_noise``: missed, 1.09 LSB rms at tt against 0.31 (pending; tt run)
    * - R14 The tester row compared two signal chains
      - high
      - test mode reads cell A twice (clock 1 x0, clock 3 the residue); the bench compares with the
@@ -100,8 +103,11 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - ``tester_gain`` at every corner
    * - R15 The span moved with the rppd corner
      - medium
-     - VREF from the loop's units (front end's issue)
-     - ``full_scale`` (met with the fixed span), ``span_margin``: not built yet (pending)
+     - VREF = 8 PMOS units (the loop's +Iref units) through R_ref, 11 rppd segments of the gm's
+       input resistor (6 segments): +-VREF maps to +-0.917 of the loop's Iref at every corner
+     - ``full_scale``: met, 0.92-1.00 (tt runs at each corner); ``span_margin`` (30 samples at
+       ss_cold): met, least 0.0175 Iref, without the loop's offset (pending ``span-margin-offset``);
+       block deck ``gm_span``: the span's mean 0.916 of the loop's Iref at every corner
    * - R16 The sign-off time was budgeted on 8 cores; CI may get 2
      - medium
      - ``.ci/run`` prints the CPU minutes of the whole of CI; budget 180
@@ -112,16 +118,20 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - ``residue_gain`` at every corner
    * - R18 S's potential and the gm's input range
      - medium
-     - S set by design at VLOOP; the gm's output range over S's real swing is R26's
-     - ``gm`` (``full_scale``), ``levels_16``
+     - S set by design at VLOOP; VINN 0.20 V >= VREF + 50 mV at every corner and crossing (largest
+       VREF 0.141 V, ff_hot_rwcs)
+     - ``gm`` (``full_scale``, ``gm_nonlinearity``), ``levels_16``; block deck ``gm_span`` at the
+       crossings
    * - R19 The SNDR split had no room for A's tracking delay
      - medium
-     - the model takes a tracking-delay term from a block run (model's issue)
-     - ``sndr``: not built yet (pending)
+     - the held input: not built; one attempt recorded (a buffer in series with the gm's loop left
+       both loops near 0 deg at the span's high end; design failure notes, "The held input")
+     - ``gm-held-input`` and ``sndr``: not built yet (pending)
    * - R20 The per-cell noise rows of the first plan cannot be met
      - low
      - none: out of reach by analysis; the rows stay pending with their figures
-     - ``si_noise_a``, ``si_noise_b`` (pending), ``input_noise`` (front end)
+     - ``si_noise_a``, ``si_noise_b`` (pending; the per-cell bench's cell A was off until this
+       issue: 234 nA at tt now), ``input_noise`` (pending)
    * - R21 The CPU budget did not close on R16's own figures
      - medium
      - benches short at their source: residue from the operating point, two clocks a level, three
@@ -134,7 +144,7 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
    * - R22 Cell A cannot settle after a full-span step at the low end of the span
      - high
      - J_A raised to 2.25 Iref (36 units), its references and the 2 J sink with it; three recorded attempts at MA, the fast-path capacitor, the tail and the gate switches (design failure notes, "Cell A's re-closing"): the one that met the row at ss_hot and tt widened the thresholds' spread past their limit and was not kept
-     - ``residue_gain`` at every corner, ``loop_stability``, block deck ``cell_a_step``: met at tt, ss_cold and ff_hot, missed in region -1 at ss_hot (1.976; pending ``residue_gain``); ``loop_stability`` met; the step deck's targets missed (design notes, section 7)
+     - ``residue_gain`` at every corner, ``loop_stability``, block deck ``cell_a_step``: met at tt, ss_cold and ff_hot, missed in regions -1 and +1 at ss_hot (1.974, 1.969 with the ratiometric span; pending ``residue_gain``); ``loop_stability`` met; the step deck's targets missed (design notes, section 7)
    * - R23 The copy ratio's mismatch was closed with half the weak-inversion sensitivity
      - high
      - none kept: the kit's L mismatch (2 nm a device, whatever its area) gives 0.18 % alone at L = 1.2 um; twice the gate area at L = 2.4 um meets 0.15 % but cell B does not settle in its phase (design failure notes, "The copy ratio's closing left out the kit's L mismatch"); an architecture decision (more current in B at the low end, or a longer phase)
@@ -144,7 +154,7 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - corner parameters from the signoff header alone (the shared conditions no longer define
        vdd, dvdd or fclk); the bench prints ``dvdd_v``; its gain frames at reltol 1e-4, chosen by
        the tolerance study (design failure notes, "The tester's tolerance")
-     - ``tester_gain`` at every corner: missed at ss_hot (pending ``tester_gain``); the tolerance study in the failure notes
+     - ``tester_gain`` at every corner: met with the ratiometric span, -0.17 .. +0.14 % (tt runs at each corner); the tolerance study in the failure notes
    * - R25 The thresholds were corrected by a hold shift from another frame
      - high
      - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
@@ -153,9 +163,10 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower: the pin's reading holds x + h, the held terms x + h + (J_A - J_eff), and J_A - J_eff (0.51 uA at tt) is the loop's static offset, the front end's issue (pending ``tester-threshold-terms``)
    * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
      - high
-     - the gm's output device kept saturated over S's real range (front end's issue); R22 cuts
-       S's dip
-     - ``gm``, ``levels_16`` at every corner: met at every corner after cell A's re-closing (R22: 0.6 / 0.87 / 0.6 / 1.0 LSB at tt / ss_cold / ss_hot / ff_hot, clean-clone CI run of commit 9ee6232); the gm's bench over S's range is the front end's issue
+     - VINN lowered to 0.20 V, so M1 keeps 66-121 mV to S at VLOOP - 100 mV (design failure notes,
+       "The gm left saturation 100 mV below VLOOP"); the ``gm`` bench sweeps its output over VLOOP
+       +- 100 mV (row ``gm_nonlinearity``, 0.1 %); R22 cuts S's dip
+     - ``gm_nonlinearity``: met, 0.018-0.095 % over the corners (0.102-0.105 % at two crossings, pending ``crossings``); ``levels_16`` at every corner
    * - R27 Stability and start-up were not locked
      - high
      - rows ``loop_stability``, ``bias_startup``, ``levels_16_tt`` in the lock; the ``stability``
@@ -169,11 +180,15 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - this table names the block decks; ``signoff/pending`` lists the faults not built
    * - R29 Offsets, the converter's gain and a long run, from a transfer at four corners
      - high
-     - VREF from the loop's units, the loop's offset traced (front end's issue)
-     - ``span_margin`` (pending), ``levels_16`` at ff_hot: not built yet (front end's issue); the thresholds' common offset was the half copies' hold step (R25's row), A's own hold step is left with the loop's offset
+     - VREF from the loop's units (R15); the loop's offset measured, not traced: ``convert16``
+       prints it (3.40 LSB at tt, 7.95 LSB at ss_cold); a 40-conversion run at ff_hot completed
+       (41.4 us) on the leaves before the front end: the stop on VBPC did not reproduce
+     - ``span_margin`` (met without the offset; pending ``span-margin-offset``), ``levels_16`` at
+       every corner, ``long-runs`` (pending); block deck ``vbpc_kick``
    * - Second review, case 1: near-Nyquist SNDR at ss_hot, and a distortion term the model lacks
      - medium
-     - none yet: no in-loop noise figure and no model (next issues)
+     - none yet: the in-loop noise reads about 1 LSB rms (``input_noise``), the input is not held,
+       and there is no model (model's issue)
      - ``review:case1`` (pending), ``sndr``, ``input_noise``
    * - Second review, case 2: cell B cannot settle with L >= 4 um copies
      - high
@@ -181,10 +196,14 @@ run" is the last ``signoff run signoff/espra.toml`` of the issue that closed the
      - ``residue_gain`` at ss_hot; block deck ``cell_b_settle``
    * - Second review, case 3: the controller's outputs must beat phase 1
      - medium
-     - the flow's output-delay bound below the clock generator's latch window (1.99 ns at
-       ff_hot, its header), the routed delay in ``convert16`` (controller's issue)
+     - the flow's output-delay bound below the clock generator's latch window (1.80 ns at the
+       crossing ss_cold_hv, 1.99 ns at ff_hot; block deck ``clkgen_timing``), the routed delay in
+       ``convert16`` (controller's issue)
      - ``review:case3`` (pending)
    * - Second review, case 4: mismatch offsets against the span's margin
      - medium
-     - a mismatch run of both span ends at ss_cold (front end's issue)
-     - ``span_margin``: not built yet (pending)
+     - the ``span`` bench: both span ends against Iref/(G-1) of the loop's own references, G at
+       2.014, over 30 samples at ss_cold
+     - ``span_margin``: met, least 0.0175 Iref (the negative end); the loop's offset (7.95 LSB at
+       ss_cold) is not in it and takes the positive end's least margin to about 0 (pending
+       ``span-margin-offset``)
