@@ -10,22 +10,24 @@ controller adds the redundant digits into the code. A test mode (pin TM) opens t
 residue step and routes cell A's held sample, then its residue, to an analog test pin, so a
 production tester can measure the residue gain and both thresholds.
 
-State: the residue loop after its re-closing issue (architecture revision 3). J_A is 2.25 Iref; the
-thresholds are read in held terms in the clocked frame and sit at +-Iref/4 at tt (a 1.25 um dummy on
-the half copies' gate switch); every feedback loop has its margin shown (least 52.6 degrees over the
-corners) and the bias starts from zero within 3 us. Still open: the residue gain in region -1 at
-ss_hot (1.976 against 1.986-2.014, 1.977 at a tenth of the bench's tolerance; three more attempts at
-cell A recorded), its 30-sample spread (the kit's L mismatch of the copy group, an architecture
-decision), the tester's gain at ss_hot, the tester's thresholds against the held terms (the loop's
-static offset, J_A against the 2 J sink), and the CI's cost (484 CPU-minutes against 180: out of reach
-by analysis after three recorded attempts, as the 30-sample rows alone cost 188); the 16 levels are
-within 1.0 LSB at every corner. See the results and `signoff/pending`. The front
-end's ratiometric span, the noise in the loop, the layout and the behavioural model come next.
+State: the ratiometric front end (architecture revision 3, the front end's issue). The bias block
+makes VREF from eight of the loop's own PMOS units through R_ref, 11 rppd segments of the gm's input
+resistor (6 segments): the span +-VREF (0.110-0.137 V over the corners, VINN = 0.20 V) puts
++-0.917 of the loop's Iref into S at every corner, so the rppd corner and the units' error drop out
+of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output anywhere in VLOOP
++- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold; the
+tester's gain is within 0.3 % at every corner. New rows measure the loop's noise (about 1 LSB rms
+against 0.31: cell A's gate switch samples most of it) and, in the 16-level bench, the loop's
+offset (3.4 LSB at tt, 8.0 at ss_cold), which the span's margin does not hold yet. Still open: the
+held input (one attempt recorded), the residue gain at ss_hot (regions -1 and +1 after cell A's
+full-span step), its 30-sample spread, the loop's noise and offset, the crossings' findings (the
+dump at ss_cold_rwcs), the CI's cost. See the results and `signoff/pending`. The layout and the
+behavioural model come next.
 
 ## Block diagram
 
 ```
- VINP ──┐                        node S (loop input, held at VLOOP)
+ VINP ──┐ (VINN 0.20 V)          node S (loop input, held at VLOOP)
  VINN ──┴─[gm]── iin ──sample───▶ ● ──track──▶ [si_cell_a] ──hold (TB)──▶ [si_cell_b] ──┐ hold: B's node
                   else dump       ▲            amplifier holds its node       diode PMOS  │ to the dump
                                   │            at VLOOP; regulated cascode;   memory,     │
@@ -33,8 +35,9 @@ end's ratiometric span, the noise in the loop, the layout and the behavioural mo
                                   │            two 1/2 copies ──▶ comparators VCC = gB-Vgs│ B's held gate, less
                                   │            hi: J/2+Iref/8 ─ dp   lo: J/2-Iref/8 ─ dn  │ the 2 J sink
                                   └──fb──── 2x - d·Iref ◀─────────────────────────────────┘ (else dump)
- IREF ─[bias]─ unit currents (Iref/16), cascode lines, VLOOP, class-AB dump at VLOOP
- CLK ─[clkgen]─ φ1, φ2, latched enables, switch drives (latch window 1.99 ns at ff_hot)
+ IREF ─[bias]─ unit currents (Iref/16), cascode lines, VLOOP, class-AB dump at VLOOP,
+               VREF = 8 units x R_ref (11 rppd segments; the gm's R_in is 6): span ±VREF = ±0.917 Iref
+ CLK ─[clkgen]─ φ1, φ2, latched enables, switch drives (latch window 1.80 ns at ss -40 C 1.32 V)
              CLK RST_N TM ─▶ [controller rtl/espra_ctrl.sv] ─▶ CODE[7:0] EOC RAW[1:0]
                               sample fb refp refn trk_a trk_b route_a
 ```

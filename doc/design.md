@@ -60,6 +60,12 @@ VLOOP's own RC sets the time (RL + RD1 || RD2, about 74 kOhm, against about 4 pF
 margin at ss_hot. Less capacitance on VLOOP, or twice the current in half the resistance, would
 widen it; neither is made yet (both move every residue figure).
 
+VBPC under the chip's switched cascode drains, block deck `vbpc_kick` (the bias leaf with every
+PMOS unit that hangs on VBP and VBPC; the 70 units whose drains switch step together by 0.22 V
+with 0.2 ns edges, the largest swing of those nodes in a conversion): VBPC moves 6.8 / 7.1 / 10.6
+/ 6.3 mV (tt / ss_cold / ss_hot / ff_hot) and is back within 1 mV in 288 / 252 / 400 / 285 ns;
+VBP moves 0.13-0.31 mV. Figures: runs of `vbpc_kick` on commit 98ea61b.
+
 ## 3. Feedback loops
 
 Bench `stability` (row `loop_stability`, least margin at least 45 degrees): each loop broken at

@@ -761,3 +761,20 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   notes, "Cell A's re-closing"). The tester's gain at ss_hot, judged on the same steps by the
   ratio of two readings of A, moved the other way: -0.17 and +0.14 % (limit +-0.3 %).
 - Fix: none in this issue (cell A's settling is the residue loop's item).
+
+## A long run at ff_hot stopped on VBPC (design review R29): not reproduced
+- Seen (design review R29): a whole-converter transient of 40 conversions at ff_hot stopped after
+  38 us with "timestep too small" on the bias line VBPC.
+- Runs here (the 16-level bench's deck at ff_hot, extended to 40 conversions and run by hand from a
+  sign-off run folder, leaves of commit 71c838f, before the front end): 40 even levels alternating
+  ends and, again, 40 uneven levels from a fixed seed; both reached 41.4 us (401 clocks after the
+  first conversion) without a time-step failure, in about 70 minutes each. VBPC stayed within
+  0.6246-0.6309 V; VBP, VBN, VBNC and the start-up node SU did not drift from one conversion to the
+  next; VBPC's fastest move was a step of about 1 mV at cell A's track edge each conversion.
+- Cause: not found. The block deck `vbpc_kick` bounds the kick that the switched cascode drains give
+  VBPC (6-11 mV over the corners, back within 1 mV in 0.25-0.4 us: design notes, section 2), which
+  speaks against a kick; VBPC's decoupling MOS capacitor has 0.69-0.80 V of gate drive at every
+  corner; no loop closes through VBPC. The review's run may have used older leaves (a dropped form
+  of the 2 J sink's cascode stopped the 16-level run at ff_hot with the same message, entry above).
+- Fix: none; pending (`long-runs`): the long run again on this issue's front end and at the other
+  corners.
