@@ -778,3 +778,22 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   of the 2 J sink's cascode stopped the 16-level run at ff_hot with the same message, entry above).
 - Fix: none; pending (`long-runs`): the long run again on this issue's front end and at the other
   corners.
+
+## The crossings: three blocks out of range, two decks that did not run
+- Seen (the block decks at five crossings of supply, temperature and rppd; design notes, section
+  10): with 120 uA pushed into the dump at ss_cold_rwcs (ss, -40 C, 1.08 V, rppd high) DUMP rests
+  68 mV above VLOOP (20 mV at ss_cold), and cell B's held current there is 1.29 % off after a step
+  (`cell_b_settle`; 0.115 % at ss_hot_rbcs, 1.02 % at ss_cold itself); the gm's nonlinearity
+  reads 0.105 % at ff_hot_lv and 0.102 % at ss_hot_rbcs; `clkgen_timing` found no operating point
+  at ss_cold_hv (every node NaN, make stopped), and `cell_a_loop` found none at x = -Iref at the
+  sign-off corner ss_hot, printed NaN figures and still exited 0.
+- Cause: the dump's sink loop shifts X above MDN's gate by a unit current through an rppd (0.417 V
+  at res_bcs, 0.499 V at res_wcs); at -40 C MDN needs its gate near 0.52 V for 120 uA, so X must
+  reach 1.017 V, where its PMOS source leaves saturation at 1.08 V. The gm: VLOOP is lowest there
+  (0.370-0.379 V), so M1 keeps 60-66 mV at VLOOP - 100 mV. The clock generator's phase pair has two
+  DC states; the other clocked decks set it with a nodeset, `clkgen_timing` did not. `cell_a_loop`
+  starts the bias block's self-biased loops from no guess.
+- Fix: `clkgen_timing` sets the pair (`.nodeset`, as the benches do): latch window 1.80 ns at
+  ss_cold_hv, the smallest of every corner and crossing run. The dump (a level shift that does not
+  grow with the rppd, or a wider MDN), the gm's headroom at the low-VLOOP crossings and
+  `cell_a_loop`'s start are not mended in this issue (pending `crossings`).
