@@ -9,7 +9,7 @@ T {IREF: flipped-voltage-follower input (MIN, MCG), pin = I*R_CG (rppd) <= 0.2 V
 T {Units Iref/16: NMOS w=3u l=4u (cascode w=3u l=2u, drain at VLOOP)} -200 -350 0 0 0.4 0.4 {}
 T {VLOOP = Iref-derived current in rppd plus 0.34 of an NMOS Vgs (the Vgs part narrows the rppd corner spread).} -200 -320 0 0 0.4 0.4 {}
 T {DUMP: class AB, held at VLOOP by two common-gate loops (sink: FVF MD1-MDN} -200 -290 0 0 0.4 0.4 {}
-T {VREF = 8 PMOS units (the loop's +Iref units, Iref/2) x R_ref (11 rppd segments of the gm's input resistor): the span +-VREF gives 11/6 x 8/16 = 0.917 of the loop's Iref.} -200 -260 0 0 0.4 0.4 {}
+T {VREF = 8 PMOS units (the loop's +Iref units, Iref/2) x R_ref (rppd, 11/6 of the gm's input resistor): the span +-VREF gives about 11/6 x 8/16 = 0.917 of the loop's Iref.} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=IREF}
@@ -384,95 +384,55 @@ C {lab_pin.sym} 700 3200 0 0 {name=l230 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 740 3170 0 0 {name=l231 sig_type=std_logic lab=pVR}
 C {lab_pin.sym} 740 3200 0 0 {name=l232 sig_type=std_logic lab=AVDD}
 T {unit cascodes: VREF (0.11-0.14 V) leaves them 0.5 V and more} 830 3180 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1240 3200 0 0 {name=RREF1 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 3200 0 0 {name=RREF w=2u l=60.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 3170 0 0 {name=l233 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1240 3230 0 0 {name=l234 sig_type=std_logic lab=r1}
-T {R_ref: 11 segments of 2/5.5 um (0.75 kOhm at tt), the gm's input resistor's segment: their ratio holds at every rppd corner} 1350 3180 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1760 3200 0 0 {name=RREF2 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 3170 0 0 {name=l235 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1760 3230 0 0 {name=l236 sig_type=std_logic lab=r2}
-T {R_ref segment, as RREF1} 1870 3180 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 200 3400 0 0 {name=RREF3 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 3370 0 0 {name=l237 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 200 3430 0 0 {name=l238 sig_type=std_logic lab=r3}
-T {R_ref segment, as RREF1} 310 3380 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 720 3400 0 0 {name=RREF4 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 3370 0 0 {name=l239 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 720 3430 0 0 {name=l240 sig_type=std_logic lab=r4}
-T {R_ref segment, as RREF1} 830 3380 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1240 3400 0 0 {name=RREF5 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 3370 0 0 {name=l241 sig_type=std_logic lab=r4}
-C {lab_pin.sym} 1240 3430 0 0 {name=l242 sig_type=std_logic lab=r5}
-T {R_ref segment, as RREF1} 1350 3380 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1760 3400 0 0 {name=RREF6 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 3370 0 0 {name=l243 sig_type=std_logic lab=r5}
-C {lab_pin.sym} 1760 3430 0 0 {name=l244 sig_type=std_logic lab=r6}
-T {R_ref segment, as RREF1} 1870 3380 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 200 3600 0 0 {name=RREF7 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 3570 0 0 {name=l245 sig_type=std_logic lab=r6}
-C {lab_pin.sym} 200 3630 0 0 {name=l246 sig_type=std_logic lab=r7}
-T {R_ref segment, as RREF1} 310 3580 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 720 3600 0 0 {name=RREF8 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 3570 0 0 {name=l247 sig_type=std_logic lab=r7}
-C {lab_pin.sym} 720 3630 0 0 {name=l248 sig_type=std_logic lab=r8}
-T {R_ref segment, as RREF1} 830 3580 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1240 3600 0 0 {name=RREF9 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 3570 0 0 {name=l249 sig_type=std_logic lab=r8}
-C {lab_pin.sym} 1240 3630 0 0 {name=l250 sig_type=std_logic lab=r9}
-T {R_ref segment, as RREF1} 1350 3580 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1760 3600 0 0 {name=RREF10 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 3570 0 0 {name=l251 sig_type=std_logic lab=r9}
-C {lab_pin.sym} 1760 3630 0 0 {name=l252 sig_type=std_logic lab=r10}
-T {R_ref segment, as RREF1} 1870 3580 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 200 3800 0 0 {name=RREF11 w=2u l=5.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 3770 0 0 {name=l253 sig_type=std_logic lab=r10}
-C {lab_pin.sym} 200 3830 0 0 {name=l254 sig_type=std_logic lab=AVSS}
-T {R_ref segment, as RREF1} 310 3780 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3800 0 0 {name=MCVR l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 3830 0 0 {name=l255 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 700 3800 0 0 {name=l256 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 740 3770 0 0 {name=l257 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 740 3800 0 0 {name=l258 sig_type=std_logic lab=AVDD}
-T {VREF decoupling, about 0.8 pF (PMOS inverted at Vsg near 1 V): 9 ns with R_ref} 830 3780 0 0 0.18 0.18 {}
-C {capa.sym} 1240 3800 0 0 {name=C1 value=200f m=1}
-C {lab_pin.sym} 1240 3770 0 0 {name=l259 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1240 3830 0 0 {name=l260 sig_type=std_logic lab=AVSS}
-T {wire load of the VBN line to all blocks} 1350 3780 0 0 0.18 0.18 {}
-C {capa.sym} 1760 3800 0 0 {name=C2 value=200f m=1}
-C {lab_pin.sym} 1760 3770 0 0 {name=l261 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1760 3830 0 0 {name=l262 sig_type=std_logic lab=AVSS}
-T {wire load of the VBP line} 1870 3780 0 0 0.18 0.18 {}
-C {capa.sym} 200 4000 0 0 {name=C3 value=100f m=1}
-C {lab_pin.sym} 200 3970 0 0 {name=l263 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 200 4030 0 0 {name=l264 sig_type=std_logic lab=AVSS}
-T {pad and wire} 310 3980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 4000 0 0 {name=MCD1 l=10u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 4030 0 0 {name=l265 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 700 4000 0 0 {name=l266 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 3970 0 0 {name=l267 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 740 4000 0 0 {name=l268 sig_type=std_logic lab=AVDD}
-T {VBN decoupling, about 3 pF (PMOS inverted at Vsg 0.8-1.1 V)} 830 3980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 4000 0 0 {name=MCD2 l=10u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 4030 0 0 {name=l269 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1220 4000 0 0 {name=l270 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1260 3970 0 0 {name=l271 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1260 4000 0 0 {name=l272 sig_type=std_logic lab=AVDD}
-T {VBP decoupling to AVDD (an NMOS cap on VBP leaks 0.1 uA at ff_hot)} 1350 3980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 4000 0 0 {name=MCD3 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 3970 0 0 {name=l273 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1740 4000 0 0 {name=l274 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1780 4030 0 0 {name=l275 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1780 4000 0 0 {name=l276 sig_type=std_logic lab=AVSS}
-T {VBNC decoupling: the cascodes' sources swing with the cells' drains} 1870 3980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 4200 0 0 {name=MCD4 l=10u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4230 0 0 {name=l277 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 180 4200 0 0 {name=l278 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 220 4170 0 0 {name=l279 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 220 4200 0 0 {name=l280 sig_type=std_logic lab=AVDD}
-T {VBPC decoupling} 310 4180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 4200 0 0 {name=MCD5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 4170 0 0 {name=l281 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 700 4200 0 0 {name=l282 sig_type=std_logic lab=VCG}
-C {lab_pin.sym} 740 4230 0 0 {name=l283 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 740 4200 0 0 {name=l284 sig_type=std_logic lab=AVSS}
-T {VCG decoupling} 830 4180 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1240 3230 0 0 {name=l234 sig_type=std_logic lab=AVSS}
+T {R_ref: 2/60.5 um, 7.9 kOhm at tt: 11/6 of the gm's input resistor (2/33 um), the same width and material, so their ratio holds at every rppd corner (one device: a chain of 11 segments left the operating point singular on 3 of 30 mismatch samples)} 1350 3180 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 3200 0 0 {name=MCVR l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 3230 0 0 {name=l235 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1740 3200 0 0 {name=l236 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1780 3170 0 0 {name=l237 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1780 3200 0 0 {name=l238 sig_type=std_logic lab=AVDD}
+T {VREF decoupling, about 0.8 pF (PMOS inverted at Vsg near 1 V): 6 ns with R_ref} 1870 3180 0 0 0.18 0.18 {}
+C {capa.sym} 200 3400 0 0 {name=C1 value=200f m=1}
+C {lab_pin.sym} 200 3370 0 0 {name=l239 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 200 3430 0 0 {name=l240 sig_type=std_logic lab=AVSS}
+T {wire load of the VBN line to all blocks} 310 3380 0 0 0.18 0.18 {}
+C {capa.sym} 720 3400 0 0 {name=C2 value=200f m=1}
+C {lab_pin.sym} 720 3370 0 0 {name=l241 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 720 3430 0 0 {name=l242 sig_type=std_logic lab=AVSS}
+T {wire load of the VBP line} 830 3380 0 0 0.18 0.18 {}
+C {capa.sym} 1240 3400 0 0 {name=C3 value=100f m=1}
+C {lab_pin.sym} 1240 3370 0 0 {name=l243 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1240 3430 0 0 {name=l244 sig_type=std_logic lab=AVSS}
+T {pad and wire} 1350 3380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 3400 0 0 {name=MCD1 l=10u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 3430 0 0 {name=l245 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1740 3400 0 0 {name=l246 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1780 3370 0 0 {name=l247 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1780 3400 0 0 {name=l248 sig_type=std_logic lab=AVDD}
+T {VBN decoupling, about 3 pF (PMOS inverted at Vsg 0.8-1.1 V)} 1870 3380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3600 0 0 {name=MCD2 l=10u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3630 0 0 {name=l249 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 180 3600 0 0 {name=l250 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 3570 0 0 {name=l251 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 220 3600 0 0 {name=l252 sig_type=std_logic lab=AVDD}
+T {VBP decoupling to AVDD (an NMOS cap on VBP leaks 0.1 uA at ff_hot)} 310 3580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3600 0 0 {name=MCD3 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3570 0 0 {name=l253 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 700 3600 0 0 {name=l254 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 740 3630 0 0 {name=l255 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 740 3600 0 0 {name=l256 sig_type=std_logic lab=AVSS}
+T {VBNC decoupling: the cascodes' sources swing with the cells' drains} 830 3580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 3600 0 0 {name=MCD4 l=10u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 3630 0 0 {name=l257 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1220 3600 0 0 {name=l258 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1260 3570 0 0 {name=l259 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1260 3600 0 0 {name=l260 sig_type=std_logic lab=AVDD}
+T {VBPC decoupling} 1350 3580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 3600 0 0 {name=MCD5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 3570 0 0 {name=l261 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1740 3600 0 0 {name=l262 sig_type=std_logic lab=VCG}
+C {lab_pin.sym} 1780 3630 0 0 {name=l263 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1780 3600 0 0 {name=l264 sig_type=std_logic lab=AVSS}
+T {VCG decoupling} 1870 3580 0 0 0.18 0.18 {}

@@ -8,7 +8,7 @@
 .title Units Iref/16: NMOS w=3u l=4u (cascode w=3u l=2u, drain at VLOOP); PMOS w=3u l=2u (cascode w=3u l=1u). VBP from 16 PMOS units against 17 NMOS units, their drains held at VLOOP.
 .title VLOOP = Iref-derived current in rppd plus 0.34 of an NMOS Vgs (the Vgs part narrows the rppd corner spread).
 .title DUMP: class AB, held at VLOOP by two common-gate loops (sink: FVF MD1-MDN; source: MD3-MDP).
-.title VREF = 8 PMOS units (the loop's +Iref units, Iref/2) x R_ref (11 rppd segments of the gm's input resistor): the span +-VREF gives 11/6 x 8/16 = 0.917 of the loop's Iref.
+.title VREF = 8 PMOS units (the loop's +Iref units, Iref/2) x R_ref (rppd, 11/6 of the gm's input resistor): the span +-VREF gives about 11/6 x 8/16 = 0.917 of the loop's Iref.
 .pin AVDD inout
 .pin AVSS inout
 .pin IREF inout
@@ -85,18 +85,8 @@ RBND VBN VBND AVSS w=0.5u l=49u b=0 ; 25 kOhm: the dump's own filtered copy of V
 MCBND AVDD VBND AVDD AVDD pmos w=10u l=10u ; about 0.8 pF on VBND
 MVR pVR VBP AVDD AVDD pmos w=24u l=2u ng=8 ; VREF: 8 PMOS units of 3/2 um as the loop's +Iref units (iref_steer), so their error against Iref/16 cancels in the code
 MVRC VREF VBPC pVR AVDD pmos w=24u l=1u ng=8 ; unit cascodes: VREF (0.11-0.14 V) leaves them 0.5 V and more
-RREF1 VREF r1 AVSS w=2u l=5.5u b=0 ; R_ref: 11 segments of 2/5.5 um (0.75 kOhm at tt), the gm's input resistor's segment: their ratio holds at every rppd corner
-RREF2 r1 r2 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF3 r2 r3 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF4 r3 r4 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF5 r4 r5 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF6 r5 r6 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF7 r6 r7 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF8 r7 r8 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF9 r8 r9 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF10 r9 r10 AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-RREF11 r10 AVSS AVSS w=2u l=5.5u b=0 ; R_ref segment, as RREF1
-MCVR AVDD VREF AVDD AVDD pmos w=10u l=10u ; VREF decoupling, about 0.8 pF (PMOS inverted at Vsg near 1 V): 9 ns with R_ref
+RREF VREF AVSS AVSS w=2u l=60.5u b=0 ; R_ref: 2/60.5 um, 7.9 kOhm at tt: 11/6 of the gm's input resistor (2/33 um), the same width and material, so their ratio holds at every rppd corner (one device: a chain of 11 segments left the operating point singular on 3 of 30 mismatch samples)
+MCVR AVDD VREF AVDD AVDD pmos w=10u l=10u ; VREF decoupling, about 0.8 pF (PMOS inverted at Vsg near 1 V): 6 ns with R_ref
 C1 VBN AVSS 200f ; wire load of the VBN line to all blocks
 C2 VBP AVSS 200f ; wire load of the VBP line
 C3 IREF AVSS 100f ; pad and wire

@@ -20,12 +20,7 @@
 .pin VBP in
 .pin VBPC in
 # --- input resistor: sets Gm = 1/R
-RIN1 VINP i1 AVSS w=2u l=5.5u b=0 ; Gm = 1/R_in: 6 segments of 2/5.5 um (4.5 kOhm at tt), the bias block's R_ref segment: +-VREF gives +-0.917 of the loop's Iref at every rppd corner; w=2u for matching and low 1/f
-RIN2 i1 i2 AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
-RIN3 i2 i3 AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
-RIN4 i3 i4 AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
-RIN5 i4 i5 AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
-RIN6 i5 X AVSS w=2u l=5.5u b=0 ; R_in segment, as RIN1
+RIN VINP X AVSS w=2u l=33u b=0 ; Gm = 1/R_in: 2/33 um, 4.3 kOhm at tt, 6/11 of the bias block's R_ref (same width and material): +-VREF gives about +-0.91 of the loop's Iref at every rppd corner; w=2u for matching and low 1/f
 # --- standing sink at X (18 units, I0 = 33.75 uA > 27.5 uA, the span current at +VREF)
 MNX X VBN AVSS AVSS nmos w=3u l=4u m=18 ; 18 NMOS units (Iref/16 each) = 33.75 uA: M1 keeps >= 6 uA at +VREF, so G1's log swing stays small; no cascode: X is a virtual ground at VINN = 0.20 V, near the Vds the units have under their cascode (at 0.25 V the sink ran 1.1 uA above the source at Y at tt, 2.0 uA at ff_hot; 0.4 and 1.5 uA at 0.20 V)
 # --- M1: regulated common gate from Y into X
