@@ -103,11 +103,11 @@ give its figures).
      - ``tester_gain`` at every corner
    * - R15 The span moved with the rppd corner
      - medium
-     - VREF = 8 PMOS units (the loop's +Iref units) through R_ref, 11 rppd segments of the gm's
-       input resistor (6 segments): +-VREF maps to +-0.917 of the loop's Iref at every corner
+     - VREF = 8 PMOS units (the loop's +Iref units) through R_ref, an rppd 11/6 the length of the
+       gm's input resistor: +-VREF maps to about +-0.91 of the loop's Iref at every corner
      - ``full_scale``: met, 0.92-1.00 (tt runs at each corner); ``span_margin`` (30 samples at
        ss_cold): met, least 0.0175 Iref, without the loop's offset (pending ``span-margin-offset``);
-       block deck ``gm_span``: the span's mean 0.916 of the loop's Iref at every corner
+       block deck ``gm_span``: the span's mean 0.911-0.912 of the loop's Iref at every corner
    * - R16 The sign-off time was budgeted on 8 cores; CI may get 2
      - medium
      - ``.ci/run`` prints the CPU minutes of the whole of CI; budget 180
@@ -119,7 +119,7 @@ give its figures).
    * - R18 S's potential and the gm's input range
      - medium
      - S set by design at VLOOP; VINN 0.20 V >= VREF + 50 mV at every corner and crossing (largest
-       VREF 0.141 V, ff_hot_rwcs)
+       VREF 0.136 V, ff_hot_rwcs)
      - ``gm`` (``full_scale``, ``gm_nonlinearity``), ``levels_16``; block deck ``gm_span`` at the
        crossings
    * - R19 The SNDR split had no room for A's tracking delay
@@ -166,7 +166,7 @@ give its figures).
      - VINN lowered to 0.20 V, so M1 keeps 66-121 mV to S at VLOOP - 100 mV (design failure notes,
        "The gm left saturation 100 mV below VLOOP"); the ``gm`` bench sweeps its output over VLOOP
        +- 100 mV (row ``gm_nonlinearity``, 0.1 %); R22 cuts S's dip
-     - ``gm_nonlinearity``: met, 0.018-0.095 % over the corners (0.102-0.105 % at two crossings, pending ``crossings``); ``levels_16`` at every corner
+     - ``gm_nonlinearity``: met, 0.019-0.097 % over the corners (0.104-0.108 % at two crossings, pending ``crossings``); ``levels_16`` at every corner
    * - R27 Stability and start-up were not locked
      - high
      - rows ``loop_stability``, ``bias_startup``, ``levels_16_tt`` in the lock; the ``stability``

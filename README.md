@@ -11,9 +11,9 @@ residue step and routes cell A's held sample, then its residue, to an analog tes
 production tester can measure the residue gain and both thresholds.
 
 State: the ratiometric front end (architecture revision 3, the front end's issue). The bias block
-makes VREF from eight of the loop's own PMOS units through R_ref, 11 rppd segments of the gm's input
-resistor (6 segments): the span +-VREF (0.110-0.137 V over the corners, VINN = 0.20 V) puts
-+-0.917 of the loop's Iref into S at every corner, so the rppd corner and the units' error drop out
+makes VREF from eight of the loop's own PMOS units through R_ref, an rppd 11/6 the length of the
+gm's input resistor: the span +-VREF (0.105-0.132 V over the corners, VINN = 0.20 V) puts about
++-0.91 of the loop's Iref into S at every corner, so the rppd corner and the units' error drop out
 of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output anywhere in VLOOP
 +- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold; the
 tester's gain is within 0.3 % at every corner. New rows measure the loop's noise (about 1 LSB rms
@@ -36,7 +36,7 @@ behavioural model come next.
                                   │            hi: J/2+Iref/8 ─ dp   lo: J/2-Iref/8 ─ dn  │ the 2 J sink
                                   └──fb──── 2x - d·Iref ◀─────────────────────────────────┘ (else dump)
  IREF ─[bias]─ unit currents (Iref/16), cascode lines, VLOOP, class-AB dump at VLOOP,
-               VREF = 8 units x R_ref (11 rppd segments; the gm's R_in is 6): span ±VREF = ±0.917 Iref
+               VREF = 8 units x R_ref (rppd, 11/6 of the gm's R_in): span ±VREF = ±0.91 Iref
  CLK ─[clkgen]─ φ1, φ2, latched enables, switch drives (latch window 1.80 ns at ss -40 C 1.32 V)
              CLK RST_N TM ─▶ [controller rtl/espra_ctrl.sv] ─▶ CODE[7:0] EOC RAW[1:0]
                               sample fb refp refn trk_a trk_b route_a

@@ -17,7 +17,7 @@ Deck `bias_op` (operating point; test units on the lines drain into VLOOP's pote
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | VLOOP (V) | 0.401 | 0.380 | 0.438 | 0.374 |
-| VREF (V) | 0.1226 | 0.1101 | 0.1370 | 0.1166 |
+| VREF (V) | 0.1174 | 0.1045 | 0.1322 | 0.1117 |
 | Iref input pin (V) | 0.178 | 0.160 | 0.194 | 0.157 |
 | Iref delivered (uA) | 29.82 | 29.84 | 29.81 | 29.84 |
 | NMOS unit / (Iref/16) | 1.002 | 1.000 | 1.007 | 1.035 |
@@ -27,7 +27,7 @@ Deck `bias_op` (operating point; test units on the lines drain into VLOOP's pote
 
 The units run 3.5 % above Iref/16 at ff_hot. VREF is made from eight of the same PMOS units
 (section 9), so the span follows them and the converter's gain no longer does (design review R29).
-The block's current includes VREF's 15 uA. Figures: runs of `bias_op` on commit 0f6d482. NMOS and PMOS units agree within 0.1 % at every corner (VBP's
+The block's current includes VREF's 15 uA. Figures: runs of `bias_op` on commit 524cb94. NMOS and PMOS units agree within 0.1 % at every corner (VBP's
 loop holds 16 PMOS units against 16 NMOS units at one drain potential).
 
 The dump under 120 uA steps (0.2 ns edges), deck `dump_step`: peak of DUMP - VLOOP (mV) and the
@@ -213,33 +213,35 @@ Figures: runs of these decks on cell B as committed (commit 58c5287).
 ## 9. Front end: span reference and gm
 
 VREF is eight PMOS units (Iref/2, the reference steering's +Iref units, cascoded) through R_ref,
-11 rppd segments of 2/5.5 um; the gm's input resistor is 6 segments of the same. The span
-+-VREF therefore puts +-(11/6)(8/16) = +-0.917 of the loop's own Iref into S whatever the rppd
-corner and the units' error. VINN = 0.20 V keeps VINN >= VREF + 50 mV at every corner and
-crossing (largest VREF 0.141 V, ff_hot_rwcs) and leaves M1 its headroom to S (design failure
-notes, "The gm left saturation 100 mV below VLOOP").
+an rppd of 2/60.5 um; the gm's input resistor is the same rppd at 2/33 um (11/6 and 6/11 of each
+other's length; one device each: a chain of unit segments left the operating point singular,
+design failure notes, "R_ref in segments"). The span +-VREF therefore puts about
++-(11/6)(8/16) = +-0.917 of the loop's own Iref into S whatever the rppd corner and the units'
+error (0.913 with the resistors' end resistance). VINN = 0.20 V keeps VINN >= VREF + 50 mV at
+every corner and crossing (largest VREF 0.136 V, ff_hot_rwcs) and leaves M1 its headroom to S
+(design failure notes, "The gm left saturation 100 mV below VLOOP").
 
 Block deck `gm_span` (the bias leaf and the gm; output held at VLOOP + vos, vos = -0.1, 0,
 +0.1 V; span ends over a test group of 16 PMOS units, the loop's +Iref):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VREF (V) | 0.1226 | 0.1101 | 0.1370 | 0.1166 |
-| span at +VREF / -VREF (loop Iref) | +0.903 / -0.929 | +0.893 / -0.939 | +0.913 / -0.914 | +0.866 / -0.962 |
-| offset at mid-scale (uA) | -0.39 | -0.68 | +0.01 | -1.44 |
-| nonlinearity over VLOOP +-100 mV (% of span) | 0.022 | 0.018 | 0.064 | 0.095 |
+| VREF (V) | 0.1174 | 0.1045 | 0.1322 | 0.1117 |
+| span at +VREF / -VREF (loop Iref) | +0.899 / -0.926 | +0.889 / -0.935 | +0.910 / -0.912 | +0.861 / -0.959 |
+| offset at mid-scale (uA) | -0.39 | -0.68 | +0.01 | -1.46 |
+| nonlinearity over VLOOP +-100 mV (% of span) | 0.023 | 0.019 | 0.065 | 0.097 |
 | M1's drain-source voltage at -VREF, S at VLOOP - 0.1 V (mV) | 93 | 66 | 121 | 66 |
 
-The span's mean is 0.916 of the loop's Iref at every corner; the offset, X's uncascoded sink
+The span's mean is 0.911-0.912 of the loop's Iref at every corner; the offset, X's uncascoded sink
 against the cascoded source at Y, moves it by up to 1.4 uA (ff_hot, where the NMOS units' Vds
 under their cascode sits furthest below X's 0.20 V). The sign-off's `gm` bench reads the same
 span over the Iref delivered (row `full_scale`) and the nonlinearity (row `gm_nonlinearity`);
 `span` reads both ends against Iref/(G-1) over mismatch at ss_cold (row `span_margin`).
-At the crossings (section 10) the nonlinearity reads 0.105 % at ff_hot_lv and 0.102 % at
+At the crossings (section 10) the nonlinearity reads 0.108 % at ff_hot_lv and 0.104 % at
 ss_hot_rbcs, where VLOOP is lowest (0.370 and 0.379 V) and M1 keeps 60 and 66 mV.
 
 The input is not held yet: VINP drives R_in directly (design failure notes, "The held input").
-Figures: runs of `gm_span` and `bias_op` on commit 0f6d482 (make blocks at the nine corners).
+Figures: runs of `gm_span` and `bias_op` on commit 524cb94 (make blocks at the nine corners).
 
 ## 10. Crossings of the operating ranges
 
@@ -252,12 +254,12 @@ resistance is 234 / 260 / 286 Ohm/sq at res_bcs / typ / wcs: each rppd crossing 
 of a leaf by 22 % against its sign-off corner. Every block deck that takes a corner ran once at
 each crossing and at the sign-off corner it is set against (`make blocks`), with the leaves of
 commit 71c838f (before VREF); `bias_op` and `gm_span` ran again with the front end of commit
-0f6d482 (section 9), `clkgen_timing` with its phase-pair nodeset at ss_cold_hv and tt.
+524cb94 (section 9), `clkgen_timing` with its phase-pair nodeset at ss_cold_hv and tt.
 
 | deck | ss_cold_hv (vs ss_cold) | ss_cold_rwcs (vs ss_cold) | ss_hot_rbcs (vs ss_hot) | ff_hot_lv (vs ff_hot) | ff_hot_rwcs (vs ff_hot) |
 |---|---|---|---|---|---|
 | `bias_op` | holds | holds (VLOOP +51 mV) | holds (VLOOP -59 mV) | holds | holds (VLOOP +60 mV) |
-| `gm_span` | holds (0.012 %) | holds (0.018 %) | **0.102 %** nonlinearity | **0.105 %** | holds (0.065 %) |
+| `gm_span` | holds (0.013 %) | holds (0.018 %) | **0.104 %** nonlinearity | **0.108 %** | holds (0.067 %) |
 | `dump_step` | holds | **fails**: 120 uA pushed in, DUMP rests 68 mV above VLOOP | holds | holds | holds |
 | `switch_ron` | holds | holds (at S's own potential 2 times the deck's Ron; Ron.C within tau/3) | as ss_hot | holds | as ff_hot |
 | `comparator_decision` | holds | holds | holds | holds | holds |

@@ -686,8 +686,8 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   units has no cascode; at 0.25 V its units run above their cascoded Vds in the bias block, 3 % of
   33.75 uA at tt and 6 % at ff_hot against the cascoded PMOS source at Y.
 - Fix: VINN 0.20 V, with VREF scaled to keep VINN >= VREF(ss_hot) + 50 mV (R_ref and R_in segments
-  of 2/5.5 um: VREF 0.110 / 0.123 / 0.137 / 0.117 V at ss_cold / tt / ss_hot / ff_hot). The gm bench
-  then read 0.018 / 0.022 / 0.064 / 0.095 % (ss_cold / tt / ss_hot / ff_hot) over VLOOP +- 100 mV,
+  of 2/5.5 um, then single devices of the same total: entry "R_ref in segments"; VREF 0.110 / 0.123
+  / 0.137 / 0.117 V at ss_cold / tt / ss_hot / ff_hot with the segments). The gm bench then read 0.018 / 0.022 / 0.064 / 0.095 % (ss_cold / tt / ss_hot / ff_hot) over VLOOP +- 100 mV,
   offsets -0.69 / -0.40 / +0.02 / -1.48 uA and full_scale 0.938 / 0.931 / 0.921 / 0.996. The gm's
   sampled-noise estimate rose from 37 to 42 nA (R_in 4.5 kOhm against 6.2). ff_hot's offset still
   sets its full_scale within 0.5 % of the limit.
@@ -797,3 +797,21 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   ss_cold_hv, the smallest of every corner and crossing run. The dump (a level shift that does not
   grow with the rppd, or a wider MDN), the gm's headroom at the low-VLOOP crossings and
   `cell_a_loop`'s start are not mended in this issue (pending `crossings`).
+
+## R_ref in segments: singular operating points
+- Seen: the clean-clone CI run of commit 685898e: three of the threshold bench's 30 mismatch samples
+  at tt (4, 17, 21) found no operating point ("singular matrix" at an internal node of R_ref's
+  tenth segment during gmin stepping, then "Transient op failed, timestep too small"), so both
+  threshold rows had no value; the stability bench at ss_cold reached its high-end states only by
+  ngspice's transient fallback and read the dump's sink loop at 38.5 deg (18 MHz), where it read
+  54.9 deg before the front end. The same CI run: 62 min 17 s wall, 371 CPU-minutes.
+- Cause: R_ref was 11 rppd segments of 2/5.5 um and R_in 6 (each the kit's rppd with its own
+  internal nodes), so that their ratio would hold with the end resistance; the chain made the
+  operating point's path fragile on the bench decks that carry the whole analog block. The sample
+  runs with one device each (the run folders of that CI run by hand, R_ref 2/60.5 um and R_in
+  2/33 um): all three samples reach their operating point, and the stability bench at ss_cold
+  reads the sink loop at 55.1 deg and its least margin at 51.1 deg.
+- Fix: R_ref and R_in one device each, the same width and material, lengths 11/6 of each other;
+  their end resistance takes the span from 0.917 to about 0.913 of the loop's Iref (block deck
+  gm_span). In the layout they are to be drawn as matched unit segments again; the schematic keeps
+  one device each.
