@@ -160,7 +160,7 @@ give its figures).
      - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
        (``clkgen``'s drives, B tracking, one clock a level, the held current calibrated by a
        feedback clock per threshold)
-     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower: the pin's reading holds x + h, the held terms x + h + (J_A - J_eff), and J_A - J_eff (0.51 uA at tt) is the loop's static offset, the front end's issue (pending ``tester-threshold-terms``)
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met before the front end: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); with it (clean-clone CI run of commit 524cb94) the high threshold -16.04 .. +17.29 % (pending, not traced), the low one -10.06 .. +11.68 % (met); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower: the pin's reading holds x + h, the held terms x + h + (J_A - J_eff), and J_A - J_eff (0.51 uA at tt) is the loop's static offset, the front end's issue (pending ``tester-threshold-terms``)
    * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
      - high
      - VINN lowered to 0.20 V, so M1 keeps 66-121 mV to S at VLOOP - 100 mV (design failure notes,
@@ -171,7 +171,7 @@ give its figures).
      - high
      - rows ``loop_stability``, ``bias_startup``, ``levels_16_tt`` in the lock; the ``stability``
        deck (double injection at each loop's probe) and the ``startup`` deck (from zero)
-     - ``loop_stability``, ``bias_startup``, ``levels_16_tt``: met at every corner: least margin 52.6-57.4 degrees, start-up 2.03-2.93 us (sign-off runs of the benches); the first circuit fault (cell A's fast-path capacitor at half its side) fails ``loop_stability`` (17.8 degrees at tt)
+     - ``loop_stability``, ``bias_startup``, ``levels_16_tt``: met at every corner before the front end: least margin 52.6-57.4 degrees, start-up 2.03-2.93 us (sign-off runs of the benches); with it (clean-clone CI run of commit 524cb94) 55.0 / 51.1 / 58.3 degrees at tt / ss_cold / ss_hot and no figure at ff_hot (the low end's operating point off the span's end; pending), start-up 2.04-2.94 us; the first circuit fault (cell A's fast-path capacitor at half its side) fails ``loop_stability`` (17.8 degrees at tt)
    * - R28 Figures that no committed run makes
      - low
      - leaves keep their banner and the reason beside each device; closing numbers and loop

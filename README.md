@@ -16,7 +16,10 @@ gm's input resistor: the span +-VREF (0.105-0.132 V over the corners, VINN = 0.2
 +-0.91 of the loop's Iref into S at every corner, so the rppd corner and the units' error drop out
 of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output anywhere in VLOOP
 +- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold; the
-tester's gain is within 0.3 % at every corner. New rows measure the loop's noise (about 1 LSB rms
+tester's gain is within 0.3 % at every corner. Two rows that were met are not, since the front end:
+the upper threshold's 3-sigma spread and the stability bench at ff_hot, whose operating point lands
+off the span's end; both are pending with what was seen (the loop's operating points are reached
+by ngspice's fallback on many runs). New rows measure the loop's noise (about 1 LSB rms
 against 0.31: cell A's gate switch samples most of it) and, in the 16-level bench, the loop's
 offset (3.4 LSB at tt, 8.0 at ss_cold), which the span's margin does not hold yet. Still open: the
 held input (one attempt recorded), the residue gain at ss_hot (regions -1 and +1 after cell A's
@@ -60,39 +63,36 @@ the potentials and the sense sources; `espra_analog.spice` is the analog top). T
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 9ee6232 (`.ci/run` with an empty HOME
-on this 8-core machine: 97 min 26 s wall, 658 CPU-minutes, against a budget of 180; SIGNOFF FAIL
-only because `levels_16` had become met while it still stood in `signoff/pending`, where it has
-been taken out since), unless a row names another run. The clean-clone CI run of commit de53608
-(the same benches, that pending row out) printed the same figures with SIGNOFF OPEN, exit 0, in
-82 min 46 s wall and 484 CPU-minutes, and that of commit e1339bc (notes and comments on top of
-it) the same figures, value for value, in 74 min 50 s wall and 487 CPU-minutes.
-`signoff/pending` holds every row that
+The figures below come from the clean-clone CI run of commit 524cb94 (`.ci/run` with an empty HOME
+on this 8-core machine: 69 min 16 s wall, 428 CPU-minutes against a budget of 180; SIGNOFF FAIL
+because `threshold_high_error` and `loop_stability` at ff_hot, and with it the planted fault, failed
+without standing in `signoff/pending`, where they stand since, with their reasons; no bench or
+circuit changed after it), unless a row names another run. `signoff/pending` holds every row that
 fails, with its reason. `.ci/run` prints the wall and CPU time of its own run (tests and sign-off).
-The previous issue's clean-clone CI run (19e7b5d) took 23 min 8 s and 148 CPU-minutes; this issue's
-threshold bench's 30 clocked runs, the tester's gain frames at reltol 1e-4 and the stability and
-start-up benches cost more, and this machine now runs that commit's own residue deck at least 1.7
-times slower than it did then (its 34 residue runs alone would now cost 248 CPU-minutes; design
-failure notes, "The CI's cost"). Pending `ci-budget`: out of reach by analysis after three recorded
-attempts.
+Pending `ci-budget`: out of reach by analysis after three recorded attempts (design failure notes,
+"The CI's cost").
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
-| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0020, 2.0013, 2.0035 | 1.9933, 2.0002, 1.9903 | 1.9762, 1.9948, 1.9933 | 2.0046, 1.9978, 2.0073 | pending (region -1 at ss_hot) |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 1.9871 .. 2.0143, 1 value of 90 outside; sigma 0.27 / 0.27 / 0.23 % of 2 | - | - | - | pending; the value outside is 2.01434 against 2.014, within the bench's own error (on two samples the gains at reltol 1e-4 sit up to 0.19 % from gear at 1e-5, and gear and trap at 1e-5 differ by up to 0.12 %: design failure notes) |
-| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.65 .. +10.63 % (mean -0.01, sigma 3.55 %) | - | - | - | met |
-| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -9.45 .. +9.02 % (mean -0.22, sigma 3.08 %) | - | - | - | met |
-| full_scale | <= 1.0 Iref | 0.871 | 0.986 | 0.770 | 0.970 | met |
-| loop_stability (least margin) | >= 45 deg | 54.3 | 52.6 | 57.2 | 57.4 | met (each loop: design notes, section 3) |
-| bias_startup | <= 3 us | 2.03 | 2.32 | 2.92 | 2.59 | met |
-| levels_16, levels_16_tt | <= 1.5 LSB | 0.6 | 0.87 | 0.6 | 1.0 | met at every corner; at tt the same deck at reltol 1e-4 reads the same 16 codes (design failure notes, "The CI's cost") |
-| avdd_power | <= 1.0 mW (tt) | 0.715 mW | - | - | - | met |
+| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 1.9948, 2.0013, 2.0006 | 2.0038, 1.9975, 1.9892 | 1.9765, 1.9970, 1.9697 | 1.9962, 1.9976, 2.0108 | pending (regions -1 and +1 at ss_hot: cell A after the full-span step) |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | sample 14 no operating point; the other 87 gains 1.9879 .. 2.0196, 3 outside | - | - | - | pending |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -16.04 .. +17.29 % (mean +0.62, sigma 5.55 %) | - | - | - | pending (-10.65 .. +10.63 before the front end; not traced) |
+| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.06 .. +11.68 % (mean +0.81, sigma 3.62 %) | - | - | - | met |
+| full_scale | <= 1.0 Iref | 0.928 | 0.934 | 0.918 | 0.993 | met (span +-VREF) |
+| gm_nonlinearity (own row, output over VLOOP +-100 mV) | <= 0.1 % | 0.023 | 0.019 | 0.065 | 0.097 | met (0.104-0.108 % at two crossings: design notes, section 10) |
+| span_margin (own row, 30 samples, ss_cold) | >= 0 Iref | - | least 0.0246 (negative end) | - | - | met, without the loop's offset (pending `span-margin-offset`) |
+| loop_stability (least margin) | >= 45 deg | 55.0 | 51.1 | 58.3 | no figure | pending (ff_hot: the low end's operating point landed off the span's end) |
+| bias_startup | <= 3 us | 2.04 | 2.31 | 2.94 | 2.61 | met |
+| levels_16, levels_16_tt | <= 1.5 LSB | 0.73 | 0.67 | 1.4 | 0.8 | met at every corner |
+| offset_lsb (convert16, printed) | - | 3.42 | 8.00 | 1.41 | -1.82 | the loop's offset against the sampled current (pending `span-margin-offset`) |
+| avdd_power | <= 1.0 mW (tt) | 0.733 mW | - | - | - | met |
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 0.67 | - | - | - | stretch, met |
-| tester_gain (two level pairs) | +-0.3 % | -0.12, +0.00 | -0.09, +0.00 | -0.64, +0.39 | +0.00, -0.27 | pending (ss_hot); gain frames at 1e-4, dvdd_v 1.2 / 1.08 / 1.08 / 1.32 V as the corners ask |
-| planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | caught (the same run's fault check) |
+| tester_gain (two level pairs) | +-0.3 % | +0.09, +0.07 | -0.15, +0.09 | +0.16, -0.18 | +0.00, -0.26 | met at every corner |
+| input_noise (own row, estimate) | <= 0.31 LSB rms | 1.09 | 1.22 | 0.97 | 1.07 | pending (cell A's gate switch samples most of it) |
+| planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | not judged while loop_stability has no figure at ff_hot (pending) |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
-| si_noise_a, si_noise_b (own rows) | <= 14 nA rms | 131.6, 59.3 | 171.7, 60.2 | 154.1, 57.8 | 1225, 58.2 | pending (out of reach by analysis, R20) |
+| si_noise_a, si_noise_b (own rows) | <= 14 nA rms | 234, 59.5 | 257, 60.3 | 211, 58.1 | 206, 58.2 | pending (out of reach by analysis, R20) |
 
 Thresholds at tt without mismatch (the threshold bench by hand on the sign-off's deck, the leaves of
 commit 9b6d880): +Iref/4 at -0.36 %, -Iref/4 at +0.04 % of Iref in held terms (they were +5.0 % and
@@ -105,7 +105,8 @@ offset (J_A's 36 PMOS units against the 2 J sink's 72 NMOS units and B's copies)
 end's issue owns.
 
 Each block's closing figures (bias, dump, switches, comparator, clock generator, loops, cell A,
-cell B) are in `doc/design.md`, each with the block deck that makes it (`make blocks`).
+cell B, the front end's span and gm, and the crossings of supply, temperature and rppd) are in
+`doc/design.md`, each with the block deck that makes it (`make blocks`).
 
 ![One residue step at ss_cold and ss_hot](doc/residue_step.png)
 
@@ -117,7 +118,7 @@ drawn by `doc/residue_step.py` from the residue bench's decks of run S.
 
 `doc/convert16.png`: the 16 levels' codes at every corner and at 15 MHz, and their distance from the
 line through the end levels; drawn by `doc/plots.py` from the convert16 logs of the clean-clone CI
-run of commit 9ee6232.
+run of commit 9ee6232, before the front end (not drawn again for this issue).
 
 ## Commands
 
@@ -125,7 +126,9 @@ run of commit 9ee6232.
     make test          # sets up and runs the tests (tester procedure, controller smoke test)
 
 `make blocks` runs the block decks of `benches/blocks/` at the four corners (outside CI; `DECKS=`,
-`CORNERS=` narrow it): the figures that close each block, gathered in `doc/design.md`.
+`CORNERS=` narrow it; `CORNERS="ss_cold_hv ff_hot_lv ss_hot_rbcs ff_hot_rwcs ss_cold_rwcs"` runs the
+crossings of `benches/blocks/corners.lib`): the figures that close each block, gathered in
+`doc/design.md`.
 `make tester-bisect` runs the tester's bisection of both thresholds on the transistors at tt (outside
 CI: no row of the specification judges it; 40 CPU-minutes at tt on a loaded machine).
 

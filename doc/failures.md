@@ -815,3 +815,21 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   their end resistance takes the span from 0.917 to about 0.913 of the loop's Iref (block deck
   gm_span). In the layout they are to be drawn as matched unit segments again; the schematic keeps
   one device each.
+
+## Since the front end: the upper threshold's spread and the stability bench at ff_hot
+- Seen (clean-clone CI run of commit 524cb94): threshold_high_error's 3 sigma about the mean reads
+  -16.04 .. +17.29 % of Iref over 30 samples at tt (sigma 5.55 %; extremes sample 19 at -8.81 %,
+  sample 22 at +14.99 %), where it read -10.65 .. +10.63 % (sigma 3.55 %) before the front end;
+  the low threshold reads -10.06 .. +11.68 % (sigma 3.62). The stability bench at ff_hot printed
+  no phase margin: its low end's operating point had x = -69 uA at S instead of -31, and the deck's
+  guard voided the figure (tt 55.0, ss_cold 51.1, ss_hot 58.3 deg). Residue sample 14 at tt found
+  no operating point at all.
+- Cause: not traced. Neither the comparators nor the loop's leaves changed; the bias block gained
+  VREF's branch and the benches' input moved to VINN = 0.20 V with a span of +-VREF. Scratch
+  reruns of threshold sample 4 gave +0.77 / -4.13 % with R_ref in one device and R_in in six
+  segments, and -5.14 / -0.51 % with both in one device (entry "R_ref in segments"): a sample's
+  thresholds move by several per cent of Iref with the path its operating point takes, which
+  points at the operating point (many runs reach it only by ngspice's transient fallback) more
+  than at the comparators.
+- Fix: none in this issue (no time was left for a run of the whole sign-off after a change); all
+  three stand in `signoff/pending` with these figures.
