@@ -383,7 +383,7 @@ C {lab_pin.sym} 740 3230 0 0 {name=l229 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 700 3200 0 0 {name=l230 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 740 3170 0 0 {name=l231 sig_type=std_logic lab=pVR}
 C {lab_pin.sym} 740 3200 0 0 {name=l232 sig_type=std_logic lab=AVDD}
-T {unit cascodes: VREF (0.11-0.14 V) leaves them 0.5 V and more} 830 3180 0 0 0.18 0.18 {}
+T {unit cascodes: VREF (0.10-0.14 V over the corners and crossings) leaves them 0.5 V and more} 830 3180 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1240 3200 0 0 {name=RREF w=2u l=60.5u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 3170 0 0 {name=l233 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1240 3230 0 0 {name=l234 sig_type=std_logic lab=AVSS}

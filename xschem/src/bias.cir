@@ -84,7 +84,7 @@ MCBPD AVDD VBPD AVDD AVDD pmos w=10u l=10u ; about 0.8 pF on VBPD
 RBND VBN VBND AVSS w=0.5u l=49u b=0 ; 25 kOhm: the dump's own filtered copy of VBN (GN swings)
 MCBND AVDD VBND AVDD AVDD pmos w=10u l=10u ; about 0.8 pF on VBND
 MVR pVR VBP AVDD AVDD pmos w=24u l=2u ng=8 ; VREF: 8 PMOS units of 3/2 um as the loop's +Iref units (iref_steer), so their error against Iref/16 cancels in the code
-MVRC VREF VBPC pVR AVDD pmos w=24u l=1u ng=8 ; unit cascodes: VREF (0.11-0.14 V) leaves them 0.5 V and more
+MVRC VREF VBPC pVR AVDD pmos w=24u l=1u ng=8 ; unit cascodes: VREF (0.10-0.14 V over the corners and crossings) leaves them 0.5 V and more
 RREF VREF AVSS AVSS w=2u l=60.5u b=0 ; R_ref: 2/60.5 um, 7.9 kOhm at tt: 11/6 of the gm's input resistor (2/33 um), the same width and material, so their ratio holds at every rppd corner (one device: a chain of 11 segments left the operating point singular on 3 of 30 mismatch samples)
 MCVR AVDD VREF AVDD AVDD pmos w=10u l=10u ; VREF decoupling, about 0.8 pF (PMOS inverted at Vsg near 1 V): 6 ns with R_ref
 C1 VBN AVSS 200f ; wire load of the VBN line to all blocks
