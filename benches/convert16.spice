@@ -1,6 +1,7 @@
 ESPRA convert16: the whole converter converts 16 DC levels over the span, and its AVDD power
 * The analog block with the controller (d_cosim, Verilator) converts 16 inputs spaced evenly
 * over the span -VREF..+VREF (level j = -VREF + 2 VREF j/15; VREF the bias block's, at this corner), in the order 0, 15, 1, 14, 2, 13, ...
+* VINP and VINN each from a 50 Ohm source onto a 1 pF pad (VINN's in chip.spice).
 * so that high and low codes alternate and any memory of the last conversion shows.
 * Each code is read at the middle of clock 8 of its conversion (EOC high).
 * Prints code_J (J = level), max_error_lsb (the largest distance of a code from the line through
@@ -19,9 +20,12 @@ ESPRA convert16: the whole converter converts 16 DC levels over the span, and it
 bconv KIDX 0 v = max(0, floor((time - t0 + 2*tclk)/(10*tclk)))
 * KIDX is rounded: the solver may hold an integer B-source output a hair below it
 bvin VINS 0 v = vinn + v(VREF)*(2*lvlj(floor(v(KIDX) + 0.5))/15 - 1)
+* the level source: 1 ns edges (100 Ohm, 10 pF), then a 50 Ohm source onto VINP's 1 pF pad
 rvin VINS VINR 100
 cvin VINR 0 10p
-evin VINP 0 VINR 0 1
+evin VINE 0 VINR 0 1
+rvinp VINE VINP 50
+cvinp VINP 0 1p
 vtm TM 0 0
 * the code as a number, for reading
 bcode CODEV 0 v = (v(C7)>dvdd/2)*128 + (v(C6)>dvdd/2)*64 + (v(C5)>dvdd/2)*32 + (v(C4)>dvdd/2)*16 + (v(C3)>dvdd/2)*8 + (v(C2)>dvdd/2)*4 + (v(C1)>dvdd/2)*2 + (v(C0)>dvdd/2)
