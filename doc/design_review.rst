@@ -185,6 +185,11 @@ give its figures).
        (41.4 us) on the leaves before the front end: the stop on VBPC did not reproduce
      - ``span_margin`` (met without the offset; pending ``span-margin-offset``), ``levels_16`` at
        every corner, ``long-runs`` (pending); block deck ``vbpc_kick``
+   * - The 16-level bench drove VINP from an ideal source
+     - high
+     - VINP and VINN each from 50 Ohm onto a 1 pF pad; no circuit fix: the residue gain at ss_hot
+       is past three attempts
+     - ``levels_16``: 1.67 LSB at ss_hot, 2.0 at ff_hot (pending)
    * - Second review, case 1: near-Nyquist SNDR at ss_hot, and a distortion term the model lacks
      - medium
      - none yet: the in-loop noise reads about 1 LSB rms (``input_noise``), the input is not held,

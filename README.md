@@ -16,7 +16,9 @@ gm's input resistor: the span +-VREF (0.105-0.132 V over the corners, VINN = 0.2
 +-0.91 of the loop's Iref into S at every corner, so the rppd corner and the units' error drop out
 of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output anywhere in VLOOP
 +- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold; the
-tester's gain is within 0.3 % at every corner. Two rows that were met are not, since the front end:
+tester's gain is within 0.3 % at every corner. The 16-level conversion, with VINP and VINN each fed from
+a 50 Ohm source onto a 1 pF pad, fails at ss_hot (1.67 LSB: the residue gain of region +1) and at
+ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. Two rows that were met are not, since the front end:
 the upper threshold's 3-sigma spread and the stability bench at ff_hot, whose operating point lands
 off the span's end; both are pending with what was seen (the loop's operating points are reached
 by ngspice's fallback on many runs). New rows measure the loop's noise (about 1 LSB rms
@@ -83,10 +85,10 @@ Pending `ci-budget`: out of reach by analysis after three recorded attempts (des
 | span_margin (own row, 30 samples, ss_cold) | >= 0 Iref | - | least 0.0246 (negative end) | - | - | met, without the loop's offset (pending `span-margin-offset`) |
 | loop_stability (least margin) | >= 45 deg | 55.0 | 51.1 | 58.3 | no figure | pending (ff_hot: the low end's operating point landed off the span's end) |
 | bias_startup | <= 3 us | 2.04 | 2.31 | 2.94 | 2.61 | met |
-| levels_16, levels_16_tt | <= 1.5 LSB | 0.73 | 0.67 | 1.4 | 0.8 | met at every corner |
+| levels_16, levels_16_tt (VINP, VINN from 50 Ohm onto 1 pF) | <= 1.5 LSB | 0.6 | 0.8 | 1.67 | 2.0 | fails at ss_hot (region +1's residue gain bends the upper half) and at ff_hot (the -VREF level converts to code 0); pending |
 | offset_lsb (convert16, printed) | - | 3.42 | 8.00 | 1.41 | -1.82 | the loop's offset against the sampled current (pending `span-margin-offset`) |
 | avdd_power | <= 1.0 mW (tt) | 0.733 mW | - | - | - | met |
-| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.67 | - | - | - | stretch, met |
+| levels_16_15mhz (stretch) | <= 1.5 LSB | 1.07 | - | - | - | stretch, met |
 | tester_gain (two level pairs) | +-0.3 % | +0.09, +0.07 | -0.15, +0.09 | +0.16, -0.18 | +0.00, -0.26 | met at every corner |
 | input_noise (own row, estimate) | <= 0.31 LSB rms | 1.09 | 1.22 | 0.97 | 1.07 | pending (cell A's gate switch samples most of it) |
 | planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | not judged while loop_stability has no figure at ff_hot (pending) |

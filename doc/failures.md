@@ -833,3 +833,20 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   than at the comparators.
 - Fix: none in this issue (no time was left for a run of the whole sign-off after a change); all
   three stand in `signoff/pending` with these figures.
+
+## The 16-level run through 50 Ohm sources misses at ss_hot and ff_hot
+- Seen: with VINP and VINN each from a 50 Ohm source onto a 1 pF pad (`signoff sim` of convert16 at
+  each corner, commit 1edabca) the largest distance from the end-point line reads 0.6 LSB at tt,
+  0.8 at ss_cold, 1.67 at ss_hot and 2.0 at ff_hot (limit 1.5); the bench had driven VINP from an
+  ideal source and read 1.4 at ss_hot and 0.8 at ff_hot (clean-clone CI run of commit 524cb94).
+- Cause: at ss_hot, region +1's residue gain (about 1.97) bends the upper half of the transfer by
+  1.5 to 2 LSB, and where the levels fall against the code edges decides the figure; the 50 Ohm
+  source takes about 1.2 % off the span (R_in 4.3 kOhm) and moves the end codes. At ff_hot the
+  -VREF level converts to code 0 with either source (sampled current -30.70 uA ideal, -30.31 uA
+  through 50 Ohm; the same run on commit 0a50269's bench at ff_hot read codes 0 and 237 at the
+  ends, 0.8 LSB): the -VREF end sits at the redundancy range's edge once the loop's offset
+  (-1.93 LSB) is counted, and the ideal run's line through 0 happened to fit.
+- Fix: none in this issue. The residue gain at ss_hot has had its three recorded attempts (entry
+  "Cell A's re-closing", after five before), so by the project's rule no fourth attempt comes
+  before the rest of the specification is built; `levels_16` stands pending at ss_hot and ff_hot
+  with these figures, and the -VREF end's margin with `span-margin-offset`.
