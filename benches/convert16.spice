@@ -1,8 +1,8 @@
 ESPRA convert16: the whole converter converts 16 DC levels over the span, and its AVDD power
 * The analog block with the controller (d_cosim, Verilator) converts 16 inputs spaced evenly
 * over the span -VREF..+VREF (level j = -VREF + 2 VREF j/15; VREF the bias block's, at this corner), in the order 0, 15, 1, 14, 2, 13, ...
-* VINP and VINN each from a 50 Ohm source onto a 1 pF pad (VINN's in chip.spice).
 * so that high and low codes alternate and any memory of the last conversion shows.
+* VINP and VINN each from a 50 Ohm source onto a 1 pF pad (VINN's in chip.spice).
 * Each code is read at the middle of clock 8 of its conversion (EOC high).
 * Prints code_J (J = level), max_error_lsb (the largest distance of a code from the line through
 * the two end levels' codes, in LSB), avdd_mw (AVDD power over the 16 conversions) and eoc_count;
