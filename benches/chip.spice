@@ -9,10 +9,15 @@ vdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
 vclk CLKS 0 pulse(0 {dvdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk CLKS CLK 50
-* VINN: the mid-scale reference from a 50 Ohm source onto a 1 pF pad (a real source, not an ideal one)
+* VINN: the mid-scale reference; with vinn_pad = 1 (the 16-level bench) from a 50 Ohm source onto a
+* 1 pF pad, else from an ideal source (conditions.spice says why)
+.if (vinn_pad == 1)
 vvinn VINNS 0 {vinn}
 rvinn VINNS VINN 50
 cvinn VINN 0 1p
+.else
+vvinn VINN 0 {vinn}
+.endif
 * the tester's side of ATEST: held at VLOOP (VLOOP is not loaded)
 eat ATEST 0 VLOOP 0 1
 * the clock generator's cross-coupled phase pair can settle either way at DC (ss -40 C): start it in a defined state

@@ -5,6 +5,10 @@
 * The span: VINP - VINN runs over +-VREF, the bias block's span reference at the bench's corner; each
 * deck reads the node VREF (a B-source on v(VREF)), so there is no span parameter here.
 .param vinn=0.20
+* vinn_pad: 1 feeds VINN from a 50 Ohm source onto a 1 pF pad (chip.spice), as the 16-level bench does;
+* the other benches keep the ideal source, on which their operating points were found (with the pad the
+* residue bench found none at ss_cold)
+.param vinn_pad=0
 
 * --- bench sources (shared by every bench) ---
 * vdd, dvdd and fclk come from the corner alone (signoff's header): nothing here redefines them, as a

@@ -2,7 +2,7 @@ ESPRA convert16: the whole converter converts 16 DC levels over the span, and it
 * The analog block with the controller (d_cosim, Verilator) converts 16 inputs spaced evenly
 * over the span -VREF..+VREF (level j = -VREF + 2 VREF j/15; VREF the bias block's, at this corner), in the order 0, 15, 1, 14, 2, 13, ...
 * so that high and low codes alternate and any memory of the last conversion shows.
-* VINP and VINN each from a 50 Ohm source onto a 1 pF pad (VINN's in chip.spice).
+* VINP and VINN each from a 50 Ohm source onto a 1 pF pad (VINN's in chip.spice, with vinn_pad = 1).
 * Each code is read at the middle of clock 8 of its conversion (EOC high).
 * Prints code_J (J = level), max_error_lsb (the largest distance of a code from the line through
 * the two end levels' codes, in LSB), avdd_mw (AVDD power over the 16 conversions) and eoc_count;
@@ -11,6 +11,8 @@ ESPRA convert16: the whole converter converts 16 DC levels over the span, and it
 * (128 (1 + x0_J/Iref) - 0.5), Iref the received current: the loop's offset against the current that
 * cell A sampled, in LSB (the levels are symmetric, so a gain error drops out of the mean).
 .include conditions.spice
+* VINN from a 50 Ohm source onto a 1 pF pad (chip.spice)
+.param vinn_pad=1
 .include ../netlist/espra_analog.spice
 .include ../netlist/espra_ctrl_cosim.spice
 .include timing.spice

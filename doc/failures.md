@@ -850,3 +850,15 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   "Cell A's re-closing", after five before), so by the project's rule no fourth attempt comes
   before the rest of the specification is built; `levels_16` stands pending at ss_hot and ff_hot
   with these figures, and the -VREF end's margin with `span-margin-offset`.
+
+## VINN's 50 Ohm pad in the shared surroundings left the residue bench without an operating point
+- Seen: with VINN fed from 50 Ohm onto a 1 pF pad in the benches' shared surroundings (commit
+  1edabca), the clean-clone CI run of commit 6c557b7 found no operating point for the residue bench
+  at ss_cold (gmin and source stepping and the transient fallback all failed; "timestep too small"),
+  where the same bench with VINN's ideal source converges (`signoff sim` of residue at ss_cold on
+  commit 0a50269 and with the fix: gains 2.0038 / 1.9975 / 1.9892).
+- Cause: that bench's operating point is found only by ngspice's transient fallback (pending rows
+  residue_gain_mismatch and loop_stability name the same fragility); one more node and capacitor
+  changed its path. Not studied further here.
+- Fix: the pad is a bench setting (vinn_pad, conditions.spice): the 16-level bench sets it, every
+  other bench keeps VINN's ideal source and the netlist it had.
