@@ -16,18 +16,18 @@ gm's input resistor: the span +-VREF (0.105-0.132 V over the corners, VINN = 0.2
 +-0.91 of the loop's Iref into S at every corner, so the rppd corner and the units' error drop out
 of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output anywhere in VLOOP
 +- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold; the
-tester's gain is within 0.3 % at every corner. The 16-level conversion, with VINP and VINN each fed from
-a 50 Ohm source onto a 1 pF pad, fails at ss_hot (1.67 LSB: the residue gain of region +1) and at
-ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. Two rows that were met are not, since the front end:
-the upper threshold's 3-sigma spread and the stability bench at ff_hot, whose operating point lands
-off the span's end; both are pending with what was seen (the loop's operating points are reached
-by ngspice's fallback on many runs). New rows measure the loop's noise (about 1 LSB rms
-against 0.31: cell A's gate switch samples most of it) and, in the 16-level bench, the loop's
-offset (3.4 LSB at tt, 8.0 at ss_cold), which the span's margin does not hold yet. Still open: the
-held input (one attempt recorded), the residue gain at ss_hot (regions -1 and +1 after cell A's
-full-span step), its 30-sample spread, the loop's noise and offset, the crossings' findings (the
-dump at ss_cold_rwcs), the CI's cost. See the results and `signoff/pending`. The layout and the
-behavioural model come next.
+tester's gain is within 0.3 % at every corner. The 16-level conversion, with VINP and VINN each fed
+from a 50 Ohm source onto a 1 pF pad, fails at ss_hot (1.67 LSB: the residue gain of region +1) and
+at ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. Two rows that were met
+are not, since the front end: the upper threshold's 3-sigma spread and the stability bench at
+ff_hot, whose operating point lands off the span's end; both are pending with what was seen (the
+loop's operating points are reached by ngspice's fallback on many runs). New rows measure the loop's
+noise (about 1 LSB rms against 0.31: cell A's gate switch samples most of it) and, in the 16-level
+bench, the loop's offset (3.5 LSB at tt, 7.9 at ss_cold), which the span's margin does not hold yet.
+Still open: the held input (one attempt recorded), the residue gain at ss_hot (regions -1 and +1
+after cell A's full-span step), its 30-sample spread, the loop's noise and offset, the crossings'
+findings (the dump at ss_cold_rwcs), the CI's cost. See the results and `signoff/pending`. The
+layout and the behavioural model come next.
 
 ## Block diagram
 
@@ -65,14 +65,12 @@ the potentials and the sense sources; `espra_analog.spice` is the analog top). T
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 524cb94 (`.ci/run` with an empty HOME
-on this 8-core machine: 69 min 16 s wall, 428 CPU-minutes against a budget of 180; SIGNOFF FAIL
-because `threshold_high_error` and `loop_stability` at ff_hot, and with it the planted fault, failed
-without standing in `signoff/pending`, where they stand since, with their reasons; no bench or
-circuit changed after it), unless a row names another run. `signoff/pending` holds every row that
-fails, with its reason. `.ci/run` prints the wall and CPU time of its own run (tests and sign-off).
-Pending `ci-budget`: out of reach by analysis after three recorded attempts (design failure notes,
-"The CI's cost").
+The figures below come from the clean-clone CI run of commit a287e13 (`.ci/run` with an empty HOME
+on this 8-core machine: 54 min 54 s wall, 334 CPU-minutes against a budget of 180; SIGNOFF OPEN:
+every failing item stands in `signoff/pending`), unless a row names another run. `signoff/pending`
+holds every row that fails, with its reason. `.ci/run` prints the wall and CPU time of its own run
+(tests and sign-off). Pending `ci-budget`: out of reach by analysis after three recorded attempts
+(design failure notes, "The CI's cost").
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
@@ -86,7 +84,7 @@ Pending `ci-budget`: out of reach by analysis after three recorded attempts (des
 | loop_stability (least margin) | >= 45 deg | 55.0 | 51.1 | 58.3 | no figure | pending (ff_hot: the low end's operating point landed off the span's end) |
 | bias_startup | <= 3 us | 2.04 | 2.31 | 2.94 | 2.61 | met |
 | levels_16, levels_16_tt (VINP, VINN from 50 Ohm onto 1 pF) | <= 1.5 LSB | 0.6 | 0.8 | 1.67 | 2.0 | fails at ss_hot (region +1's residue gain bends the upper half) and at ff_hot (the -VREF level converts to code 0); pending |
-| offset_lsb (convert16, printed) | - | 3.42 | 8.00 | 1.41 | -1.82 | the loop's offset against the sampled current (pending `span-margin-offset`) |
+| offset_lsb (convert16, printed) | - | 3.47 | 7.95 | 1.46 | -1.93 | the loop's offset against the sampled current (pending `span-margin-offset`) |
 | avdd_power | <= 1.0 mW (tt) | 0.733 mW | - | - | - | met |
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 1.07 | - | - | - | stretch, met |
 | tester_gain (two level pairs) | +-0.3 % | +0.09, +0.07 | -0.15, +0.09 | +0.16, -0.18 | +0.00, -0.26 | met at every corner |
