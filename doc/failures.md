@@ -857,8 +857,9 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   at ss_cold (gmin and source stepping and the transient fallback all failed; "timestep too small"),
   where the same bench with VINN's ideal source converges (`signoff sim` of residue at ss_cold on
   commit 0a50269 and with the fix: gains 2.0038 / 1.9975 / 1.9892).
-- Cause: that bench's operating point is found only by ngspice's transient fallback (pending rows
-  residue_gain_mismatch and loop_stability name the same fragility); one more node and capacitor
-  changed its path. Not studied further here.
+- Cause: at ss_cold that bench's plain Newton iteration fails and its operating point is found by
+  gmin stepping (the run with VINN's ideal source); one more node and capacitor changed that path,
+  and no fallback found another. The pending rows residue_gain_mismatch and loop_stability name the
+  same fragility of the loop's operating points. Not studied further here.
 - Fix: the pad is a bench setting (vinn_pad, conditions.spice): the 16-level bench sets it, every
   other bench keeps VINN's ideal source and the netlist it had.
