@@ -14,6 +14,11 @@ ESPRA stability: return ratio of every feedback loop, double injection at its br
 * current goes to the dump. Phase 2: B tracks A's held J_A + x (A's gates tied at DC to their phase-1
 * values; A's booster then works into B's node): runs tagged END_p2. The dump's loops also at 120 uA
 * drawn out (lo end) and pushed in (hi end), its signal range.
+* The dump's loops also over its net current (into the bias's DUMP port, sensed by vdnet; sink
+* positive): -120, -70, -40, -20, -15, -12, -10, -5, 0, +20, +40, +70, +120 uA, at the lo end in
+* phase 1, set by idmp from the net read with none drawn: runs tagged net_m120 .. net_p120. Near -8 uA
+* (the sense devices' 4 units) MDN hands over to MDP: the points -15 .. -5 hold the crossovers of a
+* few MHz where each output device carries a few uA.
 * Prints pm_LOOP_END (deg) and fc_LOOP_END_mhz at each crossover, the least margin, and t0_LOOP_END
 * (the return ratio at 10 Hz) for a loop whose |T| stays below 1; phase_margin_deg = the least margin.
 .include conditions.spice
@@ -43,7 +48,10 @@ vadmp ADMP 0 0
 vsmp SMP 0 0
 vsmpb SMPB 0 {vdd}
 * --- the blocks
-xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DUMP VREF bias
+xbias AVDD 0 IREF VBN VBNC VBP VBPC VLOOP DBP VREF bias
+* the dump's net current: into the bias's DUMP port, -i(vdnet) (this orientation: with DUMP on the
+* source's plus side the phase-1 operating point at the lo end failed at tt)
+vdnet DBP DUMP 0
 xgm AVDD 0 VINP VINN GMO DUMP SMP SMPB VBN VBNC VBP VBPC gm
 xcore AVDD 0 GMO ATEST DUMP VLOOP VBN VBNC VBP VBPC SPK TAG TA RA ADMP TBG TB BDMP FB FBB RP RPB RN RNB
 + DP DN espra_core
@@ -82,7 +90,10 @@ ij_b_diode 0 xcore.xb.nb dc 0 ac 0
 * fell back to ngspice's transient op, with the held gates open (x off the span's end by up to 37 uA,
 * at tt). noopiter starts each from gmin stepping at once: the same path for a state whatever ran
 * before it. rshunt: 10 TOhm from every node to ground (1e6 times any loop node's resistance), so
-* that no node floats at DC. The guard on x below voids the figure if a state still lands elsewhere.
+* that no node floats at DC. Where gmin stepping afresh fails, the operating point is sought again by
+* Newton from the last state. In phase 1 the loops' ac analyses start by Newton from the state the
+* guard checked (x below), so each margin is read at that state; in phase 2 they start afresh. The
+* guard on x voids the figure if a state lands elsewhere, and so does an analysis that fails.
 .option noopiter rshunt=1e13
 
 .control
@@ -94,20 +105,24 @@ set lprobe = ( v.xcore.xa.vlpamp v.xgm.vlpgm v.xbias.vlpfvf v.xbias.vlpq v.xbias
 set ly = ( xcore.xa.ai xgm.g1 vbn vbp vbp vbnc xbias.gn xbias.z xcore.xa.vgc xcore.xb.nbp )
 set lx = ( xcore.xa.aip xgm.g1p xbias.vbnp xbias.vbpq xbias.vbpi xbias.vbncs xbias.gnp xbias.zp xcore.xa.vgcp xcore.xb.nb )
 * runs: end, phase, dump current, first and last loop; the dump's loops also at 120 uA drawn out
-* (its source loop on) and pushed in (its sink loop on), at the ends where the steered currents add
-set rend = ( lo lo hi hi lo hi )
-set rsgn = ( -1 -1 1 1 -1 1 )
-set rph = ( 1 0 1 0 1 1 )
-set ridm = ( 0 0 0 0 120u -120u )
-set rtag = ( lo lo_p2 hi hi_p2 lo_out120 hi_in120 )
-set rfirst = ( 1 9 1 9 7 7 )
-set rlast = ( 9 10 9 10 8 8 )
-set nruns = 6
+* (its source loop on) and pushed in (its sink loop on), at the ends where the steered currents add;
+* then over the dump's net current (rnt 1: idmp set so that the net into the bias's DUMP port is rnet)
+set rend = ( lo lo hi hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo )
+set rsgn = ( -1 -1 1 1 -1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 )
+set rph = ( 1 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set ridm = ( 0 0 0 0 120u -120u 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set rnt = ( 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set rnet = ( 0 0 0 0 0 0 -120u -70u -40u -20u -15u -12u -10u -5u 0 20u 40u 70u 120u )
+set rtag = ( lo lo_p2 hi hi_p2 lo_out120 hi_in120 net_m120 net_m70 net_m40 net_m20 net_m15 net_m12 net_m10 net_m5 net_0 net_p20 net_p40 net_p70 net_p120 )
+set rfirst = ( 1 9 1 9 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 )
+set rlast = ( 9 10 9 10 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 )
+set nruns = 19
 set pmmin = 1000
 set opbad = 0
 set nloops = 0
 let r = 1
 while r le $nruns
+  option noopiter
   set tag = $rtag[$&r]
   set sg = $rsgn[$&r]
   alter vsg dc = $sg
@@ -119,16 +134,70 @@ while r le $nruns
     alter rhb = 1
     alter rha = 1e15
     alter rhq = 1e15
+    let trim = 0
     if $ridm[$&r] eq 0
+      if $rnt[$&r] lt 0.5
+        let trim = 1
+      end
+    end
+    if trim gt 0.5
       * trim the replica's current so that the copies' net into S is near 0 (x = -d Iref)
       alter irep dc = 67.5e-6
+      set pb = $curplot
       op
+      set ck = "v"
+      strcmp same $curplot $pb
+      if $same ne 0
+        let vlp = v(vloop)
+        set ck = "v$&vlp"
+      end
+      strcmp okop $ck "v"
+      if $okop eq 0
+        * gmin stepping afresh failed: Newton from the last state, for this run's analyses too
+        option noopiter=0
+        set pb = $curplot
+        op
+        set ck = "v"
+        strcmp same $curplot $pb
+        if $same ne 0
+          let vlp = v(vloop)
+          set ck = "v$&vlp"
+        end
+        strcmp okop $ck "v"
+        if $okop eq 0
+          set opbad = 1
+        end
+      end
       set irns = 67.5e-6
       let xcp = i(v.xcore.vsense_cp)
       let irn = $irns - xcp/2
       set irns = "$&irn"
       alter irep dc = $irns
+      set pb = $curplot
       op
+      set ck = "v"
+      strcmp same $curplot $pb
+      if $same ne 0
+        let vlp = v(vloop)
+        set ck = "v$&vlp"
+      end
+      strcmp okop $ck "v"
+      if $okop eq 0
+        * gmin stepping afresh failed: Newton from the last state, for this run's analyses too
+        option noopiter=0
+        set pb = $curplot
+        op
+        set ck = "v"
+        strcmp same $curplot $pb
+        if $same ne 0
+          let vlp = v(vloop)
+          set ck = "v$&vlp"
+        end
+        strcmp okop $ck "v"
+        if $okop eq 0
+          set opbad = 1
+        end
+      end
       if $sg gt 0
         set irhi = $irns
       else
@@ -142,7 +211,67 @@ while r le $nruns
         set irns = $irlo
       end
       alter irep dc = $irns
+      if $rnt[$&r] gt 0.5
+        * the net with none drawn (from gmin stepping afresh: the lo run's state), then idmp for the
+        * run's net by Newton from that state (noopiter off): afresh, one net at ss_cold landed in a
+        * second state (x = -67 uA at S); the ac analyses start from the same state
+        alter idmp dc = 0
+        set pb = $curplot
+        op
+        set ck = "v"
+        strcmp same $curplot $pb
+        if $same ne 0
+          let vlp = v(vloop)
+          set ck = "v$&vlp"
+        end
+        strcmp okop $ck "v"
+        if $okop eq 0
+          * gmin stepping afresh failed: Newton from the last state, for this run's analyses too
+          option noopiter=0
+          set pb = $curplot
+          op
+          set ck = "v"
+          strcmp same $curplot $pb
+          if $same ne 0
+            let vlp = v(vloop)
+            set ck = "v$&vlp"
+          end
+          strcmp okop $ck "v"
+          if $okop eq 0
+            set opbad = 1
+          end
+        end
+        let idr = -i(vdnet) - $rnet[$&r]
+        alter idmp dc = $&idr
+        option noopiter=0
+      end
+      set pb = $curplot
       op
+      set ck = "v"
+      strcmp same $curplot $pb
+      if $same ne 0
+        let vlp = v(vloop)
+        set ck = "v$&vlp"
+      end
+      strcmp okop $ck "v"
+      if $okop eq 0
+        * gmin stepping afresh failed: Newton from the last state, for this run's analyses too
+        option noopiter=0
+        set pb = $curplot
+        op
+        set ck = "v"
+        strcmp same $curplot $pb
+        if $same ne 0
+          let vlp = v(vloop)
+          set ck = "v$&vlp"
+        end
+        strcmp okop $ck "v"
+        if $okop eq 0
+          set opbad = 1
+        end
+      end
+      let inet = -i(vdnet)*1e6
+      echo "net_ua_{$tag} = $&inet"
     end
     let xs = (i(v.xcore.vsense_cp) + i(v.xcore.vsense_ref))*1e6
     let vga = v(xcore.xa.ga)
@@ -158,6 +287,9 @@ while r le $nruns
     end
     echo "s_vloop_mv_{$tag} = $&vs"
     alter vha dc = $&vga
+    * the loops' ac analyses start by Newton from this checked state (afresh, the ac's own operating
+    * point failed in the phase-1 hi state at tt where the op had converged)
+    option noopiter=0
   else
     * phase 2: A's gates tied at their phase-1 values, B free
     alter vph dc = 0
@@ -172,13 +304,23 @@ while r le $nruns
     set ny = $ly[$&k]
     set nx = $lx[$&k]
     alter $pr acmag = 1
+    set pb = $curplot
     ac dec 20 10 10g
+    strcmp same $curplot $pb
+    if $same eq 0
+      set opbad = 1
+    end
     set pv = $curplot
     let tv = -v($ny)/v($nx)
     alter $pr acmag = 0
     set ij = ij_{$nm}
     alter $ij acmag = 1
+    set pb = $curplot
     ac dec 20 10 10g
+    strcmp same $curplot $pb
+    if $same eq 0
+      set opbad = 1
+    end
     alter $ij acmag = 0
     let ip = i($pr)
     let ti = -ip/(ip + 1)
@@ -223,7 +365,7 @@ while r le $nruns
 end
 echo "loops_with_crossover = $nloops"
 if $opbad gt 0
-  echo "stability: x off the span's end in some run (operating point not converged): no figure"
+  echo "stability: an analysis failed or x is off the span's end in some run (operating point not converged): no figure"
 else
   if $nloops gt 0
     echo "phase_margin_deg = $pmmin"

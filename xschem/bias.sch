@@ -276,12 +276,12 @@ C {sg13g2_pr/rppd.sym} 1240 2200 0 0 {name=RDF w=0.5u l=212u model=rppd body=AVS
 C {lab_pin.sym} 1240 2170 0 0 {name=l161 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1240 2230 0 0 {name=l162 sig_type=std_logic lab=GN}
 T {level shift I_ls x 108 kOhm = 0.4 V: X sits 0.4 V above MDN's gate, so MD1 stays saturated} 1350 2180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2200 0 0 {name=MCDF l=2.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2200 0 0 {name=MCDF l=9.2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 2230 0 0 {name=l163 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1740 2200 0 0 {name=l164 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1780 2170 0 0 {name=l165 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1780 2200 0 0 {name=l166 sig_type=std_logic lab=GN}
-T {about 100 fF across RDF (accumulation): GN follows X at once} 1870 2180 0 0 0.18 0.18 {}
+T {about 800 fF across RDF (accumulation), several times MDN's gate: X to GN nearly flat, so the level shift adds little lag to the sink loop} 1870 2180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=MDFN l=4u w=3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2370 0 0 {name=l167 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 180 2400 0 0 {name=l168 sig_type=std_logic lab=VBND}
@@ -320,24 +320,18 @@ C {vsource.sym} 1240 2600 0 0 {name=VLPDP value=0 savecurrent=false}
 C {lab_pin.sym} 1240 2570 0 0 {name=l189 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1240 2630 0 0 {name=l190 sig_type=std_logic lab=ZP}
 T {loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the dump's source loop at MDP's gate} 1350 2580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2600 0 0 {name=MCCX l=5.75u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2600 0 0 {name=MCCX l=8.6u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 2630 0 0 {name=l191 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 1740 2600 0 0 {name=l192 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1780 2570 0 0 {name=l193 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 1780 2600 0 0 {name=l194 sig_type=std_logic lab=DUMP}
-T {about 500 fF DUMP to X (accumulation): a step on DUMP moves X at once; its zero, near the sink loop's crossover, gives the loop its phase margin; larger slows X's recovery after the dump's large steps (X slews on MD1P's 4 units)} 1870 2580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2800 0 0 {name=MCCZ l=6.9u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 750 fF DUMP to X (accumulation): a step on DUMP moves X at once; its zero, below the sink loop's crossover at a few uA in MDN, keeps 45 degrees down to zero net current; larger slows X's recovery after the dump's large steps (X slews on MD1P's 4 units)} 1870 2580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2800 0 0 {name=MCCZ l=11.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2830 0 0 {name=l195 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 180 2800 0 0 {name=l196 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 220 2770 0 0 {name=l197 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 220 2800 0 0 {name=l198 sig_type=std_logic lab=DUMP}
-T {about 600 fF DUMP to Z: the same zero for the source loop, which crosses over highest with the dump's current drawn out; larger slows Z's recovery (3 units)} 310 2780 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2800 0 0 {name=MCDD l=6u w=10u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 2830 0 0 {name=l199 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 700 2800 0 0 {name=l200 sig_type=std_logic lab=DUMP}
-C {lab_pin.sym} 740 2770 0 0 {name=l201 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 740 2800 0 0 {name=l202 sig_type=std_logic lab=AVDD}
-T {DUMP decoupling, about 1 pF} 830 2780 0 0 0.18 0.18 {}
+T {about 1 pF DUMP to Z: the same zero for the source loop, below its crossover where MDP takes over from MDN; larger slows Z's recovery (3 units)} 310 2780 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2800 0 0 {name=MDD l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 2830 0 0 {name=l203 sig_type=std_logic lab=VBPD}
 C {lab_pin.sym} 1220 2800 0 0 {name=l204 sig_type=std_logic lab=VBPD}

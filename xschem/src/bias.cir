@@ -66,7 +66,7 @@ MCL AVDD VLOOP AVDD AVDD pmos w=20u l=10u ng=2 ; VLOOP decoupling, about 1.6 pF 
 MD1 X VGD DUMP AVSS nmos w=4u l=2u ; sink loop (FVF) sense: carries I1 = 2 units, so DUMP = VGD - Vgs = VLOOP
 MD1P X VBPD AVDD AVDD pmos w=3u l=2u m=4 ; I1 + I_ls = 4 units into X
 RDF X GN AVSS w=0.5u l=212u b=0 ; level shift I_ls x 108 kOhm = 0.4 V: X sits 0.4 V above MDN's gate, so MD1 stays saturated
-MCDF GN X GN GN pmos w=5u l=2.3u ; about 100 fF across RDF (accumulation): GN follows X at once
+MCDF GN X GN GN pmos w=10u l=9.2u ; about 800 fF across RDF (accumulation), several times MDN's gate: X to GN nearly flat, so the level shift adds little lag to the sink loop
 MDFN GN VBND AVSS AVSS nmos w=3u l=4u m=2 ; I_ls = 2 units through RDF
 MDN DUMP GNP AVSS AVSS nmos w=20u l=0.2u ng=4 ; sink: 120 uA within the +-60 mV at every corner
 VLPDN GN GNP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the dump's sink loop at MDN's gate
@@ -74,9 +74,8 @@ MD3 Z VGD DUMP AVSS nmos w=4u l=2u ; source loop sense: 2 units at DUMP = VLOOP 
 MD3P Z VBPD AVDD AVDD pmos w=3u l=2u m=3 ; 3 units into Z
 MDP DUMP ZP AVDD AVDD pmos w=80u l=0.25u ng=8 ; source: up to 130 uA; L = 0.25 um keeps its off-leakage small at ff_hot
 VLPDP Z ZP 0 ; loop probe (test view): 0 V, carries no DC; the stability bench breaks the loop here: the dump's source loop at MDP's gate
-MCCX DUMP X DUMP DUMP pmos w=10u l=5.75u ; about 500 fF DUMP to X (accumulation): a step on DUMP moves X at once; its zero, near the sink loop's crossover, gives the loop its phase margin; larger slows X's recovery after the dump's large steps (X slews on MD1P's 4 units)
-MCCZ DUMP Z DUMP DUMP pmos w=10u l=6.9u ; about 600 fF DUMP to Z: the same zero for the source loop, which crosses over highest with the dump's current drawn out; larger slows Z's recovery (3 units)
-MCDD AVDD DUMP AVDD AVDD pmos w=10u l=6u m=2 ; DUMP decoupling, about 1 pF
+MCCX DUMP X DUMP DUMP pmos w=10u l=8.6u ; about 750 fF DUMP to X (accumulation): a step on DUMP moves X at once; its zero, below the sink loop's crossover at a few uA in MDN, keeps 45 degrees down to zero net current; larger slows X's recovery after the dump's large steps (X slews on MD1P's 4 units)
+MCCZ DUMP Z DUMP DUMP pmos w=10u l=11.5u ; about 1 pF DUMP to Z: the same zero for the source loop, below its crossover where MDP takes over from MDN; larger slows Z's recovery (3 units)
 MDD VBPD VBPD AVDD AVDD pmos w=3u l=2u m=1 ; the dump's own PMOS diode: X's and Z's swings would kick VBP through MD1P, MD3P
 MDDN nDD VBND AVSS AVSS nmos w=3u l=4u m=1 ; 1 NMOS unit feeds it
 MDDC VBPD VBNC nDD AVSS nmos w=3u l=2u m=1 ; unit cascode
