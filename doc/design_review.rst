@@ -171,7 +171,7 @@ give its figures).
      - high
      - rows ``loop_stability``, ``bias_startup``, ``levels_16_tt`` in the lock; the ``stability``
        deck (double injection at each loop's probe) and the ``startup`` deck (from zero)
-     - ``loop_stability``, ``bias_startup``, ``levels_16_tt``: met at every corner before the front end: least margin 52.6-57.4 degrees, start-up 2.03-2.93 us (sign-off runs of the benches); with it (clean-clone CI run of commit 524cb94) 55.0 / 51.1 / 58.3 degrees at tt / ss_cold / ss_hot and no figure at ff_hot (the low end's operating point off the span's end; pending), start-up 2.04-2.94 us; the first circuit fault (cell A's fast-path capacitor at half its side) fails ``loop_stability`` (17.8 degrees at tt)
+     - ``loop_stability``: met, 59.7 / 56.5 / 60.7 / 61.6 degrees at tt / ss_cold / ss_hot / ff_hot, the dump's loops over their net current included (``signoff sim`` of commit 2939d38); ``bias_startup``, ``levels_16_tt``: the README's results; the first circuit fault (cell A's fast-path capacitor at half its side) fails ``loop_stability`` (17.8 degrees at tt)
    * - R28 Figures that no committed run makes
      - low
      - leaves keep their banner and the reason beside each device; closing numbers and loop
@@ -190,6 +190,11 @@ give its figures).
      - VINP and VINN each from 50 Ohm onto a 1 pF pad; no circuit fix: the residue gain at ss_hot
        is past three attempts
      - ``levels_16``: 1.67 LSB at ss_hot, 2.0 at ff_hot (pending)
+   * - The dump's loops were measured only where they carry much current
+     - high
+     - the ``stability`` bench sweeps the dump's net current; larger feedforward and level-shift
+       capacitors, no DUMP decoupling
+     - ``loop_stability``: met; the dump's loops at least 56.5 degrees
    * - Second review, case 1: near-Nyquist SNDR at ss_hot, and a distortion term the model lacks
      - medium
      - none yet: the in-loop noise reads about 1 LSB rms (``input_noise``), the input is not held,

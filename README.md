@@ -18,10 +18,10 @@ of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output
 +- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold; the
 tester's gain is within 0.3 % at every corner. The 16-level conversion, with VINP and VINN each fed
 from a 50 Ohm source onto a 1 pF pad, fails at ss_hot (1.67 LSB: the residue gain of region +1) and
-at ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. Two rows that were met
-are not, since the front end: the upper threshold's 3-sigma spread and the stability bench at
-ff_hot, whose operating point lands off the span's end; both are pending with what was seen (the
-loop's operating points are reached by ngspice's fallback on many runs). New rows measure the loop's
+at ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. The upper threshold's
+3-sigma spread, met before the front end, is not since, and is pending. Every feedback loop keeps
+at least 45 degrees at every corner (least 56.5, at ss_cold), the dump's two loops over its whole
+net current from -120 to +120 uA. New rows measure the loop's
 noise (about 1 LSB rms against 0.31: cell A's gate switch samples most of it) and, in the 16-level
 bench, the loop's offset (3.5 LSB at tt, 7.9 at ss_cold), which the span's margin does not hold yet.
 Still open: the held input (one attempt recorded), the residue gain at ss_hot (regions -1 and +1
@@ -74,14 +74,14 @@ holds every row that fails, with its reason. `.ci/run` prints the wall and CPU t
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
-| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 1.9948, 2.0013, 2.0006 | 2.0038, 1.9975, 1.9892 | 1.9765, 1.9970, 1.9697 | 1.9962, 1.9976, 2.0108 | pending (regions -1 and +1 at ss_hot: cell A after the full-span step) |
+| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0026, 2.0020, 2.0002 | 2.0071, 2.0055, 1.9862 | 1.9732, 1.9941, 1.9655 | 1.9907, 1.9957, 2.0104 | pending (regions -1 and +1 at ss_hot: cell A after the full-span step; best 1.9765, 1.9697); `signoff sim` of commit 2939d38 |
 | residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | sample 14 no operating point; the other 87 gains 1.9879 .. 2.0196, 3 outside | - | - | - | pending |
 | threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -16.04 .. +17.29 % (mean +0.62, sigma 5.55 %) | - | - | - | pending (-10.65 .. +10.63 before the front end; not traced) |
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.06 .. +11.68 % (mean +0.81, sigma 3.62 %) | - | - | - | met |
 | full_scale | <= 1.0 Iref | 0.928 | 0.934 | 0.918 | 0.993 | met (span +-VREF) |
 | gm_nonlinearity (own row, output over VLOOP +-100 mV) | <= 0.1 % | 0.023 | 0.019 | 0.065 | 0.097 | met (0.104-0.108 % at two crossings: design notes, section 10) |
 | span_margin (own row, 30 samples, ss_cold) | >= 0 Iref | - | least 0.0246 (negative end) | - | - | met, without the loop's offset (pending `span-margin-offset`) |
-| loop_stability (least margin) | >= 45 deg | 55.0 | 51.1 | 58.3 | no figure | pending (ff_hot: the low end's operating point landed off the span's end) |
+| loop_stability (least margin; the dump's loops over net -120 .. +120 uA) | >= 45 deg | 59.7 | 56.5 | 60.7 | 61.6 | met (`signoff sim` of commit 2939d38 at each corner) |
 | bias_startup | <= 3 us | 2.04 | 2.31 | 2.94 | 2.61 | met |
 | levels_16, levels_16_tt (VINP, VINN from 50 Ohm onto 1 pF) | <= 1.5 LSB | 0.6 | 0.8 | 1.67 | 2.0 | fails at ss_hot (region +1's residue gain bends the upper half) and at ff_hot (the -VREF level converts to code 0); pending |
 | offset_lsb (convert16, printed) | - | 3.47 | 7.95 | 1.46 | -1.93 | the loop's offset against the sampled current (pending `span-margin-offset`) |
@@ -89,7 +89,7 @@ holds every row that fails, with its reason. `.ci/run` prints the wall and CPU t
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 1.07 | - | - | - | stretch, met |
 | tester_gain (two level pairs) | +-0.3 % | +0.09, +0.07 | -0.15, +0.09 | +0.16, -0.18 | +0.00, -0.26 | met at every corner |
 | input_noise (own row, estimate) | <= 0.31 LSB rms | 1.09 | 1.22 | 0.97 | 1.07 | pending (cell A's gate switch samples most of it) |
-| planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | not judged while loop_stability has no figure at ff_hot (pending) |
+| planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | caught: loop_stability 17.8 / 15.1 / 19.8 / 25.2 deg with it (the sign-off's fault run on commit 2939d38) |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
 | si_noise_a, si_noise_b (own rows) | <= 14 nA rms | 234, 59.5 | 257, 60.3 | 211, 58.1 | 206, 58.2 | pending (out of reach by analysis, R20) |

@@ -31,19 +31,23 @@ The block's current includes VREF's 15 uA. Figures: runs of `bias_op` on commit 
 loop holds 16 PMOS units against 16 NMOS units at one drain potential).
 
 The dump under 120 uA steps (0.2 ns edges), deck `dump_step`: peak of DUMP - VLOOP (mV) and the
-time after the step until it stays within +-60 mV (ns).
+time after the step until it stays within +-60 mV (ns). The bias leaf alone: in the converter DUMP
+also carries the switches' drains.
 
 | step | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0 -> 120 uA drawn out | 244 / 8.1 | 255 / 7.0 | 269 / 10.7 | 175 / 12.1 |
-| 120 uA drawn out -> 0 | 122 / 20.4 | 141 / 29.7 | 127 / 20.1 | 87 / 9.9 |
-| 0 -> 120 uA pushed in | 177 / 13.6 | 175 / 15.4 | 220 / 23.7 | 177 / 13.8 |
-| 120 uA pushed in -> 0 | 92 / 10.3 | 75 / 7.1 | 108 / 13.5 | 100 / 9.2 |
-| 120 uA out -> 120 uA in (reversal) | 449 / 29.5 | 689 / 51.8 | 463 / 42.9 | 251 / 17.3 |
+| 0 -> 120 uA drawn out | 342 / 9.2 | 396 / 6.8 | 349 / 15.8 | 204 / 16.5 |
+| 120 uA drawn out -> 0 | 201 / 15.9 | 328 / 31.3 | 166 / 13.4 | 95 / 5.8 |
+| 0 -> 120 uA pushed in | 164 / 13.7 | 153 / 15.0 | 195 / 23.9 | 164 / 13.2 |
+| 120 uA pushed in -> 0 | 108 / 4.4 | 86 / 3.0 | 122 / 6.9 | 110 / 5.7 |
+| 120 uA out -> 120 uA in (reversal) | 399 / 34.3 | 542 / 57.7 | 360 / 39.9 | 224 / 17.9 |
 
-The reversal recovers in 52 ns at ss_cold: the dump's loops' zeros (500 fF and 600 fF, set for
-the loops' margins, section 3) slow X's and Z's return (design failure notes, "The dump's loops
-below 45 degrees").
+DUMP has no decoupling capacitor of its own: a capacitor there (0.3 to 1 pF tried) lowers the
+pole that the idle loop's sense device puts on DUMP and took the source loop below 45 degrees near
+zero net current at ss_cold (section 3). So a drawn-out step dips DUMP by up to 0.40 V for a few
+ns (ss_cold) before the source loop takes it; the reversal recovers in 58 ns at ss_cold, where X and Z slew back on
+their 4 and 3 units against the feedforward capacitors (750 fF and 1 pF). Figures: runs of
+`dump_step` on the leaves of commit 2939d38.
 
 Start-up from zero (AVDD in a 1 us ramp, Iref with it), bench `startup` (row `bias_startup`, at
 most 3 us): time until each line stays within 1 % of its final value.
@@ -77,26 +81,48 @@ degrees at 15.92 MHz); the voltage or the current injection alone would read 118
 | loop | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | cell A's amplifier, lo / hi | 59.7@17.4 / 70.3@17.8 | 61.4@19.2 / 71.0@19.5 | 60.7@12.3 / 69.8@12.9 | 61.6@13.1 / 66.6@16.0 |
-| cell A's booster, lo / hi | 75.0@38.2 / 75.7@37.8 | 72.4@45.8 / 71.2@44.6 | 76.6@30.8 / 76.8@29.7 | 78.4@30.4 / 77.3@29.8 |
-| cell A's booster, p2, lo / hi | 81.3@36.5 / 81.8@34.8 | 80.6@40.9 / 82.2@38.9 | 82.9@29.0 / 84.0@26.8 | 82.8@30.9 / 83.9@28.7 |
-| the gm's amplifier, lo / hi | 58.6@16.3 / 61.5@13.9 | 58.5@18.1 / 60.3@15.8 | 67.6@9.37 / 68.9@8.44 | 78.7@4.88 / 76.7@5.46 |
-| bias, Iref input (FVF) | 77.8@3.44 | 78.2@4.35 | 77.3@2.32 | 81.2@1.84 |
-| bias, VBP's loop (Q) | 87.2@2.97 | 87.0@3.33 | 84.1@2.63 | 78.6@2.53 |
-| bias, self-bias loop: no crossover, T at 10 Hz | -0.215 | -0.211 | -0.232 | -0.267 |
+| cell A's booster, lo / hi | 75.0@38.2 / 75.7@37.8 | 72.4@45.8 / 71.3@44.6 | 76.6@30.8 / 76.8@29.7 | 78.4@30.4 / 77.3@29.8 |
+| cell A's booster, p2, lo / hi | 81.2@36.5 / 81.8@34.8 | 80.6@41.0 / 82.2@38.9 | 82.8@29.0 / 84.0@26.8 | 82.8@30.9 / 83.9@28.7 |
+| the gm's amplifier, lo / hi | 59.9@15.6 / 71.1@9.28 | 57.2@18.7 / 68.2@11.7 | 68.8@8.82 / 77.8@4.95 | 76.3@5.72 / 81.6@3.73 |
+| bias, Iref input (FVF) | 77.9@3.44 | 78.2@4.36 | 77.4@2.31 | 81.2@1.84 |
+| bias, VBP's loop (Q) | 86.9@2.87 | 86.7@3.23 | 84.0@2.54 | 78.5@2.45 |
+| bias, self-bias loop: no crossover, T at 10 Hz | -0.22 | -0.21 | -0.23 | -0.27 |
 | bias, start-up loop: no crossover, T at 10 Hz | 3e-6 | 1e-8 | 2e-5 | 4e-4 |
-| dump's sink loop, lo / hi | 57.3@49.4 / 54.3@47.5 | 57.5@52.2 / 54.9@50.1 | 71.1@39.6 / 65.4@37.6 | 61.4@41.8 / 57.4@41.5 |
-| dump's sink loop, 120 uA pushed in | 73.3@69.0 | 81.8@59.1 | 98.0@43.4 | 74.1@59.2 |
-| dump's source loop, 120 uA drawn out | 55.3@52.8 | 52.6@67.4 | 57.2@40.6 | 80.5@43.0 |
-| cell B's diode loop, p2, lo / hi | 76.6@31.3 / 73.9@49.5 | 58.7@36.1 / 68.7@58.6 | 75.3@26.3 / 73.3@42.3 | 79.0@25.7 / 77.1@41.3 |
-| least (phase_margin_deg) | 54.3 | 52.6 | 57.2 | 57.4 |
+| dump's sink loop, lo / hi | 97.4@216 / 96.9@202 | 100.3@214 / 101.3@176 | 102.2@155 / 101.4@149 | 102.3@174 / 100.2@169 |
+| dump's sink loop, 120 uA pushed in (net 184 uA) | 100.4@404 | 115.0@295 | 116.7@210 | 101.6@336 |
+| dump's source loop, 120 uA drawn out (net -51 uA) | 89.2@150 | 87.8@167 | 91.8@110 | 104.3@135 |
+| cell B's diode loop, p2, lo / hi | 76.0@31.3 / 74.0@49.7 | 58.3@36.2 / 68.6@58.9 | 74.6@26.4 / 73.2@42.5 | 78.8@25.8 / 77.3@41.5 |
+| least (phase_margin_deg) | 59.7 | 56.5 | 60.7 | 61.6 |
 
-The dump's source loop has no crossover at idle (|T| 1e-5 to 6e-3), its sink loop none with 120 uA
-drawn out. The comparator's own loop (inverter and followers) has no loop probe and is not in the
-deck. Figures: runs of the bench on the leaves of commit 35f3743 (before cell A's gate-switch dummy
-of gQ changed and the sense source at cell B's input came); a run at tt with the sense source in
-(commit ebaf7d6) read the same least margin, 54.3 degrees. The clean-clone CI run of commit 2c90be3
-read the least margin on the present leaves: 54.3, 52.6, 57.2, 57.4 degrees (tt, ss_cold, ss_hot,
-ff_hot).
+The dump's loops over its net current (into the bias's DUMP port, sink positive; lo end, phase 1,
+set by the bench's current on DUMP). MDN hands over to MDP near -8 uA, where the sense devices'
+4 units flow into DUMP; a loop whose device is off has no crossover (|T| below 1, not listed).
+
+| net current (uA) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sink, +120 | 99.2@309 | 104.4@291 | 106.3@200 | 102.6@246 |
+| sink, +70 | 97.5@218 | 100.4@217 | 102.2@155 | 102.3@172 |
+| sink, +40 | 95.1@154 | 96.8@157 | 99.0@112 | 102.0@120 |
+| sink, +20 | 91.2@104 | 92.2@108 | 95.0@76.4 | 101.8@80.0 |
+| sink, 0 | 79.9@42.5 | 80.1@43.2 | 84.8@30.1 | 109.3@32.2 |
+| sink, -5 | 73.1@22.6 | 77.1@19.5 | 83.4@15.2 | 123.7@19.8 |
+| source, -10 | 73.2@5.82 | 56.5@8.55 | 102.2@4.73 | 137.6@3.93 |
+| source, -12 | 64.3@17.7 | 58.5@24.2 | 75.9@11.9 | 135.7@6.21 |
+| source, -15 | 75.0@32.1 | 69.1@42.6 | 82.0@22.3 | 142.2@12.4 |
+| source, -20 | 80.5@54.8 | 75.1@67.4 | 85.3@39.0 | 125.0@50.2 |
+| source, -40 | 87.6@121 | 85.3@136 | 90.4@89.3 | 106.5@113 |
+| source, -70 | 90.8@193 | 90.3@207 | 93.5@146 | 101.5@181 |
+| source, -120 | 93.0@280 | 93.8@293 | 95.9@216 | 99.4@268 |
+
+Each dump loop has two integrating nodes (X or Z, and DUMP); the idle loop's sense device (MD3 or
+MD1) loads DUMP with its gm and puts DUMP's pole at a few MHz. The feedforward capacitors (MCCX
+750 fF, MCCZ 1 pF) put each loop's zero below its crossover even with a few uA in MDN or MDP, MCDF
+(800 fF) keeps the level shift flat from X to MDN's gate, and DUMP carries no decoupling capacitor
+(section 2). With 184 uA in the sink the crossover reaches 404 MHz at tt: these margins rest on the
+schematic's capacitances, and the drawn core's extraction (pending with the layout) is to confirm
+them. The comparator's own loop (inverter and followers) has no loop probe and is not in the
+deck. Figures: `signoff sim signoff/espra.toml stability --corner CORNER --samples 0` on the leaves
+of commit 2939d38.
 
 ## 4. Switches
 
@@ -254,7 +280,8 @@ resistance is 234 / 260 / 286 Ohm/sq at res_bcs / typ / wcs: each rppd crossing 
 of a leaf by 22 % against its sign-off corner. Every block deck that takes a corner ran once at
 each crossing and at the sign-off corner it is set against (`make blocks`), with the leaves of
 commit 71c838f (before VREF); `bias_op` and `gm_span` ran again with the front end of commit
-524cb94 (section 9), `clkgen_timing` with its phase-pair nodeset at ss_cold_hv and tt.
+524cb94 (section 9), `clkgen_timing` with its phase-pair nodeset at ss_cold_hv and tt, `dump_step`
+with the dump of commit 2939d38 (section 2; the reversal within +-60 mV in 47 ns at ss_cold_hv).
 
 | deck | ss_cold_hv (vs ss_cold) | ss_cold_rwcs (vs ss_cold) | ss_hot_rbcs (vs ss_hot) | ff_hot_lv (vs ff_hot) | ff_hot_rwcs (vs ff_hot) |
 |---|---|---|---|---|---|

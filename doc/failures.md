@@ -863,3 +863,45 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   same fragility of the loop's operating points. Not studied further here.
 - Fix: the pad is a bench setting (vinn_pad, conditions.spice): the 16-level bench sets it, every
   other bench keeps VINN's ideal source and the netlist it had.
+
+## The dump's loops near zero net current
+- Seen: the `stability` bench with the dump's net current swept from -120 to +120 uA (lo end,
+  phase 1; `signoff sim` at each corner on the leaves of commit 7c3a637): the sink loop 34.3 /
+  35.2 / 43.2 degrees at net 0 (tt / ss_cold / ss_hot, crossover 21 MHz at tt) and 52.3 at +20 uA
+  (ff_hot); the source loop 42.4 / 39.6 degrees at -20 uA (tt / ss_cold). Scratch runs of the
+  bench's dump runs at finer points read the source loop at 34.9 (tt) and 31.7 degrees (ss_cold) at
+  -12 uA, just past the handover from MDN to MDP near -8 uA (the sense devices' 4 units). The bench
+  had measured the dump only with B's held current in it and at 120 uA.
+- Cause: each dump loop has two integrating nodes (X or Z, and DUMP). The idle loop's sense device
+  loads DUMP with its gm, which with DUMP's 1 pF decoupling and the switches' drains puts a pole at
+  a few MHz; the feedforward zeros (500 / 600 fF) sat near 40 MHz, and MCDF's 100 fF against MDN's
+  gate added a pole-zero pair at 5-15 MHz. With a few uA in MDN or MDP the crossover fell between
+  pole and zero (the sink loop's phase -145 degrees at 20 MHz, tt, net 0).
+- Attempts (scratch runs of the dump runs with the bias leaf patched): MD1, MD3 and their replica at
+  W/L 1/4 (a lower sense gm) gave 44-45 degrees but widened the dead band from 20 to 60 mV (DUMP 60
+  mV below VLOOP with current drawn out): dropped. MCDF 800 fF with MCCX 750 fF mended the sink loop
+  (at least 48 degrees at every corner); the source loop stayed at 32.5 degrees at ss_cold, and at
+  40.5-44.5 with MCCZ at 1-2 pF and DUMP's decoupling at 0.3-1 pF.
+- Fix: MCDF 800 fF, MCCX 750 fF, MCCZ 1 pF, DUMP's decoupling capacitor removed. The bench reads the
+  dump's loops at least 56.5 degrees (source loop, -10 uA, ss_cold) and `loop_stability` 59.7 /
+  56.5 / 60.7 / 61.6 degrees (design notes, section 3). Price: the bias leaf alone dips DUMP by up to
+  0.40 V for a few ns under a 120 uA step drawn out (0.26 V before), and the reversal recovers in
+  58 ns at ss_cold (52 before; block deck `dump_step`). With 184 uA in the sink the loop crosses
+  over at 404 MHz: the extraction of the drawn core is to confirm it.
+- The residue bench at each corner on the new leaf (`signoff sim`): 2.0026 / 2.0020 / 2.0002 (tt),
+  2.0071 / 2.0055 / 1.9862 (ss_cold), 1.9732 / 1.9941 / 1.9655 (ss_hot), 1.9907 / 1.9957 / 2.0104
+  (ff_hot), against 1.9948 / 2.0013 / 2.0006, 2.0038 / 1.9975 / 1.9892, 1.9765 / 1.9970 / 1.9697 and
+  1.9962 / 1.9976 / 2.0108 before (clean-clone CI run of commit a287e13). The old leaf with only
+  DUMP's decoupling line moved to the top of the bias netlist read 1.9947 / 2.0011 / 1.9992 (tt),
+  2.0067 / 1.9999 / 1.9883 (ss_cold) and 1.9749 / 1.9971 / 1.9697 (ss_hot): the bench moves by up
+  to 0.003 with the netlist's order alone. Region +1 at ss_hot (pending) moved by 0.004, more than
+  that.
+- The bench itself: a run whose analysis failed had printed no figure for its loops and still
+  printed the least margin of the others (the phase-1 hi run at tt on the new leaf: the ac's own
+  operating point failed where the op had converged). The bench now voids the figure on any failed
+  analysis, seeks a failed operating point again by Newton from the last state, starts phase 1's ac
+  analyses from the state its guard checked, and reaches each net current by Newton from the state
+  with none drawn (afresh, one net at ss_cold landed in a second state, x = -67 uA at S). The lo
+  state at ff_hot, off the span's end before, is now found (x = -30.87 uA) since the bench senses
+  DUMP's current through a 0 V source: the operating points stay fragile, and the guards are what
+  keeps a wrong one from giving a figure.
