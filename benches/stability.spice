@@ -90,10 +90,10 @@ ij_b_diode 0 xcore.xb.nb dc 0 ac 0
 * fell back to ngspice's transient op, with the held gates open (x off the span's end by up to 37 uA,
 * at tt). noopiter starts each from gmin stepping at once: the same path for a state whatever ran
 * before it. rshunt: 10 TOhm from every node to ground (1e6 times any loop node's resistance), so
-* that no node floats at DC. Where gmin stepping afresh fails, the operating point is sought again by
-* Newton from the last state. In phase 1 the loops' ac analyses start by Newton from the state the
+* that no node floats at DC. In phase 1 the loops' ac analyses start by Newton from the state the
 * guard checked (x below), so each margin is read at that state; in phase 2 they start afresh. The
-* guard on x voids the figure if a state lands elsewhere, and so does an analysis that fails.
+* guard on x voids the figure if a state lands elsewhere, and so does an analysis that fails (an op
+* that leaves no new plot with VLOOP in it, an ac that leaves no new plot).
 .option noopiter rshunt=1e13
 
 .control
@@ -153,20 +153,7 @@ while r le $nruns
       end
       strcmp okop $ck "v"
       if $okop eq 0
-        * gmin stepping afresh failed: Newton from the last state, for this run's analyses too
-        option noopiter=0
-        set pb = $curplot
-        op
-        set ck = "v"
-        strcmp same $curplot $pb
-        if $same ne 0
-          let vlp = v(vloop)
-          set ck = "v$&vlp"
-        end
-        strcmp okop $ck "v"
-        if $okop eq 0
-          set opbad = 1
-        end
+        set opbad = 1
       end
       set irns = 67.5e-6
       let xcp = i(v.xcore.vsense_cp)
@@ -183,20 +170,7 @@ while r le $nruns
       end
       strcmp okop $ck "v"
       if $okop eq 0
-        * gmin stepping afresh failed: Newton from the last state, for this run's analyses too
-        option noopiter=0
-        set pb = $curplot
-        op
-        set ck = "v"
-        strcmp same $curplot $pb
-        if $same ne 0
-          let vlp = v(vloop)
-          set ck = "v$&vlp"
-        end
-        strcmp okop $ck "v"
-        if $okop eq 0
-          set opbad = 1
-        end
+        set opbad = 1
       end
       if $sg gt 0
         set irhi = $irns
@@ -226,20 +200,7 @@ while r le $nruns
         end
         strcmp okop $ck "v"
         if $okop eq 0
-          * gmin stepping afresh failed: Newton from the last state, for this run's analyses too
-          option noopiter=0
-          set pb = $curplot
-          op
-          set ck = "v"
-          strcmp same $curplot $pb
-          if $same ne 0
-            let vlp = v(vloop)
-            set ck = "v$&vlp"
-          end
-          strcmp okop $ck "v"
-          if $okop eq 0
-            set opbad = 1
-          end
+          set opbad = 1
         end
         let idr = -i(vdnet) - $rnet[$&r]
         alter idmp dc = $&idr
@@ -255,20 +216,7 @@ while r le $nruns
       end
       strcmp okop $ck "v"
       if $okop eq 0
-        * gmin stepping afresh failed: Newton from the last state, for this run's analyses too
-        option noopiter=0
-        set pb = $curplot
-        op
-        set ck = "v"
-        strcmp same $curplot $pb
-        if $same ne 0
-          let vlp = v(vloop)
-          set ck = "v$&vlp"
-        end
-        strcmp okop $ck "v"
-        if $okop eq 0
-          set opbad = 1
-        end
+        set opbad = 1
       end
       let inet = -i(vdnet)*1e6
       echo "net_ua_{$tag} = $&inet"

@@ -899,9 +899,9 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
 - The bench itself: a run whose analysis failed had printed no figure for its loops and still
   printed the least margin of the others (the phase-1 hi run at tt on the new leaf: the ac's own
   operating point failed where the op had converged). The bench now voids the figure on any failed
-  analysis, seeks a failed operating point again by Newton from the last state, starts phase 1's ac
-  analyses from the state its guard checked, and reaches each net current by Newton from the state
-  with none drawn (afresh, one net at ss_cold landed in a second state, x = -67 uA at S). The lo
+  analysis, starts phase 1's ac analyses from the state its guard checked, and reaches each net
+  current by Newton from the state with none drawn (afresh, one net at ss_cold landed in a second
+  state, x = -67 uA at S). The lo
   state at ff_hot, off the span's end before, is now found (x = -30.87 uA) since the bench senses
   DUMP's current through a 0 V source: the operating points stay fragile, and the guards are what
   keeps a wrong one from giving a figure.
