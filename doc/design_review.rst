@@ -106,7 +106,7 @@ give its figures).
      - VREF = 8 PMOS units (the loop's +Iref units) through R_ref, an rppd 11/6 the length of the
        gm's input resistor: +-VREF maps to about +-0.91 of the loop's Iref at every corner
      - ``full_scale``: met, 0.92-1.00 (tt runs at each corner); ``span_margin`` (30 samples at
-       ss_cold): met, least 0.0175 Iref, without the loop's offset (pending ``span-margin-offset``);
+       ss_cold): met, least 0.0190 Iref, without the loop's offset (pending ``span-margin-offset``);
        block deck ``gm_span``: the span's mean 0.911-0.912 of the loop's Iref at every corner
    * - R16 The sign-off time was budgeted on 8 cores; CI may get 2
      - medium
@@ -160,7 +160,7 @@ give its figures).
      - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
        (``clkgen``'s drives, B tracking, one clock a level, the held current calibrated by a
        feedback clock per threshold)
-     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met before the front end: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); with it (clean-clone CI run of commit 524cb94) the high threshold -16.04 .. +17.29 % (pending, not traced), the low one -10.06 .. +11.68 % (met); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower: the pin's reading holds x + h, the held terms x + h + (J_A - J_eff), and J_A - J_eff (0.51 uA at tt) is the loop's static offset, the front end's issue (pending ``tester-threshold-terms``)
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met before the front end: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); now (clean-clone CI run of commit 5890c0c) the high threshold -12.06 .. +13.77 % (pending, not traced), the low one -10.71 .. +9.23 % (met); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower: the pin's reading holds x + h, the held terms x + h + (J_A - J_eff), and J_A - J_eff (0.51 uA at tt) is the loop's static offset, the front end's issue (pending ``tester-threshold-terms``)
    * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
      - high
      - VINN lowered to 0.20 V, so M1 keeps 66-121 mV to S at VLOOP - 100 mV (design failure notes,
@@ -189,7 +189,7 @@ give its figures).
      - high
      - VINP and VINN each from 50 Ohm onto a 1 pF pad; no circuit fix: the residue gain at ss_hot
        is past three attempts
-     - ``levels_16``: 1.67 LSB at ss_hot, 2.0 at ff_hot (pending)
+     - ``levels_16``: 2.33 LSB at ss_hot, 2.0 at ff_hot (pending)
    * - The dump's loops were measured only where they carry much current
      - high
      - the ``stability`` bench sweeps the dump's net current; larger feedforward and level-shift
@@ -214,6 +214,6 @@ give its figures).
      - medium
      - the ``span`` bench: both span ends against Iref/(G-1) of the loop's own references, G at
        2.014, over 30 samples at ss_cold
-     - ``span_margin``: met, least 0.0175 Iref (the negative end); the loop's offset (7.95 LSB at
+     - ``span_margin``: met, least 0.0190 Iref (clean-clone CI run of commit 5890c0c); the loop's offset (7.95 LSB at
        ss_cold) is not in it and takes the positive end's least margin to about 0 (pending
        ``span-margin-offset``)

@@ -17,7 +17,7 @@ gm's input resistor: the span +-VREF (0.105-0.132 V over the corners, VINN = 0.2
 of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output anywhere in VLOOP
 +- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold; the
 tester's gain is within 0.3 % at every corner. The 16-level conversion, with VINP and VINN each fed
-from a 50 Ohm source onto a 1 pF pad, fails at ss_hot (1.67 LSB: the residue gain of region +1) and
+from a 50 Ohm source onto a 1 pF pad, fails at ss_hot (2.33 LSB: the residue gain of region +1) and
 at ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. The upper threshold's
 3-sigma spread, met before the front end, is not since, and is pending. Every feedback loop keeps
 at least 45 degrees at every corner (least 56.5, at ss_cold), the dump's two loops over its whole
@@ -65,8 +65,8 @@ the potentials and the sense sources; `espra_analog.spice` is the analog top). T
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit a287e13 (`.ci/run` with an empty HOME
-on this 8-core machine: 54 min 54 s wall, 334 CPU-minutes against a budget of 180; SIGNOFF OPEN:
+The figures below come from the clean-clone CI run of commit 5890c0c (`.ci/run` with an empty HOME
+on this 8-core machine: 43 min 33 s wall, 246 CPU-minutes against a budget of 180; SIGNOFF OPEN:
 every failing item stands in `signoff/pending`), unless a row names another run. `signoff/pending`
 holds every row that fails, with its reason. `.ci/run` prints the wall and CPU time of its own run
 (tests and sign-off). Pending `ci-budget`: out of reach by analysis after three recorded attempts
@@ -74,25 +74,25 @@ holds every row that fails, with its reason. `.ci/run` prints the wall and CPU t
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
-| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0026, 2.0020, 2.0002 | 2.0071, 2.0055, 1.9862 | 1.9732, 1.9941, 1.9655 | 1.9907, 1.9957, 2.0104 | pending (regions -1 and +1 at ss_hot: cell A after the full-span step; best 1.9765, 1.9697); `signoff sim` of commit 2939d38 |
-| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | sample 14 no operating point; the other 87 gains 1.9879 .. 2.0196, 3 outside | - | - | - | pending |
-| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -16.04 .. +17.29 % (mean +0.62, sigma 5.55 %) | - | - | - | pending (-10.65 .. +10.63 before the front end; not traced) |
-| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.06 .. +11.68 % (mean +0.81, sigma 3.62 %) | - | - | - | met |
+| residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0026, 2.0020, 2.0002 | 2.0071, 2.0055, 1.9862 | 1.9732, 1.9941, 1.9655 | 1.9907, 1.9957, 2.0104 | pending (regions -1 and +1 at ss_hot: cell A after the full-span step; best 1.9765, 1.9697) |
+| residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 90 gains 1.9833 .. 2.0184, 7 outside | - | - | - | pending |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -12.06 .. +13.77 % (mean +0.86, sigma 4.30 %) | - | - | - | pending (-10.65 .. +10.63 before the front end; not traced) |
+| threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.71 .. +9.23 % (mean -0.74, sigma 3.32 %) | - | - | - | met |
 | full_scale | <= 1.0 Iref | 0.928 | 0.934 | 0.918 | 0.993 | met (span +-VREF) |
 | gm_nonlinearity (own row, output over VLOOP +-100 mV) | <= 0.1 % | 0.023 | 0.019 | 0.065 | 0.097 | met (0.104-0.108 % at two crossings: design notes, section 10) |
-| span_margin (own row, 30 samples, ss_cold) | >= 0 Iref | - | least 0.0246 (negative end) | - | - | met, without the loop's offset (pending `span-margin-offset`) |
-| loop_stability (least margin; the dump's loops over net -120 .. +120 uA) | >= 45 deg | 59.7 | 56.5 | 60.7 | 61.6 | met (`signoff sim` of commit 2939d38 at each corner) |
-| bias_startup | <= 3 us | 2.04 | 2.31 | 2.94 | 2.61 | met |
-| levels_16, levels_16_tt (VINP, VINN from 50 Ohm onto 1 pF) | <= 1.5 LSB | 0.6 | 0.8 | 1.67 | 2.0 | fails at ss_hot (region +1's residue gain bends the upper half) and at ff_hot (the -VREF level converts to code 0); pending |
-| offset_lsb (convert16, printed) | - | 3.47 | 7.95 | 1.46 | -1.93 | the loop's offset against the sampled current (pending `span-margin-offset`) |
+| span_margin (own row, 30 samples, ss_cold) | >= 0 Iref | - | least 0.0190 | - | - | met, without the loop's offset (pending `span-margin-offset`) |
+| loop_stability (least margin; the dump's loops over net -120 .. +120 uA) | >= 45 deg | 59.7 | 56.5 | 60.7 | 61.6 | met |
+| bias_startup | <= 3 us | 2.05 | 2.31 | 2.94 | 2.61 | met |
+| levels_16, levels_16_tt (VINP, VINN from 50 Ohm onto 1 pF) | <= 1.5 LSB | 0.6 | 0.8 | 2.33 | 2.0 | fails at ss_hot (region +1's residue gain bends the upper half; best 1.67) and at ff_hot (the -VREF level converts to code 0); pending |
+| offset_lsb (convert16, printed) | - | 3.48 | 7.95 | 1.39 | -1.82 | the loop's offset against the sampled current (pending `span-margin-offset`) |
 | avdd_power | <= 1.0 mW (tt) | 0.733 mW | - | - | - | met |
-| levels_16_15mhz (stretch) | <= 1.5 LSB | 1.07 | - | - | - | stretch, met |
-| tester_gain (two level pairs) | +-0.3 % | +0.09, +0.07 | -0.15, +0.09 | +0.16, -0.18 | +0.00, -0.26 | met at every corner |
-| input_noise (own row, estimate) | <= 0.31 LSB rms | 1.09 | 1.22 | 0.97 | 1.07 | pending (cell A's gate switch samples most of it) |
-| planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | caught: loop_stability 17.8 / 15.1 / 19.8 / 25.2 deg with it (the sign-off's fault run on commit 2939d38) |
+| levels_16_15mhz (stretch) | <= 1.5 LSB | 0.8 | - | - | - | stretch, met |
+| tester_gain (two level pairs) | +-0.3 % | +0.08, +0.06 | -0.14, +0.08 | +0.20, -0.14 | +0.18, -0.27 | met at every corner |
+| input_noise (own row, estimate) | <= 0.31 LSB rms | 1.09 | 1.22 | 0.97 | 1.01 | pending (cell A's gate switch samples most of it) |
+| planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | caught: loop_stability 17.8 / 15.1 / 19.8 / 25.2 deg with it |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
 | controller_bench, _setup, _hold, _drc | controller | not built | | | | pending (controller's issue) |
-| si_noise_a, si_noise_b (own rows) | <= 14 nA rms | 234, 59.5 | 257, 60.3 | 211, 58.1 | 206, 58.2 | pending (out of reach by analysis, R20) |
+| si_noise_a, si_noise_b (own rows) | <= 14 nA rms | 234, 59.4 | 257, 60.2 | 211, 58.0 | 206, 58.1 | pending (out of reach by analysis, R20) |
 
 Thresholds at tt without mismatch (the threshold bench by hand on the sign-off's deck, the leaves of
 commit 9b6d880): +Iref/4 at -0.36 %, -Iref/4 at +0.04 % of Iref in held terms (they were +5.0 % and

@@ -895,7 +895,10 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   DUMP's decoupling line moved to the top of the bias netlist read 1.9947 / 2.0011 / 1.9992 (tt),
   2.0067 / 1.9999 / 1.9883 (ss_cold) and 1.9749 / 1.9971 / 1.9697 (ss_hot): the bench moves by up
   to 0.003 with the netlist's order alone. Region +1 at ss_hot (pending) moved by 0.004, more than
-  that.
+  that. In the clean-clone CI run of commit 5890c0c the pending rows read: levels_16 2.33 LSB at
+  ss_hot (1.67 before; its top code 242 where it was 243), residue_gain_mismatch 7 of 90 gains
+  outside (before: 3 of 87, sample 14 without an operating point), threshold_high_error -12.06 ..
+  +13.77 % (before -16.04 .. +17.29); every row met before is met.
 - The bench itself: a run whose analysis failed had printed no figure for its loops and still
   printed the least margin of the others (the phase-1 hi run at tt on the new leaf: the ac's own
   operating point failed where the op had converged). The bench now voids the figure on any failed
