@@ -19,11 +19,11 @@ of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output
 tester's gain is within 0.3 % at every corner. The 16-level conversion, with VINP and VINN each fed
 from a 50 Ohm source onto a 1 pF pad, fails at ss_hot (2.33 LSB: the residue gain of region +1) and
 at ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. The upper threshold's
-3-sigma spread, met before the front end, is not since, and is pending. Every feedback loop keeps
-at least 45 degrees at every corner (least 56.5, at ss_cold), the dump's two loops over its whole
-net current from -120 to +120 uA. New rows measure the loop's
-noise (about 1 LSB rms against 0.31: cell A's gate switch samples most of it) and, in the 16-level
-bench, the loop's offset (3.5 LSB at tt, 7.9 at ss_cold), which the span's margin does not hold yet.
+3-sigma spread, met before the front end, has missed since and is pending. Every feedback loop
+keeps at least 45 degrees at every corner (least 56.5, at ss_cold), the dump's two loops over its
+whole net current from -120 to +120 uA. New rows measure the loop's noise (about 1 LSB rms against
+0.31: cell A's gate switch samples most of it) and, in the 16-level bench, the loop's offset (3.5
+LSB at tt, 7.9 at ss_cold), which the span's margin does not hold yet.
 Still open: the held input (one attempt recorded), the residue gain at ss_hot (regions -1 and +1
 after cell A's full-span step), its 30-sample spread, the loop's noise and offset, the crossings'
 findings (the dump at ss_cold_rwcs), the CI's cost. See the results and `signoff/pending`. The

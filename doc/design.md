@@ -45,9 +45,9 @@ also carries the switches' drains.
 DUMP has no decoupling capacitor of its own: a capacitor there (0.3 to 1 pF tried) lowers the
 pole that the idle loop's sense device puts on DUMP and took the source loop below 45 degrees near
 zero net current at ss_cold (section 3). So a drawn-out step dips DUMP by up to 0.40 V for a few
-ns (ss_cold) before the source loop takes it; the reversal recovers in 58 ns at ss_cold, where X and Z slew back on
-their 4 and 3 units against the feedforward capacitors (750 fF and 1 pF). Figures: runs of
-`dump_step` on the leaves of commit 2939d38.
+ns (ss_cold) before the source loop takes it; the reversal recovers in 58 ns at ss_cold, where X
+and Z slew back on their 4 and 3 units against the feedforward capacitors (750 fF and 1 pF).
+Figures: runs of `dump_step` on the leaves of commit 2939d38.
 
 Start-up from zero (AVDD in a 1 us ramp, Iref with it), bench `startup` (row `bias_startup`, at
 most 3 us): time until each line stays within 1 % of its final value.

@@ -878,9 +878,9 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   gate added a pole-zero pair at 5-15 MHz. With a few uA in MDN or MDP the crossover fell between
   pole and zero (the sink loop's phase -145 degrees at 20 MHz, tt, net 0).
 - Attempts (scratch runs of the dump runs with the bias leaf patched): MD1, MD3 and their replica at
-  W/L 1/4 (a lower sense gm) gave 44-45 degrees but widened the dead band from 20 to 60 mV (DUMP 60
-  mV below VLOOP with current drawn out): dropped. MCDF 800 fF with MCCX 750 fF mended the sink loop
-  (at least 48 degrees at every corner); the source loop stayed at 32.5 degrees at ss_cold, and at
+  W/L 1/4 (a lower sense gm) lifted the sink loop to 44.4 and the source loop to 38.8 degrees at tt
+  but widened the dead band from 20 to 60 mV (DUMP 60 mV below VLOOP with current drawn out):
+  dropped. MCDF 800 fF with MCCX 750 fF mended the sink loop (at least 51.9 degrees, at tt); the source loop stayed at 32.5 degrees at ss_cold, and at
   40.5-44.5 with MCCZ at 1-2 pF and DUMP's decoupling at 0.3-1 pF.
 - Fix: MCDF 800 fF, MCCX 750 fF, MCCZ 1 pF, DUMP's decoupling capacitor removed. The bench reads the
   dump's loops at least 56.5 degrees (source loop, -10 uA, ss_cold) and `loop_stability` 59.7 /
