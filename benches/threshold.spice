@@ -53,6 +53,10 @@ vrta ROUTE_A 0 0
 vtramp TRAMPV 0 {tramp}
 vtstart TSTARTV 0 {tstart}
 vtoff TOFFV 0 {toff}
+* Iref's ramp: this source takes back the conditions' DC Iref, all of it at t = 0, none from tramp
+* on (the conditions' source altered into a PWL one left Newton without convergence at its node,
+* mid-search, on some mismatch samples)
+biramp IREFSRC 0 i = {irefdc}*max(0, 1 - time/{tramp})
 
 .control
 set numdgt=12
@@ -63,11 +67,9 @@ save v.xana.xcore.vsense_in#branch v.xana.xcore.vsense_cp#branch v.xana.xcore.vs
 let br = 0.16
 let steps = 5
 let nl = 2*steps
-* the start: the conditions' Iref source and the chip's supplies, altered into ramps; the clock
-* high until its first fall
+* the start: the chip's supplies altered into ramps; the clock high until its first fall
 let vd = @vdd[dc]
 let dvd = @vdvdd[dc]
-let irdc = @iiref[dc]
 let tcl = @vtclk[dc]
 let tr = @vtramp[dc]
 let tst = @vtstart[dc]
@@ -75,7 +77,6 @@ let pw = tcl/2 - 1n
 let tdf = tst + tcl/2
 alter @vdd[pwl] = [ 0 0 $&tr $&vd ]
 alter @vdvdd[pwl] = [ 0 0 $&tr $&dvd ]
-alter @iiref[pwl] = [ 0 0 $&tr $&irdc ]
 alter @vclk[pulse] = [ $&dvd 0 $&tdf 1n 1n $&pw $&tcl ]
 let t0 = @vtoff[dc]
 let tc = tcl
