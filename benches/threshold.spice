@@ -17,8 +17,7 @@ ESPRA threshold: both comparator thresholds in held terms, in the loop's clocked
 * input comes from a straight line through all (input, x0) pairs so far (x0: the tracked current
 * into S, vsense_in), so the bracket is in current terms. The threshold is the mean of the held
 * currents of the closest level on each side of the flip. A threshold outside the bracket voids
-* the run (no figure). Start: supplies and Iref ramp from zero with CLK high (below), then four
-* idle clocks, then 2 STEPS + 4.
+* the run (no figure). Clocks: TOFF idle ones from the operating point, then 2 STEPS + 4.
 * Prints, in % of the Iref delivered (read at the sense source of the Iref input):
 *   high_error_pct  (held threshold of dp) - Iref/4     low_error_pct  (held threshold of dn) + Iref/4
 * and high_ua, low_ua (held terms), high_x0_ua, low_x0_ua (the same flips in tracked terms),
@@ -27,13 +26,9 @@ ESPRA threshold: both comparator thresholds in held terms, in the loop's clocked
 .include ../netlist/espra_analog.spice
 .include chip.spice
 
-* start: no operating point (tran uic, every node at 0 V; with the supplies on, one was not found
-* on some mismatch samples at ss_cold). AVDD, DVDD and Iref ramp from zero over 1 us; CLK stays
-* high (phi1: cell A tracks, its loop closed) until its first fall at tstart + tclk/2 (the bias
-* lines settle in about 3 us: row bias_startup), then runs with its rising edges at k*tclk. First
-* level in clock 0 at toff, four idle clocks after the first rising edge (against ten, the same
+* first level in clock 0 at toff: four idle clocks from the operating point (against ten, the same
 * thresholds within 0.25 % of Iref at tt: design failure notes, the threshold bench's cost)
-.param tramp=1u tstart={40*tclk} toff={tstart+5*tclk}
+.param toff={4*tclk}
 * the input: a dc source (volts above vinn) that the script alters
 vlev LEV 0 dc 0
 bvin VINS 0 v = vinn + v(LEV)
@@ -49,50 +44,26 @@ vrefn REFN 0 0
 vtka TRK_A 0 {dvdd}
 vtkb TRK_B 0 {dvdd}
 vrta ROUTE_A 0 0
-* tramp, tstart and toff as sources, for the script (the span end VREF is the bias block's node)
-vtramp TRAMPV 0 {tramp}
-vtstart TSTARTV 0 {tstart}
+* toff as a node, for the script (the span end VREF is the bias block's node)
 vtoff TOFFV 0 {toff}
-* Iref's ramp: this source takes back the conditions' DC Iref, all of it at t = 0, none from tramp
-* on (the conditions' source altered into a PWL one left Newton without convergence at its node,
-* mid-search, on some mismatch samples)
-biramp IREFSRC 0 i = {irefdc}*max(0, 1 - time/{tramp})
 
 .control
 set numdgt=12
-save v(DP) v(DN) v(AVDD) v(DVDD) v(VREF) v(LEV) vsense_iref#branch
+save v(DP) v(DN) v(AVDD) v(DVDD) v(TCLKV) v(TOFFV) v(VREF) v(LEV) vsense_iref#branch
 save v.xana.xcore.vsense_in#branch v.xana.xcore.vsense_cp#branch v.xana.xcore.vsense_b#branch
 * bracket half-width (fraction of Iref) and steps per threshold before its calibration level:
 * a final bracket of 2*BR/2^(STEPS+1) = 0.5 % of Iref, read at its middle
 let br = 0.16
 let steps = 5
 let nl = 2*steps
-* the start: the chip's supplies altered into ramps; the clock high until its first fall
-let vd = @vdd[dc]
-let dvd = @vdvdd[dc]
-let tcl = @vtclk[dc]
-let tr = @vtramp[dc]
-let tst = @vtstart[dc]
-let pw = tcl/2 - 1n
-let tdf = tst + tcl/2
-alter @vdd[pwl] = [ 0 0 $&tr $&vd ]
-alter @vdvdd[pwl] = [ 0 0 $&tr $&dvd ]
-alter @vclk[pulse] = [ $&dvd 0 $&tdf 1n 1n $&pw $&tcl ]
-let t0 = @vtoff[dc]
-let tc = tcl
-* on to just before clock 0: the first level and the sample enable
-let ts = t0 - 0.05*tc
-stop when time = $&ts
-tran 0.5n 1m 0 uic
-let n = length(time)
-if time[n-1] lt ts - 1n
-  echo "Error: the transient ended before clock 0"
-  quit 1
-end
-let half = v(AVDD)[n-1]/2
-let dv = v(DVDD)[n-1]
-let vfsn = v(VREF)[n-1]
-let irf = -i(vsense_iref)[n-1]
+stop when time = 1n
+tran 0.5n 1m
+let tc = v(TCLKV)[0]
+let t0 = v(TOFFV)[0]
+let half = v(AVDD)[0]/2
+let dv = v(DVDD)[0]
+let vfsn = v(VREF)[length(time)-1]
+let irf = -i(vsense_iref)[length(time)-1]
 let irf = abs(irf)
 * input per current: the gm maps about 0.92 Iref onto VREF; refined from the levels as they come
 let gv = 0.92*irf/vfsn
@@ -109,6 +80,10 @@ let hlo = irf/4 - br*irf
 let hhi = irf/4 + br*irf
 let llo = -irf/4 - br*irf
 let lhi = -irf/4 + br*irf
+* the first level and the sample enable, just before clock 0
+let ts = t0 - 0.05*tc
+stop when time = $&ts
+resume
 let lv[0] = (0.5*(hlo + hhi) - gx)/gv
 let nxt = lv[0]
 alter vlev dc = $&nxt

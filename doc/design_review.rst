@@ -195,6 +195,11 @@ give its figures).
      - the ``stability`` bench sweeps the dump's net current; larger feedforward and level-shift
        capacitors, no DUMP decoupling
      - ``loop_stability``: met; the dump's loops at least 56.5 degrees
+   * - The thresholds were judged at tt only; the bench's operating point failed at ss_cold
+     - high
+     - own 30-sample rows at ss_cold, ss_hot, ff_hot; three circuit attempts and a start from zero
+       not kept
+     - ``threshold_*_corners``: pending (ss_cold misses)
    * - Second review, case 1: near-Nyquist SNDR at ss_hot, and a distortion term the model lacks
      - medium
      - none yet: the in-loop noise reads about 1 LSB rms (``input_noise``), the input is not held,

@@ -19,7 +19,10 @@ of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output
 tester's gain is within 0.3 % at every corner. The 16-level conversion, with VINP and VINN each fed
 from a 50 Ohm source onto a 1 pF pad, fails at ss_hot (2.33 LSB: the residue gain of region +1) and
 at ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. The upper threshold's
-3-sigma spread, met before the front end, has missed since and is pending. Every feedback loop
+3-sigma spread, met before the front end, has missed since and is pending; at ss_cold both thresholds
+miss (own rows at ss_cold, ss_hot and ff_hot): the comparators' half copies against cell A's memory,
+at their highest gm/I at -40 C, set the spread, and three attempts with larger copies each cost the
+residue gain at ss_hot and were not kept. Every feedback loop
 keeps at least 45 degrees at every corner (least 56.5, at ss_cold), the dump's two loops over its
 whole net current from -120 to +120 uA. New rows measure the loop's noise (about 1 LSB rms against
 0.31: cell A's gate switch samples most of it) and, in the 16-level bench, the loop's offset (3.5
@@ -78,6 +81,8 @@ holds every row that fails, with its reason. `.ci/run` prints the wall and CPU t
 | residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 90 gains 1.9833 .. 2.0184, 7 outside | - | - | - | pending |
 | threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -12.06 .. +13.77 % (mean +0.86, sigma 4.30 %) | - | - | - | pending (-10.65 .. +10.63 before the front end; not traced) |
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.71 .. +9.23 % (mean -0.74, sigma 3.32 %) | - | - | - | met |
+| threshold_high_error_corners (own row, 30 samples each) | +-12.5 % of Iref | - | not measured (no operating point on some samples) | the CI's report | the CI's report | pending; with a start from zero (not kept): -16.46 .. +14.11 / -11.59 .. +8.43 / -6.32 .. +15.03 % at ss_cold / ss_hot / ff_hot |
+| threshold_low_error_corners (own row, 30 samples each) | +-12.5 % of Iref | - | not measured (no operating point on some samples) | the CI's report | the CI's report | pending; with a start from zero (not kept): -14.30 .. +9.11 / -10.31 .. +5.36 / -8.32 .. +8.72 % |
 | full_scale | <= 1.0 Iref | 0.928 | 0.934 | 0.918 | 0.993 | met (span +-VREF) |
 | gm_nonlinearity (own row, output over VLOOP +-100 mV) | <= 0.1 % | 0.023 | 0.019 | 0.065 | 0.097 | met (0.104-0.108 % at two crossings: design notes, section 10) |
 | span_margin (own row, 30 samples, ss_cold) | >= 0 Iref | - | least 0.0190 | - | - | met, without the loop's offset (pending `span-margin-offset`) |

@@ -908,3 +908,51 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   state at ff_hot, off the span's end before, is now found (x = -30.87 uA) since the bench senses
   DUMP's current through a 0 V source: the operating points stay fragile, and the guards are what
   keeps a wrong one from giving a figure.
+
+## The thresholds at ss_cold: the half copies and the memory (three attempts, none kept)
+- Seen: the threshold bench, 30 samples at ss_cold, missed the lower threshold's 3 sigma (issue's
+  own runs: sigma 4.1-4.6 % of Iref against 3.6 at tt), and found no operating point on 9 of the
+  30 samples ("Transient op failed, timestep too small"); the sign-off ran the rows at tt only.
+- The bench's start: from a 1 us ramp of AVDD, DVDD and Iref with no operating point and CLK low
+  until 4 us, all 30 samples ran at ss_cold (`signoff sim` of the bench then), but one sample of a
+  scratch leaf stopped 3 ns after the first rising edge; with CLK held high through the start
+  (cell A tracking, its loop closed) the two starts agree within 0.5 % of Iref, the search's final
+  bracket, on the 24 samples compared. That start, with the conditions' Iref source altered into a
+  PWL ramp, then stopped mid-search on tt samples 19 and ff_hot 28 ("timestep too small", trouble
+  at the Iref source's node, 2-4 ns after a rising edge); a 10 pA current tolerance (1 pA before)
+  moved the stops to tt samples 5 and 6 and ff_hot 24, and more Newton iterations (itl4 100)
+  did not help. Without the PWL (Iref stepped at t = 0, or ramped by a behavioural source that
+  takes back the DC one) each of ff_hot 28, tt 5 and ff_hot 24 ran; but with the behavioural ramp
+  over all 120 samples tt 19 and 21 and ff_hot 12 stopped the same way (commit 1ed25e3). From the
+  operating point, the 10 pA tolerance did not cure the start (5 of the first 22 samples at ss_cold
+  failed). The stop is not traced; the rows' locked tt runs measured every sample from the
+  operating point (clean-clone CI run of commit 5890c0c), so the bench keeps that start.
+- Cause, traced at ss_cold without mismatch (scratch copies of the bench's run, one device's
+  delvto at +1 sigma at a time, sigma the kit's 3.9 / 2.2 mV um over sqrt(mWL); thresholds -2.42 /
+  -1.60 % unmoved): the lower threshold moves +3.25 % of Iref with MQL (its half copy, 0.87 mV),
+  -2.21 with MA (the memory, 0.62 mV), +0.60 with MB, -0.45 with MRL, +0.44 with MKS, -0.30 each
+  with MC1 and MC2; the other devices traced (MJA, MK, the cascodes MQLC, MRLC, MJAC and MAC,
+  both gate switches and their dummies, the amplifier's MP1, MP2, MN1, MN2 and the booster's pair)
+  0.09 or less; the low comparator's MI1P, MI1N, MF1 and MF2 under 0.01 each. In
+  quadrature 4.05 %, against 3.90 over the 30 samples. The upper threshold: MQH +3.62, MA -2.55.
+  At tt MQL +2.67, MQH +2.77 and MA -1.89 / -2.38: the half copy's error against A's held current
+  is (gm/I)(J_A + x) times the two devices' sigma of V_T, and gm/I rises to about 18 /V at -40 C.
+  The comparator is not it.
+- Attempt 1: full copies (MQH, MQL 40/1 um as MA, cascodes 160/0.5 um, references 40 and 32
+  units; scratch leaf): at ss_cold the lower threshold's sigma 3.01 % (mean +0.09; 29 of 30 ran),
+  the upper's 4.22; but the copies' gate doubles the load on A's amplifier output: tau_p 3.42 ns at
+  ss_hot (2.75; block deck `cell_a_loop`) and the residue gain at ss_hot 1.9122 / 1.9690 / 1.9524
+  against 1.9732 / 1.9941 / 1.9655 (`signoff sim` of the residue bench). Not kept.
+- Attempt 2: the low comparator's copy alone full (MQL 40/1 um, 32 units): tau_p 3.09 ns, the
+  residue gain at ss_hot 1.9534 / 1.9843 / 1.9607. Not kept.
+- Attempt 3: attempt 1 with gQ fed from the amplifier's output through 5 kOhm (an ideal resistor,
+  scratch netlist), so that the copies' gate is off A's fast loop: tau_p 2.60 ns, but the residue
+  gain at ss_hot 1.9266 / 1.9525 / 1.9418. Not kept.
+- Fix: none kept (each attempt worsened the residue gain at ss_hot, a pending row, by far more than
+  a tenth), and the bench keeps its start from the operating point. Two own rows run both
+  thresholds over 30 samples at ss_cold, ss_hot and ff_hot; at ss_cold they are not measured (no
+  operating point on some samples). Left: MA's own share (2.2 %)
+  does not fall with the copies, and the copies' gate area costs A's settling; comparators that
+  judge cell B's held current through PMOS half copies on B's gate (the kit's 2.2 mV um and B's
+  fingers: about 1 % of Iref by the same estimate, none of it on A's amplifier) are an architecture
+  decision, not tried (a fourth attempt waits until the rest of the specification is built).
