@@ -160,7 +160,7 @@ give its figures).
      - the ``threshold`` bench reads both thresholds in held terms in the clocked frame
        (``clkgen``'s drives, B tracking, one clock a level, the held current calibrated by a
        feedback clock per threshold)
-     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met before the front end: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); now (clean-clone CI run of commit 5890c0c) the high threshold -12.06 .. +13.77 % (pending, not traced), the low one -10.71 .. +9.23 % (met); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower: the pin's reading holds x + h, the held terms x + h + (J_A - J_eff), and J_A - J_eff (0.51 uA at tt) is the loop's static offset, the front end's issue (pending ``tester-threshold-terms``)
+     - ``threshold_high_error``, ``threshold_low_error`` (30 samples): met before the front end: 3 sigma about the mean -10.65 .. +10.63 % and -9.45 .. +9.02 % of Iref (clean-clone CI run of commit 2c90be3); now (clean-clone CI run of commit 5890c0c) the high threshold -12.06 .. +13.77 % (pending; its spread is the half copy MQH against cell A's memory MA, design failure notes, "The thresholds at ss_cold"), the low one -10.71 .. +9.23 % (met); the nominal thresholds -0.36 % and +0.04 %; the tester's bisection on RAW (``make tester-bisect``, outside CI) reads them 1.8-2.2 % of Iref lower: the pin's reading holds x + h, the held terms x + h + (J_A - J_eff), and J_A - J_eff (0.51 uA at tt) is the loop's static offset, the front end's issue (pending ``tester-threshold-terms``)
    * - R26 The 16-level bend at ff_hot is the gm's output, not the region gains
      - high
      - VINN lowered to 0.20 V, so M1 keeps 66-121 mV to S at VLOOP - 100 mV (design failure notes,

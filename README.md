@@ -28,7 +28,8 @@ whole net current from -120 to +120 uA. New rows measure the loop's noise (about
 0.31: cell A's gate switch samples most of it) and, in the 16-level bench, the loop's offset (3.5
 LSB at tt, 7.9 at ss_cold), which the span's margin does not hold yet.
 Still open: the held input (one attempt recorded), the residue gain at ss_hot (regions -1 and +1
-after cell A's full-span step), its 30-sample spread, the loop's noise and offset, the crossings'
+after cell A's full-span step), its 30-sample spread, the thresholds' spread at ss_cold and a
+threshold bench that runs every sample at every corner, the loop's noise and offset, the crossings'
 findings (the dump at ss_cold_rwcs), the CI's cost. See the results and `signoff/pending`. The
 layout and the behavioural model come next.
 
@@ -72,17 +73,18 @@ The figures below come from the clean-clone CI run of commit 5890c0c (`.ci/run` 
 on this 8-core machine: 43 min 33 s wall, 246 CPU-minutes against a budget of 180; SIGNOFF OPEN:
 every failing item stands in `signoff/pending`), unless a row names another run. `signoff/pending`
 holds every row that fails, with its reason. `.ci/run` prints the wall and CPU time of its own run
-(tests and sign-off). Pending `ci-budget`: out of reach by analysis after three recorded attempts
+(tests and sign-off). The clean-clone CI run of commit a4fdd7f, with the threshold rows at three
+more corners, printed the same figures for the other rows in 50 min 29 s wall and 381 CPU-minutes. Pending `ci-budget`: out of reach by analysis after three recorded attempts
 (design failure notes, "The CI's cost").
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
 | residue_gain (d0 = -1, 0, +1) | 1.986 .. 2.014 | 2.0026, 2.0020, 2.0002 | 2.0071, 2.0055, 1.9862 | 1.9732, 1.9941, 1.9655 | 1.9907, 1.9957, 2.0104 | pending (regions -1 and +1 at ss_hot: cell A after the full-span step; best 1.9765, 1.9697) |
 | residue_gain_mismatch (30 samples, tt) | 1.986 .. 2.014 | 90 gains 1.9833 .. 2.0184, 7 outside | - | - | - | pending |
-| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -12.06 .. +13.77 % (mean +0.86, sigma 4.30 %) | - | - | - | pending (-10.65 .. +10.63 before the front end; not traced) |
+| threshold_high_error (3 sigma, 30 samples) | +-12.5 % of Iref | -12.06 .. +13.77 % (mean +0.86, sigma 4.30 %) | - | - | - | pending (-10.65 .. +10.63 before the front end; the half copy MQH against cell A's memory, design failure notes, "The thresholds at ss_cold") |
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.71 .. +9.23 % (mean -0.74, sigma 3.32 %) | - | - | - | met |
-| threshold_high_error_corners (own row, 30 samples each) | +-12.5 % of Iref | - | not measured (no operating point on some samples) | the CI's report | the CI's report | pending; with a start from zero (not kept): -16.46 .. +14.11 / -11.59 .. +8.43 / -6.32 .. +15.03 % at ss_cold / ss_hot / ff_hot |
-| threshold_low_error_corners (own row, 30 samples each) | +-12.5 % of Iref | - | not measured (no operating point on some samples) | the CI's report | the CI's report | pending; with a start from zero (not kept): -14.30 .. +9.11 / -10.31 .. +5.36 / -8.32 .. +8.72 % |
+| threshold_high_error_corners (own row, 30 samples each; clean-clone CI run of commit a4fdd7f) | +-12.5 % of Iref | - | not measured: 6 samples without an operating point; the other 24 -15.91 .. +14.37 % | not measured: sample 7 stops mid-search; 29: -11.61 .. +8.62 % | not measured: 2 stop; 28: -6.51 .. +15.16 % | pending (the half copy MQH against cell A's memory; three attempts not kept) |
+| threshold_low_error_corners (own row, 30 samples each; same run) | +-12.5 % of Iref | - | not measured (as above); 24: -15.34 .. +9.59 % | not measured; 29: -10.33 .. +5.10 % | not measured; 28: -8.58 .. +8.97 % | pending (the half copy MQL against cell A's memory; three attempts not kept) |
 | full_scale | <= 1.0 Iref | 0.928 | 0.934 | 0.918 | 0.993 | met (span +-VREF) |
 | gm_nonlinearity (own row, output over VLOOP +-100 mV) | <= 0.1 % | 0.023 | 0.019 | 0.065 | 0.097 | met (0.104-0.108 % at two crossings: design notes, section 10) |
 | span_margin (own row, 30 samples, ss_cold) | >= 0 Iref | - | least 0.0190 | - | - | met, without the loop's offset (pending `span-margin-offset`) |

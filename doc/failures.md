@@ -926,7 +926,10 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   over all 120 samples tt 19 and 21 and ff_hot 12 stopped the same way (commit 1ed25e3). From the
   operating point, the 10 pA tolerance did not cure the start (5 of the first 22 samples at ss_cold
   failed). The stop is not traced; the rows' locked tt runs measured every sample from the
-  operating point (clean-clone CI run of commit 5890c0c), so the bench keeps that start.
+  operating point (clean-clone CI run of commit 5890c0c), so the bench keeps that start. From the
+  operating point the same stop then met ss_hot sample 7 and ff_hot samples 17 and 28, and ss_cold
+  samples 4, 9, 12, 25, 26 and 27 found no operating point (clean-clone CI run of commit a4fdd7f):
+  the stop is the bench's, whatever its start.
 - Cause, traced at ss_cold without mismatch (scratch copies of the bench's run, one device's
   delvto at +1 sigma at a time, sigma the kit's 3.9 / 2.2 mV um over sqrt(mWL); thresholds -2.42 /
   -1.60 % unmoved): the lower threshold moves +3.25 % of Iref with MQL (its half copy, 0.87 mV),
@@ -950,8 +953,8 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   gain at ss_hot 1.9266 / 1.9525 / 1.9418. Not kept.
 - Fix: none kept (each attempt worsened the residue gain at ss_hot, a pending row, by far more than
   a tenth), and the bench keeps its start from the operating point. Two own rows run both
-  thresholds over 30 samples at ss_cold, ss_hot and ff_hot; at ss_cold they are not measured (no
-  operating point on some samples). Left: MA's own share (2.2 %)
+  thresholds over 30 samples at ss_cold, ss_hot and ff_hot; they are not measured at any of the
+  three (a missing operating point or the stop on 1-6 samples each). Left: MA's own share (2.2 %)
   does not fall with the copies, and the copies' gate area costs A's settling; comparators that
   judge cell B's held current through PMOS half copies on B's gate (the kit's 2.2 mV um and B's
   fingers: about 1 % of Iref by the same estimate, none of it on A's amplifier) are an architecture
