@@ -943,9 +943,9 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   The comparator is not it.
 - Attempt 1: full copies (MQH, MQL 40/1 um as MA, cascodes 160/0.5 um, references 40 and 32
   units; scratch leaf): at ss_cold the lower threshold's sigma 3.01 % (mean +0.09; 29 of 30 ran),
-  the upper's 4.22; but the copies' gate doubles the load on A's amplifier output: tau_p 3.42 ns at
-  ss_hot (2.75; block deck `cell_a_loop`) and the residue gain at ss_hot 1.9122 / 1.9690 / 1.9524
-  against 1.9732 / 1.9941 / 1.9655 (`signoff sim` of the residue bench). Not kept.
+  the upper's 4.22; but the gate area on A's amplifier output goes from 80 to 120 um2: tau_p
+  3.42 ns at ss_hot (2.75; block deck `cell_a_loop`) and the residue gain at ss_hot 1.9122 /
+  1.9690 / 1.9524 against 1.9732 / 1.9941 / 1.9655 (`signoff sim` of the residue bench). Not kept.
 - Attempt 2: the low comparator's copy alone full (MQL 40/1 um, 32 units): tau_p 3.09 ns, the
   residue gain at ss_hot 1.9534 / 1.9843 / 1.9607. Not kept.
 - Attempt 3: attempt 1 with gQ fed from the amplifier's output through 5 kOhm (an ideal resistor,
