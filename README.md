@@ -74,8 +74,9 @@ on this 8-core machine: 43 min 33 s wall, 246 CPU-minutes against a budget of 18
 every failing item stands in `signoff/pending`), unless a row names another run. `signoff/pending`
 holds every row that fails, with its reason. `.ci/run` prints the wall and CPU time of its own run
 (tests and sign-off). The clean-clone CI run of commit a4fdd7f, with the threshold rows at three
-more corners, printed the same figures for the other rows in 50 min 29 s wall and 381 CPU-minutes. Pending `ci-budget`: out of reach by analysis after three recorded attempts
-(design failure notes, "The CI's cost").
+more corners, printed the same figures for the other rows in 50 min 29 s wall and 381 CPU-minutes.
+Pending `ci-budget`: out of reach by analysis after three recorded attempts (design failure notes,
+"The CI's cost"); a 2-core machine could not finish this CI in 120 minutes.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status, run |
 |---|---|---|---|---|---|---|
