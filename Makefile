@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all setup netlists schematics cosim test convert16 signoff blocks tester-bisect clean
+.PHONY: all setup netlists schematics cosim test convert16 signoff blocks tester-bisect tester-pairs clean
 
 all: netlists cosim
 
@@ -51,6 +51,13 @@ blocks: netlists
 # ESPRA_TESTER_BISECT=1, run by the sign-off's own simulation command; its figures are printed
 tester-bisect: all
 	ESPRA_TESTER_BISECT=1 signoff sim signoff/espra.toml tester --corner tt --samples 0 --out build/tester_bisect
+
+# the tester's gain from more level pairs, and from the whole route clock (outside CI; CORNERS= narrows it)
+tester-pairs: all
+	@set -e; for c in $(CORNERS); do \
+	  ESPRA_TESTER_PAIRS=1 signoff sim signoff/espra.toml tester --corner $$c --samples 0 --out build/tester_pairs_$$c; \
+	  grep -h '^study pair' build/tester_pairs_$$c/spec/tester/$$c/command.log; \
+	done
 
 # --- controller as a d_cosim library, built with ngspice's vlnggen (Verilator) ---
 # vlnggen names its output after the first argument ending in ".v" (a .sv

@@ -10,6 +10,9 @@ ESPRA convert16: the whole converter converts 16 DC levels over the span, and it
 * 6 ns, as the residue bench reads it), and offset_lsb: the mean over the 16 levels of code_J -
 * (128 (1 + x0_J/Iref) - 0.5), Iref the received current: the loop's offset against the current that
 * cell A sampled, in LSB (the levels are symmetric, so a gain error drops out of the mean).
+* And the -VREF level's residues (level 0, the first conversion): res0_ua_N, the current that the
+* copies and references put into S in clock N's phase 1 (N = 1 to 7, the same window), which cell A
+* tracks, and ref0_ua_N, the references' share of it: the residue against the loop's own reference.
 .include conditions.spice
 * VINN from a 50 Ohm source onto a 1 pF pad (chip.spice)
 .param vinn_pad=1
@@ -33,6 +36,7 @@ vtm TM 0 0
 bcode CODEV 0 v = (v(C7)>dvdd/2)*128 + (v(C6)>dvdd/2)*64 + (v(C5)>dvdd/2)*32 + (v(C4)>dvdd/2)*16 + (v(C3)>dvdd/2)*8 + (v(C2)>dvdd/2)*4 + (v(C1)>dvdd/2)*2 + (v(C0)>dvdd/2)
 * only what the script reads is kept: every node of 173 clocks made ngspice about 1 GB a run
 .save v(TCLKV) v(T0S) v(CODEV) v(EOC) v(AVDD) v(DVDD) i(vdd) i(vsense_iref) i(v.xana.xcore.vsense_in)
+.save i(v.xana.xcore.vsense_cp) i(v.xana.xcore.vsense_ref)
 
 .control
 * the run's length follows the clock (15 MHz for the stretch row): tclk from the deck's own source
@@ -60,6 +64,19 @@ while k < 16
   meas tran xk avg i(v.xana.xcore.vsense_in) from=$&ta to=$&tb
   let x0s[j] = xk
   let k = k + 1
+end
+* the -VREF level's residues: conversion 0, clocks 1 to 7
+let n = 1
+while n < 8
+  let ta = t0 + (n + 0.44)*tc
+  let tb = t0 + (n + 0.50)*tc
+  meas tran xcp avg i(v.xana.xcore.vsense_cp) from=$&ta to=$&tb
+  meas tran xrf avg i(v.xana.xcore.vsense_ref) from=$&ta to=$&tb
+  let a = 1e6*(xcp + xrf)
+  echo "res0_ua_$&n = $&a"
+  let a = 1e6*xrf
+  echo "ref0_ua_$&n = $&a"
+  let n = n + 1
 end
 let jj = vector(16)
 let line = codes[0] + (codes[15] - codes[0])*jj/15

@@ -18,6 +18,10 @@ sets the next frame's input (`alter` of a dc source) and resumes.
     (tester.espra_tester.bisect_both, 2 + 2*BISECT_STEPS frames), run by the deck's
     script; the frames are written as tm_bisect.txt and the procedure is replayed on
     them, which checks that the script took the procedure's inputs, frame by frame.
+  - Level-pair study, only with ESPRA_TESTER_PAIRS=1 (`make tester-pairs`, outside CI): the gain
+    run takes STUDY_LEVELS after its own four and prints, for each of PAIRS and STUDY_PAIRS, a
+    study line with the gain error from the read window and from the whole route clock
+    (clocks 1 and 3 entire); gain_error_pct stays that of PAIRS.
 Prints dvdd_v (the DVDD the gain run ran, read from its deck) and reltol; for each pair of
 gain levels with the same d0, tester_gain, loop_gain and gain_error_pct (the row's figure);
 with the bisection, high_ua, low_ua, high_error_pct, low_error_pct (the threshold bench's names: each
@@ -39,12 +43,19 @@ from pathlib import Path
 from tester import espra_tester as tp
 
 # Gain levels as fractions of the span end VREF: a d0 = 0 pair symmetric about zero (it
-# cancels A's even-order readout error, see the procedure), then a d0 = +1 pair. Each level
+# cancels A's even-order readout error, see the procedure), then a d0 = +1 pair; the row holds
+# for these two, and a d0 = -1 pair (-0.9, -0.4) misses it (README, "Test mode"). Each level
 # sits at least 0.13 Iref from a threshold at every corner (span 0.92 Iref), more than
 # the thresholds' 3-sigma limit (Iref/8): at -0.18 of the span a threshold within its limit
 # flipped the decision at ff_hot (design failure notes).
 LEVELS = [-0.12, 0.12, 0.6, 0.9]
 PAIRS = [(0, 1), (2, 3)]
+# Level-pair study, only with ESPRA_TESTER_PAIRS=1 (`make tester-pairs`, outside CI): more levels
+# after the row's four in the same run, and the pairs they make (indices into LEVELS + STUDY_LEVELS),
+# each printed as a study line with its gain error from the window and from the whole route clock;
+# the row's figure (gain_error_pct) stays that of PAIRS alone.
+STUDY_LEVELS = [-0.9, -0.4, 0.4, -0.15, 0.15]
+STUDY_PAIRS = [(4, 5), (6, 3), (7, 8)]
 FRAMES = 1                  # frames per gain level: the procedure averages what it gets; a simulation has no noise to average (two frames agreed within 3 nA)
 WIN = (0.44, 0.50)          # read window: the last 6 ns of phase 1, before A's gate switch opens (clock periods)
 STOP = 4                    # the script stops each frame in clock 4 (idle) to set the next input
@@ -58,19 +69,20 @@ BISECT_STEPS = 7
 # threshold to 1 % of Iref) at the sign-off's 1e-3, in a run of their own.
 RELTOL_GAIN = 1e-4
 RELTOL_BISECT = 1e-3
-FIELDS = ("f", "lvl", "rp", "rn", "held", "res", "x0", "x1")
+FIELDS = ("f", "lvl", "rp", "rn", "held", "res", "x0", "x1", "heldw", "resw")
 
 
-def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool, reltol: float) -> str:
+def deck(root: Path, header: str, netlist: str, out: Path, bisect: bool, reltol: float,
+         levels: list[float]) -> str:
     """One run's deck: the gain frames (bisect False) or the bisection's frames (bisect True)."""
     timing = (root / "benches/timing.spice").read_text().replace("$ROOT", str(root))
     (out / "timing_tm.spice").write_text(timing)
-    ng = 0 if bisect else len(LEVELS) * FRAMES
+    ng = 0 if bisect else len(levels) * FRAMES
     nb = 2 + 2 * BISECT_STEPS if bisect else 0
-    first = -BRACKET if bisect else LEVELS[0]
+    first = -BRACKET if bisect else levels[0]
     # one element a line: compose would read "-0.18 -0.18" as a subtraction
     glv = "\n".join(f"let glv[{i}] = {v:g}"
-                     for i, v in enumerate(v for v in LEVELS for _ in range(FRAMES)))
+                     for i, v in enumerate(v for v in levels for _ in range(FRAMES)))
     w0, w1 = WIN
     return f"""* ESPRA tester bench (written by tester/bench.py)
 .include {header}
@@ -205,13 +217,19 @@ while f < nfr
   let ta = fs + (3 + {w0})*tc
   let tb = fs + (3 + {w1})*tc
   meas tran res avg i(v.xana.xcore.vsense_at) from=$&ta to=$&tb
+  let ta = fs + tc
+  let tb = fs + 2*tc
+  meas tran heldw avg i(v.xana.xcore.vsense_at) from=$&ta to=$&tb
+  let ta = fs + 3*tc
+  let tb = fs + 4*tc
+  meas tran resw avg i(v.xana.xcore.vsense_at) from=$&ta to=$&tb
   let tr = fs + 2.5*tc
   meas tran rp find v(RAW1) at=$&tr
   meas tran rn find v(RAW0) at=$&tr
   let x1 = xc + xr
   let lv = lvl[f]
   echo "REC"
-  print f lv rp rn held res x0 x1
+  print f lv rp rn held res x0 x1 heldw resw
   echo "END"
   let f = f + 1
 end
@@ -231,7 +249,7 @@ def parse_frames(text: str) -> tuple[float, list[dict]]:
         values = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", block))
         try:
             frame = {"lvl" if k == "lv" else k: float(values[k])
-                     for k in ("f", "lv", "rp", "rn", "held", "res", "x0", "x1")}
+                     for k in ("f", "lv") + FIELDS[2:]}
         except (KeyError, ValueError) as exc:
             raise tp.TesterError(f"frame {len(frames)}: unreadable record ({exc})") from None
         frames.append(frame)
@@ -279,11 +297,11 @@ def replay_bisection(data: dict[int, tp.LevelData], vref: float, iref: float,
 
 
 def run_deck(root: Path, header: str, netlist: str, out: Path, bisect: bool,
-             reltol: float) -> tuple[float, float, float, list[dict]]:
+             reltol: float, levels: list[float]) -> tuple[float, float, float, list[dict]]:
     """Write and run one deck; returns (dvdd, vref, iref, frames). Raises TesterError on a failure."""
     name = "tester_bisect" if bisect else "tester_gain"
     path = out / f"{name}.spice"
-    path.write_text(deck(root, header, netlist, out, bisect, reltol))
+    path.write_text(deck(root, header, netlist, out, bisect, reltol, levels))
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=out, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (out / f"{name}.log").write_text(log)
@@ -296,7 +314,7 @@ def run_deck(root: Path, header: str, netlist: str, out: Path, bisect: bool,
     if not mv:
         raise tp.TesterError(f"no vref in the deck's output; see {name}.log")
     iref, frames = parse_frames(run.stdout)
-    want = 2 + 2 * BISECT_STEPS if bisect else len(LEVELS) * FRAMES
+    want = 2 + 2 * BISECT_STEPS if bisect else len(levels) * FRAMES
     if len(frames) != want:
         raise tp.TesterError(f"{len(frames)} frames read, {want} expected; see {name}.log")
     return float(m[1]), float(mv[1]), iref, frames
@@ -312,8 +330,10 @@ def main(argv: list[str] | None = None) -> int:
     out.mkdir(parents=True, exist_ok=True)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     bisect = os.environ.get("ESPRA_TESTER_BISECT") == "1"
+    study = os.environ.get("ESPRA_TESTER_PAIRS") == "1"
+    levels = LEVELS + STUDY_LEVELS if study else LEVELS
     try:
-        dvdd, vref, iref, frames = run_deck(root, header, netlist, out, False, args.reltol)
+        dvdd, vref, iref, frames = run_deck(root, header, netlist, out, False, args.reltol, levels)
     except tp.TesterError as exc:
         print(f"tester bench: {exc}", file=sys.stderr)
         return 1
@@ -322,28 +342,46 @@ def main(argv: list[str] | None = None) -> int:
     print(f"reltol = {args.reltol:g}")
     print(f"vref_v = {vref:.5f}")
     for i, fr in enumerate(frames):
-        if abs(fr["lvl"] - LEVELS[i // FRAMES]) > 1e-9:
+        if abs(fr["lvl"] - levels[i // FRAMES]) > 1e-9:
             print(f"tester bench: frame {i} ran at level {fr['lvl']:g}, not "
-                  f"{LEVELS[i // FRAMES]:g}", file=sys.stderr)
+                  f"{levels[i // FRAMES]:g}", file=sys.stderr)
             return 1
     note = "# written by tester/bench.py from one transistor-level run"
     rec = out / "tm_records.txt"
     rec.write_text("\n".join([tp.HEADER, note] + record_lines(
         frames, vref, dvdd / 2, lambda i: divmod(i, FRAMES))) + "\n")
-    data = tp.read_records(rec, levels=list(range(len(LEVELS))))
+    data = tp.read_records(rec, levels=list(range(len(levels))))
     loop: dict[int, list] = {}
+    whole: dict[int, list] = {}
     for i, fr in enumerate(frames):
         loop.setdefault(i // FRAMES, []).append((fr["x0"], fr["x1"]))
-    for a, b in PAIRS:
-        g_test = tp.gain_from_levels(data[a], data[b], iref=iref)
-        (x0a, x1a), (x0b, x1b) = (tuple(sum(v) / len(v) for v in zip(*loop[i])) for i in (a, b))
+        whole.setdefault(i // FRAMES, []).append((fr["heldw"], fr["resw"]))
+    mean = lambda rows, i: tuple(sum(v) / len(v) for v in zip(*rows[i]))
+    for a, b in PAIRS + (STUDY_PAIRS if study else []):
+        (x0a, x1a), (x0b, x1b) = mean(loop, a), mean(loop, b)
         g_loop = (x1b - x1a) / (x0b - x0a)
-        print(f"tester_gain = {g_test:.6f}")
-        print(f"loop_gain = {g_loop:.6f}")
-        print(f"gain_error_pct = {100 * (g_test / g_loop - 1):.4f}")
+        try:
+            g_test = tp.gain_from_levels(data[a], data[b], iref=iref)
+        except tp.TesterError as exc:
+            if (a, b) in PAIRS:
+                raise
+            print(f"study pair {levels[a]:+g} {levels[b]:+g}: the procedure refuses it: {exc}")
+            continue
+        if (a, b) in PAIRS:
+            print(f"tester_gain = {g_test:.6f}")
+            print(f"loop_gain = {g_loop:.6f}")
+            print(f"gain_error_pct = {100 * (g_test / g_loop - 1):.4f}")
+        if study:
+            # the whole route clock's charge: x = -(current out of ATEST), as the procedure's signs
+            (ha, ra), (hb, rb) = mean(whole, a), mean(whole, b)
+            g_whole = (rb - ra) / (hb - ha)
+            print(f"study pair {levels[a]:+g} {levels[b]:+g} d0 {data[a].d0:+d}: window error "
+                  f"{100 * (g_test / g_loop - 1):+.4f} %, whole-clock error "
+                  f"{100 * (g_whole / g_loop - 1):+.4f} %")
     if bisect:
         try:
-            dvdd_b, vref_b, iref_b, frames_b = run_deck(root, header, netlist, out, True, RELTOL_BISECT)
+            dvdd_b, vref_b, iref_b, frames_b = run_deck(root, header, netlist, out, True,
+                                                        RELTOL_BISECT, LEVELS)
             bis = out / "tm_bisect.txt"
             bis.write_text("\n".join([tp.HEADER, note + ": the bisection's frames, a level each"]
                                      + record_lines(frames_b, vref_b, dvdd_b / 2,

@@ -99,6 +99,8 @@ held = 7.500000000000e-06
 res = 1.500000000000e-05
 x0 = -7.400000000000e-06
 x1 = -1.480000000000e-05
+heldw = 3.700000000000e-06
+resw = 7.400000000000e-06
 END
 x0                  =  2.0e-06
 """
@@ -110,6 +112,7 @@ def test_parse_frames():
     assert len(frames) == 1
     assert frames[0]["lvl"] == -0.18 and frames[0]["x0"] == -7.4e-6
     assert frames[0]["held"] == 7.5e-6 and frames[0]["x1"] == -1.48e-5
+    assert frames[0]["heldw"] == 3.7e-6 and frames[0]["resw"] == 7.4e-6
 
 
 @pytest.mark.parametrize("broken", [OUTPUT.replace("held = 7.5", "held = 7.x5"),
