@@ -222,3 +222,8 @@ give its figures).
      - ``span_margin``: met, least 0.0190 Iref (clean-clone CI run of commit 5890c0c); the loop's offset (7.95 LSB at
        ss_cold) is not in it and takes the positive end's least margin to about 0 (pending
        ``span-margin-offset``)
+   * - Documents claimed full scale's margin at ff_hot, the tester's gain for any pair; no read
+       window
+     - low
+     - README: the -VREF end's missing margin, the two gain pairs, the d0 = -1 miss, ATEST's window
+     - ``tester_gain`` (two pairs), ``span-margin-offset`` (pending)

@@ -5,8 +5,11 @@ clock 0 cell A samples the input and the comparators decide d0; in clock 1 A's h
 x0 goes to the analog test pin ATEST; in clock 2 one residue step x1 = G*x0 - d0*Iref goes
 into A; in clock 3 A's held residue goes to ATEST; RAW[1:0] = (dp, dn) shows d0. Both
 readings leave the same cell through the same switch at the same pin potential, so A's
-transfer cancels in their ratio. The tester holds ATEST at the loop's potential (VLOOP)
-and averages each window's current over several frames at one input level.
+transfer cancels in their ratio. The tester holds ATEST at the loop's potential (VLOOP),
+reads each value as the pin's current averaged over 0.44 to 0.50 of the clock period from
+the start of CLK's rising edge in clock 1 and in clock 3 (the last 6 ns of phase 1 at
+10 MHz), and averages those readings over several frames at one input level. The charge
+over the whole clock gives another gain (README, "Test mode").
 
 Loop quantities
     x     current into the loop's summing node S, in amperes.
@@ -35,6 +38,10 @@ Loop gain
     and c1 = the loop's offset at zero input, so the even-order terms cancel to second
     order: it is the pair for the gain. A pair with d0 = +-1 keeps the error (c1 - c0
     is a fraction of Iref there).
+    The gain is within 0.3 % of the in-loop gain at every corner for the d0 = 0 pair at
+    -0.12 and +0.12 of the span and the d0 = +1 pair at 0.6 and 0.9 of the span (the
+    tester bench's pairs); a d0 = -1 pair (-0.9 and -0.4 of the span) misses 0.3 % at
+    every corner (README, "Test mode").
 
 Thresholds
     Bisection of the input on RAW: 'high' finds where raw_p turns on, 'low' where

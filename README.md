@@ -15,10 +15,12 @@ makes VREF from eight of the loop's own PMOS units through R_ref, an rppd 11/6 t
 gm's input resistor: the span +-VREF (0.105-0.132 V over the corners, VINN = 0.20 V) puts about
 +-0.91 of the loop's Iref into S at every corner, so the rppd corner and the units' error drop out
 of the code. The gm holds its endpoint nonlinearity within 0.1 % with its output anywhere in VLOOP
-+- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold; the
-tester's gain is within 0.3 % at every corner. The 16-level conversion, with VINP and VINN each fed
-from a 50 Ohm source onto a 1 pF pad, fails at ss_hot (2.33 LSB: the residue gain of region +1) and
-at ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. The upper threshold's
++- 100 mV; both span ends keep a margin to the redundancy range over 30 samples at ss_cold without
+the loop's own offset, but with it counted neither ss_cold's positive end nor ff_hot's -VREF end
+keeps one. The tester's gain is within 0.3 % at every corner for the d0 = 0 and d0 = +1 level
+pairs its bench runs; a d0 = -1 pair misses (section Test mode). The 16-level conversion, with
+VINP and VINN each fed from a 50 Ohm source onto a 1 pF pad, fails at ss_hot (2.33 LSB: the
+residue gain of region +1) and at ff_hot (2.0 LSB: the -VREF level converts to code 0); both are pending. The upper threshold's
 3-sigma spread, met before the front end, has missed since and is pending; at ss_cold both thresholds
 miss (own rows at ss_cold, ss_hot and ff_hot): the comparators' half copies against cell A's memory,
 at their highest gm/I at -40 C, set the spread, and three attempts with larger copies each cost the
@@ -67,6 +69,40 @@ the levels above are hand-written SPICE in `netlist/` (`espra_core.spice` states
 the potentials and the sense sources; `espra_analog.spice` is the analog top). The controller is
 `rtl/espra_ctrl.sv`; the benches run it inside ngspice through d_cosim (Verilator, `make cosim`).
 
+## Test mode
+
+With TM high the controller repeats a 10-clock frame: clock 0 samples the input into cell A and
+decides d0, shown on RAW[1:0] = (dp, dn); clock 1 routes A's held sample x0 to ATEST; clock 2 makes
+one residue step x1 = G x0 - d0 Iref into A; clock 3 routes A's held residue x1 to ATEST; clocks 4
+to 9 idle. The pin carries x as a current into the chip (x = -(current out of ATEST)).
+
+The tester holds ATEST at VLOOP, the loop's input potential (0.374 to 0.438 V over the corners,
+design notes, section 2), and reads x0 and x1 as the pin's current averaged over 0.44 to 0.50 of
+the clock period from the start of CLK's rising edge, in clock 1 and in clock 3 (44 to 50 ns at
+10 MHz, the last 6 ns of phase 1), synchronous to CLK and averaged over frames. This is the window
+that the tester bench reads and that the row `tester_gain` judges. The charge over the whole route
+clock gives another gain: in the study run below it put the gain -0.37 % (tt) to +0.26 %
+(ff_hot) from the loop's for the bench's d0 = 0 pair, up to +1.37 % (ff_hot) for its d0 = +1 pair,
+and -2.07 to -5.09 % for the d0 = -1 pair of the table.
+
+The procedure (`tester/espra_tester.py`) takes the loop gain G = (x1_b - x1_a)/(x0_b - x0_a) from
+two levels a, b with the same d0, and finds both thresholds by bisecting the input on RAW. The
+gain is within 0.3 % of the in-loop gain at every corner for the two pairs that the tester bench
+runs: the d0 = 0 pair symmetric about zero (-0.12 and +0.12 of the span) and the d0 = +1 pair at
+0.6 and 0.9 of the span. Other pairs, from `make tester-pairs` on commit 04931cc (the tester
+bench at each corner with five more levels, -0.9, -0.4, 0.4, -0.15 and +0.15 of the span, in the
+same run; the two pairs above read as in CI), at tt / ss_cold / ss_hot / ff_hot:
+
+| pair (fraction of the span) | d0 | gain error against the loop (%) |
+|---|---|---|
+| -0.9, -0.4 | -1 | **+0.58 / +0.42 / +1.14 / +0.36**: misses 0.3 % at every corner |
+| 0.4, 0.9 | +1 | +0.08 / -0.01 / -0.23 / -0.28 |
+| -0.15, +0.15 | 0 | +0.04 / +0.02 / +0.02 / +0.11 |
+
+Take the gain from the d0 = 0 pair symmetric about zero, the one the procedure's description
+recommends (its even-order readout terms cancel), or from the d0 = +1 pair; the d0 = -1 pair run
+here misses 0.3 % at every corner.
+
 ## Results
 
 The figures below come from the clean-clone CI run of commit 5890c0c (`.ci/run` with an empty HOME
@@ -86,7 +122,7 @@ Pending `ci-budget`: out of reach by analysis after three recorded attempts (des
 | threshold_low_error (3 sigma, 30 samples) | +-12.5 % of Iref | -10.71 .. +9.23 % (mean -0.74, sigma 3.32 %) | - | - | - | met |
 | threshold_high_error_corners (own row, 30 samples each; clean-clone CI run of commit a4fdd7f) | +-12.5 % of Iref | - | not measured: 6 samples without an operating point; the other 24 -15.91 .. +14.37 % | not measured: sample 7 stops mid-search; 29: -11.61 .. +8.62 % | not measured: 2 stop; 28: -6.51 .. +15.16 % | pending (the half copy MQH against cell A's memory; three attempts not kept) |
 | threshold_low_error_corners (own row, 30 samples each; same run) | +-12.5 % of Iref | - | not measured (as above); 24: -15.34 .. +9.59 % | not measured; 29: -10.33 .. +5.10 % | not measured; 28: -8.58 .. +8.97 % | pending (the half copy MQL against cell A's memory; three attempts not kept) |
-| full_scale | <= 1.0 Iref | 0.928 | 0.934 | 0.918 | 0.993 | met (span +-VREF) |
+| full_scale | <= 1.0 Iref | 0.928 | 0.934 | 0.918 | 0.993 | met (span +-VREF); at ff_hot the -VREF end has no margin to the redundancy range once the loop's offset is counted: the 16-level run samples -30.3 uA there against the loop's own reference of 30.88-30.92 uA, its residue over clocks 1 to 7 runs out from -30.40 to -30.92 uA at reltol 1e-4 (in from -30.28 to -15.42 uA at the sign-off's 1e-3), and the level converts to code 0 at both (signoff sim of convert16 at ff_hot on commit 04931cc, res0_ua_N and ref0_ua_N, and its deck by hand at 1e-4; pending `span-margin-offset`) |
 | gm_nonlinearity (own row, output over VLOOP +-100 mV) | <= 0.1 % | 0.023 | 0.019 | 0.065 | 0.097 | met (0.104-0.108 % at two crossings: design notes, section 10) |
 | span_margin (own row, 30 samples, ss_cold) | >= 0 Iref | - | least 0.0190 | - | - | met, without the loop's offset (pending `span-margin-offset`) |
 | loop_stability (least margin; the dump's loops over net -120 .. +120 uA) | >= 45 deg | 59.7 | 56.5 | 60.7 | 61.6 | met |
@@ -95,7 +131,7 @@ Pending `ci-budget`: out of reach by analysis after three recorded attempts (des
 | offset_lsb (convert16, printed) | - | 3.48 | 7.95 | 1.39 | -1.82 | the loop's offset against the sampled current (pending `span-margin-offset`) |
 | avdd_power | <= 1.0 mW (tt) | 0.733 mW | - | - | - | met |
 | levels_16_15mhz (stretch) | <= 1.5 LSB | 0.8 | - | - | - | stretch, met |
-| tester_gain (two level pairs) | +-0.3 % | +0.08, +0.06 | -0.14, +0.08 | +0.20, -0.14 | +0.18, -0.27 | met at every corner |
+| tester_gain (d0 = 0 pair at +-0.12 of the span, d0 = +1 pair at 0.6 and 0.9) | +-0.3 % | +0.08, +0.06 | -0.14, +0.08 | +0.20, -0.14 | +0.18, -0.27 | met at every corner for these two pairs; a d0 = -1 pair misses at every corner (section Test mode) |
 | input_noise (own row, estimate) | <= 0.31 LSB rms | 1.09 | 1.22 | 0.97 | 1.01 | pending (cell A's gate switch samples most of it) |
 | planted fault (cell A's fast path at half its side) | loop_stability fails | | | | | caught: loop_stability 17.8 / 15.1 / 19.8 / 25.2 deg with it |
 | dnl, inl, sndr, model_match | model | not built | | | | pending (model's issue) |
@@ -139,6 +175,8 @@ crossings of `benches/blocks/corners.lib`): the figures that close each block, g
 `doc/design.md`.
 `make tester-bisect` runs the tester's bisection of both thresholds on the transistors at tt (outside
 CI: no row of the specification judges it; 40 CPU-minutes at tt on a loaded machine).
+`make tester-pairs` runs the tester bench's level-pair study at the four corners (outside CI;
+`CORNERS=` narrows it; about 20 CPU-minutes a corner): the section Test mode's table.
 
 `signoff` is a tool the project needs: `signoff run signoff/espra.toml` (CI runs it through
 `.ci/run`) simulates every bench at every corner and compares the project with the locked

@@ -959,3 +959,27 @@ bias lines; "residue runs" are the residue bench (`signoff sim signoff/espra.tom
   judge cell B's held current through PMOS half copies on B's gate (the kit's 2.2 mV um and B's
   fingers: about 1 % of Iref by the same estimate, none of it on A's amplifier) are an architecture
   decision, not tried (a fourth attempt waits until the rest of the specification is built).
+
+## Three statements that claimed more than held: full scale, the gain pairs, the read window
+- Seen (`make tester-pairs` on commit 04931cc: the tester bench at each corner with five more levels
+  in the same run and each frame's pin current also averaged over the whole of clocks 1 and 3; its
+  two own pairs read as in CI): the README gave the tester's gain as within 0.3 % at every corner,
+  and the procedure took it from any two levels with the same d0. A d0 = -1 pair (-0.9, -0.4)
+  reads +0.58 / +0.42 / +1.14 / +0.36 % against the loop's gain at tt / ss_cold / ss_hot / ff_hot;
+  the d0 = +1 pair at 0.4 and 0.9 -0.28 % at ff_hot, a d0 = 0 pair at +-0.15 +0.11 %. The
+  whole-clock charge put the gain up to -5.09 % away (the d0 = -1 pair, tt) and +1.37 % for the
+  bench's own d0 = +1 pair at ff_hot; no document named the window the bench reads.
+- Seen (`signoff sim` of convert16 at ff_hot on the same commit, which now prints the -VREF level's
+  residues, the copies' and references' current into S over 0.44-0.50 of clocks 1 to 7; the same
+  deck by hand at reltol 1e-4): the results table gave `full_scale` as met at ff_hot (0.993) with no
+  caveat. The -VREF level samples -30.3 uA against the loop's own reference of 30.88-30.92 uA; at
+  1e-4 its residue runs out from -30.40 to -30.92 uA, at 1e-3 in from -30.28 to -15.42 uA; code 0
+  at both (max_error_lsb 1.8 and 2.0, offset -2.33 and -1.82 LSB).
+- Cause: the row `full_scale` is a .dc of the gm against the Iref delivered, without the loop's
+  offset; the tester's row is judged on the bench's two pairs alone. The procedure's description
+  says a d0 = +-1 pair keeps A's even-order readout term; why the d0 = -1 pair's share passes 0.3 %
+  and the d0 = +1 pairs' does not is not traced.
+- Fix (documents and read-outs): the README's full_scale and tester_gain rows and its section "Test
+  mode" (the read window 0.44-0.50 of clocks 1 and 3, ATEST at VLOOP, the pairs the row holds for
+  and the d0 = -1 miss), the procedure's description and the pending row `span-margin-offset`; the
+  two read-outs above are committed with them. No circuit changed.
