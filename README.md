@@ -110,7 +110,8 @@ on this 8-core machine: 43 min 33 s wall, 246 CPU-minutes against a budget of 18
 every failing item stands in `signoff/pending`), unless a row names another run. `signoff/pending`
 holds every row that fails, with its reason. `.ci/run` prints the wall and CPU time of its own run
 (tests and sign-off). The clean-clone CI run of commit a4fdd7f, with the threshold rows at three
-more corners, printed the same figures for the other rows in 50 min 29 s wall and 381 CPU-minutes.
+more corners, printed the same figures for the other rows in 50 min 29 s wall and 381 CPU-minutes;
+that of commit 26cd170 (this issue's read-outs) printed them again in 59 min 0 s and 446.
 Pending `ci-budget`: out of reach by analysis after three recorded attempts (design failure notes,
 "The CI's cost"); a 2-core machine could not finish this CI in 120 minutes.
 
